@@ -1,0 +1,41 @@
+# Gralp: one channel of a log-feedback patch-clamp front end on IHP SG13G2.
+#   make test       Python tests, then the sign-off of every configuration in signoff/
+#   make trim       the production trim procedure against the simulated macro at tt
+#   make sim BENCH=noise CORNER=ss   one bench at one corner, while designing
+#   make crossings  the shortest benches at the crossings outside CI (results recorded in doc/)
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH ?= conformity
+CORNER ?= tt
+
+.PHONY: test pytest signoff trim sim crossings clean
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# the verdict is the last line of each run: only SIGNOFF PASS is signed off; OPEN means that all
+# that failed stands in signoff/pending
+signoff:
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit $$?; done
+	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
+
+trim:
+	signoff sim signoff/gralp.toml function --corner tt --out build/trim
+	@echo "== trim record"; cat build/trim/spec/function/tt/trim.json
+	@echo "== readings at Vclamp 0 against true currents"
+	@$(PYTHON) -c "import csv; rows = [r for r in csv.DictReader(open('build/trim/spec/function/tt/function_points.csv')) if r.get('stage') == 'read' and float(r['vclamp']) == 0.0]; [print(f\"  I = {float(r['i_true']):+.4e} A   reading = {float(r['reading']):+.5f} V   read {float(r['i_read']):+.4e} A   error {float(r['err_pct']):+.2f} %\") for r in rows[::4]]"
+
+sim:
+	signoff sim signoff/gralp.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
+
+# slow and cold (ss 0 C 3.0 V is a CI corner); ss hot at 3.0 V; ff cold at 3.0 V; ff hot at 3.0 V
+crossings:
+	signoff sim signoff/gralp.toml conformity --corner ss --at temp=70 --out build/crossings/ss70
+	signoff sim signoff/gralp.toml conformity --corner ff --at temp=0,vdd=3.0 --out build/crossings/ff0
+	signoff sim signoff/gralp.toml conformity --corner ff --at vdd=3.0 --out build/crossings/ff70
+	signoff sim signoff/gralp.toml offset --corner ff --at vdd=3.0 --out build/crossings/ff70-offset
+
+clean:
+	rm -rf build

@@ -1,0 +1,35 @@
+Gralp supply current at 3.3 V, typical corner
+* Conditions (architecture, rows and benches: supply): the mean of the vdd current over the
+* last 100 us of a 1 ms transient, at I = 0, +100 nA and -100 nA from the current source,
+* Vclamp 0, code 32; the worst is the figure. Each transient starts from rest (uic) with the
+* supply ramped from 0 to vdd in 10 us, so the figure also shows that the macro starts up; no
+* operating point is solved (at I = 0 the element sits in its dead zone, where the DC solution
+* is ill-conditioned and ngspice falls back to a slow transient of its own). The fixture's 2 uA reference source Iib is fed from the
+* same Vdd, so i(vdd) holds vdd plus ibias (and the 24 nA of its 100 MOhm shunt).
+.include ../netlist/gralp.sp
+.include fixture.inc
+.param vdd=3.3
+.control
+set numdgt=10
+save i(vdd)
+alterparam cell=0
+alterparam code=32
+set worst = 0
+foreach ii 0 100n -100n
+  alterparam iin=$ii
+  reset
+  let vsup = @vdd[dc]
+  alter @vdd[pwl] = [ 0 0 10u $&vsup ]
+  alter @iib[pwl] = [ 0 0 10u 2u ]
+  tran 10u 1m uic
+  meas tran iavg avg i(vdd) from=0.9m to=1m
+  let idd = -iavg*1e6
+  echo "idd_ua at $ii A: $&idd"
+  if idd > $worst
+    set worst = "$&idd"
+  end
+end
+let idd_ua = $worst
+print idd_ua
+.endc
+.end

@@ -1,0 +1,81 @@
+"""Two-point fit of the log law per polarity, at Vclamp 0 with the trimmed code.
+
+With readings R1, R2 at the applied currents |I1| = 100 pA and |I2| = 10 nA of one polarity,
+
+    n VT = (|R2| - |R1|) / 2 / ln(|I2| / |I1|),    Is = |I1| exp(-|R1| / (2 n VT)),
+
+and n = n VT / VT at the trim temperature. The constant part of the reading, 2 (e - dcm), falls
+out of n VT and goes into Is, so the readout |I| = Is exp(|R| / (2 n VT)) holds it.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from scipy.constants import Boltzmann, elementary_charge, zero_Celsius
+
+from .record import Polarity
+from .tester import Point, Tester
+
+FIT_VCLAMP = 0.0       # V
+FIT_CELL = 0           # current source with 1 GOhm returned to vcmd
+FIT_CURRENTS = (100e-12, 10e-9)   # |I1|, |I2|, A
+POLARITIES = (("pos", +1), ("neg", -1))
+
+
+class FitError(Exception):
+    """The readings do not give a log law (wrong sign, no slope)."""
+
+
+def thermal_voltage(temp_c: float) -> float:
+    """VT = k T / q, V."""
+    return Boltzmann * (temp_c + zero_Celsius) / elementary_charge
+
+
+@dataclass(frozen=True)
+class PolarityFit:
+    """One polarity's fit: the applied currents (signed, A), the readings (V) and the law."""
+
+    i1: float
+    r1: float
+    i2: float
+    r2: float
+    law: Polarity
+
+
+def fit_points(code: int) -> list[Point]:
+    """The tester points of the fit: +I1, +I2, -I1, -I2 at Vclamp 0 on cell 0."""
+    return [Point(FIT_VCLAMP, code, FIT_CELL, s * i)
+            for _, s in POLARITIES for i in FIT_CURRENTS]
+
+
+def fit_polarity(sign: int, i1: float, r1: float, i2: float, r2: float,
+                 vt: float) -> Polarity:
+    """n, n VT and Is of one polarity from two readings at the applied currents i1, i2."""
+    name = "positive" if sign > 0 else "negative"
+    for i, r in ((i1, r1), (i2, r2)):
+        if math.copysign(1, i) != sign or i == 0:
+            raise FitError(f"the {name} fit current {i:.4g} A has the wrong sign")
+        if math.copysign(1, r) != sign or r == 0:
+            raise FitError(f"the reading {r:.6g} V at {i:.4g} A has the wrong sign")
+    nvt = (abs(r2) - abs(r1)) / 2 / math.log(abs(i2) / abs(i1))
+    if not nvt > 0:
+        raise FitError(f"the {name} readings do not grow with the current: "
+                       f"{r1:.6g} V at {i1:.4g} A, {r2:.6g} V at {i2:.4g} A")
+    is_a = abs(i1) * math.exp(-abs(r1) / (2 * nvt))
+    return Polarity(n=nvt / vt, nvt_v=nvt, is_a=is_a)
+
+
+def fit(tester: Tester, code: int, temp_c: float) -> dict[str, PolarityFit]:
+    """Measure the fit points with the trimmed code and fit each polarity.
+
+    Uses the currents the tester reports as applied (i_true), not the nominal ones.
+    """
+    results = tester.measure(fit_points(code))
+    vt = thermal_voltage(temp_c)
+    fits = {}
+    for k, (name, sign) in enumerate(POLARITIES):
+        a, b = results[2 * k], results[2 * k + 1]
+        law = fit_polarity(sign, a.i_true, a.reading, b.i_true, b.reading, vt)
+        fits[name] = PolarityFit(a.i_true, a.reading, b.i_true, b.reading, law)
+    return fits

@@ -1,0 +1,353 @@
+"""Tester interface: one batch call from points to measured results.
+
+A point sets Vclamp, the trim code, the cell model and the tester current; its result is the
+pipette error e = pip - vcmd, the reading outp - outn and the true current out of pip, as the
+tester measures it. Two testers: FileTester replays a tester record, NgspiceTester simulates the
+macro on the bench fixture (benches/fixture.inc).
+"""
+from __future__ import annotations
+
+import csv
+import json
+import math
+import operator
+import os
+import re
+import shutil
+import signal
+import subprocess
+from abc import ABC, abstractmethod
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Sequence
+
+CODE_MIN, CODE_MID, CODE_MAX = 0, 32, 63
+CELLS = (0, 1, 2)
+# the columns of a tester record, SI units: V, code, cell, A, V, V, A
+COLUMNS = ("vclamp", "code", "cell", "iin", "e", "reading", "i_true")
+
+PROJECT_ROOT = Path(__file__).resolve().parent.parent
+
+
+class TesterError(Exception):
+    """A tester could not measure: `source` is the file or run at fault, `fault` says what."""
+
+    def __init__(self, source, fault: str):
+        self.source = str(source)
+        self.fault = fault
+        super().__init__(f"{self.source}: {fault}")
+
+
+@dataclass(frozen=True)
+class Point:
+    """One tester setting.
+
+    vclamp: command about the bath, V (-0.1 .. +0.1); code: trim code 0..63;
+    cell: 0 current source iin with 1 GOhm returned to vcmd, 1 cell model 1 (1 GOhm to the
+    bath), 2 cell model 2 (5 MOhm into 120 MOhm || 228 pF); iin: A out of pip, with cell 0.
+    """
+
+    vclamp: float
+    code: int
+    cell: int
+    iin: float = 0.0
+
+    def __post_init__(self):
+        code, cell = operator.index(self.code), operator.index(self.cell)
+        if not CODE_MIN <= code <= CODE_MAX:
+            raise ValueError(f"trim code {code} is outside {CODE_MIN}..{CODE_MAX}")
+        if cell not in CELLS:
+            raise ValueError(f"cell model {cell} is not one of {CELLS}")
+        object.__setattr__(self, "code", code)
+        object.__setattr__(self, "cell", cell)
+        object.__setattr__(self, "vclamp", float(self.vclamp))
+        object.__setattr__(self, "iin", float(self.iin))
+
+    def describe(self) -> str:
+        return (f"Vclamp {self.vclamp * 1e3:+.1f} mV, code {self.code}, cell {self.cell}, "
+                f"iin {self.iin:.6g} A")
+
+
+@dataclass(frozen=True)
+class Result:
+    """What the tester measured at a point: e (V), reading (V), i_true (A, out of pip)."""
+
+    e: float
+    reading: float
+    i_true: float
+
+
+class Tester(ABC):
+    """A tester: measures a batch of points."""
+
+    @abstractmethod
+    def measure(self, points: Sequence[Point]) -> list[Result]:
+        """The results of the points, in their order; raises TesterError and then gives none."""
+
+
+class Logged(Tester):
+    """A tester that keeps every point it measured, with its result, in order."""
+
+    def __init__(self, tester: Tester):
+        self.tester = tester
+        self.rows: list[tuple[Point, Result]] = []
+
+    def measure(self, points: Sequence[Point]) -> list[Result]:
+        points = list(points)
+        results = self.tester.measure(points)
+        if len(results) != len(points):
+            raise TesterError(type(self.tester).__name__,
+                              f"{len(results)} results for {len(points)} points")
+        self.rows.extend(zip(points, results))
+        return results
+
+
+# --- replay of a tester record -----------------------------------------------------------------
+
+def _number(value, where: str, source: Path, integer: bool = False) -> float | int:
+    """A record value as a finite number (an integer where asked), else a TesterError."""
+    if isinstance(value, bool) or value is None or isinstance(value, (list, dict)):
+        raise TesterError(source, f"{where}: {value!r} is not a number")
+    try:
+        x = float(value)
+    except (TypeError, ValueError):
+        raise TesterError(source, f"{where}: {value!r} is not a number") from None
+    if not math.isfinite(x):
+        raise TesterError(source, f"{where}: {value!r} is not a finite number")
+    if integer:
+        if x != int(x):
+            raise TesterError(source, f"{where}: {value!r} is not an integer")
+        return int(x)
+    return x
+
+
+def _record_rows(path: Path) -> list[tuple[str, dict]]:
+    """The raw rows of a CSV or JSON record, each with its place in the file."""
+    if not path.is_file():
+        raise TesterError(path, "no such tester record file")
+    suffix = path.suffix.lower()
+    if suffix == ".csv":
+        with open(path, newline="") as f:
+            reader = csv.DictReader(f)
+            if reader.fieldnames is None:
+                raise TesterError(path, "empty file: no header line")
+            header = [name.strip() for name in reader.fieldnames]
+            missing = [c for c in COLUMNS if c not in header]
+            if missing:
+                raise TesterError(path, "missing column " + ", ".join(repr(c) for c in missing))
+            reader.fieldnames = header
+            return [(f"line {reader.line_num}", row) for row in reader]
+    if suffix == ".json":
+        try:
+            data = json.loads(path.read_text())
+        except json.JSONDecodeError as exc:
+            raise TesterError(path, f"not valid JSON: {exc}") from None
+        if isinstance(data, dict):
+            data = data.get("points")
+        if not isinstance(data, list) or not all(isinstance(r, dict) for r in data):
+            raise TesterError(path, 'expected a list of points, or {"points": [...]}')
+        rows = [(f"point {k + 1}", r) for k, r in enumerate(data)]
+        for where, row in rows:
+            missing = [c for c in COLUMNS if c not in row]
+            if missing:
+                raise TesterError(path, f"{where}: missing column "
+                                  + ", ".join(repr(c) for c in missing))
+        return rows
+    raise TesterError(path, "unknown record format: expected a .csv or .json file")
+
+
+class FileTester(Tester):
+    """Replays a tester record: a CSV or JSON file of points with their results.
+
+    Columns (CSV header or JSON keys): vclamp (V), code, cell, iin (A), e (V), reading (V),
+    i_true (A); others are ignored. JSON is a list of objects or {"points": [...]}. A point is
+    found by code and cell, and by vclamp within 1 nV and iin within 1 ppm.
+    """
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.rows: list[tuple[Point, Result]] = []
+        for where, row in _record_rows(self.path):
+            v = {c: _number(row[c], f"{where}, column {c!r}", self.path,
+                            integer=c in ("code", "cell")) for c in COLUMNS}
+            try:
+                point = Point(v["vclamp"], v["code"], v["cell"], v["iin"])
+            except ValueError as exc:
+                raise TesterError(self.path, f"{where}: {exc}") from None
+            self.rows.append((point, Result(v["e"], v["reading"], v["i_true"])))
+        if not self.rows:
+            raise TesterError(self.path, "the record holds no points")
+
+    def _lookup(self, p: Point) -> Result:
+        found = {r for q, r in self.rows
+                 if q.code == p.code and q.cell == p.cell
+                 and abs(q.vclamp - p.vclamp) <= 1e-9
+                 and abs(q.iin - p.iin) <= 1e-6 * max(abs(q.iin), abs(p.iin)) + 1e-21}
+        if not found:
+            raise TesterError(self.path, f"the record lacks the point {p.describe()}")
+        if len(found) > 1:
+            raise TesterError(self.path, f"the point {p.describe()} is recorded with "
+                                         f"{len(found)} different results")
+        return found.pop()
+
+    def measure(self, points: Sequence[Point]) -> list[Result]:
+        return [self._lookup(p) for p in points]
+
+
+# --- simulation in ngspice ---------------------------------------------------------------------
+
+# ngspice's words for a failed run or a worthless result; a line with one fails the batch
+_FAULT = re.compile(r"\berror\b|\baborted\b|\bfatal\b|not available|timestep too small|"
+                    r"no such command|is not a valid .* line, ignored|undefined parameter|"
+                    r"unable to open input file|too (few|many) parameters for subcircuit|"
+                    r"^\s*Message: .*(failed to|cannot open|mismatched)", re.IGNORECASE)
+_VALUE = re.compile(r"^\s*(e|r|i|vdd)_(\d+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+_PLOT = re.compile(r"^\s*plot_(\d+)\s+(\S+)\s*$", re.MULTILINE)
+_TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
+# a failed op that ngspice silently replaces by a transient one: its end is no DC solution
+_TRAN_OP = re.compile(r"Transient op started", re.IGNORECASE)
+_NAMES = {"e": "e", "r": "reading", "i": "i_true", "vdd": "v(vdd)"}
+
+
+class NgspiceTester(Tester):
+    """Simulates the macro in ngspice, one deck a batch (of at most `chunk` points).
+
+    The deck includes the corner header (models, .temp, .param vdd, .option seed), the leaf
+    cells netlist, the top subcircuit (netlist/gralp.sp) and the bench fixture
+    (benches/fixture.inc), then for each point sets vclamp, code, cell and iin with
+    alterparam, resets and runs op. With override, `.temp` and `.param vdd` follow the includes,
+    so the same mismatch sample runs at other conditions than the corner. Where temp and vdd are
+    given, the run is checked to have been made at them (ngspice's TEMP and v(vdd)).
+    """
+
+    def __init__(self, header, netlist, workdir, *, temp: float | None = None,
+                 vdd: float | None = None, override: bool = False, top=None, fixture=None,
+                 timeout: float = 300.0, chunk: int = 40, ngspice: str = "ngspice",
+                 name: str = "deck"):
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.top = Path(top or PROJECT_ROOT / "netlist" / "gralp.sp").resolve()
+        self.fixture = Path(fixture or PROJECT_ROOT / "benches" / "fixture.inc").resolve()
+        for path in (self.header, self.netlist, self.top, self.fixture):
+            if not path.is_file():
+                raise TesterError(path, "no such file (included by the tester deck)")
+        if override and (temp is None or vdd is None):
+            raise ValueError("an override needs both temp and vdd")
+        exe = shutil.which(ngspice)
+        if exe is None:
+            raise TesterError(ngspice, "ngspice is not found on PATH")
+        self.ngspice = exe
+        self.workdir = Path(workdir).resolve()
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.temp, self.vdd, self.override = temp, vdd, override
+        self.timeout, self.chunk, self.name = float(timeout), int(chunk), name
+
+    @property
+    def deck_path(self) -> Path:
+        return self.workdir / f"{self.name}.sp"
+
+    @property
+    def log_path(self) -> Path:
+        return self.workdir / f"{self.name}.log"
+
+    def deck(self, points: Sequence[Point]) -> str:
+        """The ngspice deck of one batch."""
+        lines = ["* gralp tester batch",
+                 f'.include "{self.header}"',
+                 f'.include "{self.netlist}"',
+                 f'.include "{self.top}"',
+                 f'.include "{self.fixture}"']
+        if self.override:
+            lines += [f".temp {self.temp!r}", f".param vdd={self.vdd!r}"]
+        lines += [".control", "set numdgt=10", "set num_threads=1"]
+        for k, p in enumerate(points):
+            lines += [f"alterparam vclamp={p.vclamp!r}",
+                      f"alterparam code={p.code}",
+                      f"alterparam cell={p.cell}",
+                      f"alterparam iin={p.iin!r}",
+                      "reset",
+                      "op",
+                      f"let e_{k} = v(pip)-v(vcmd)",
+                      f"let r_{k} = v(outp)-v(outn)",
+                      f"let i_{k} = i(vipip)",
+                      f"let vdd_{k} = v(vdd)",
+                      f"print e_{k} r_{k} i_{k} vdd_{k}",
+                      f"echo plot_{k} $curplot"]
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def measure(self, points: Sequence[Point]) -> list[Result]:
+        points = list(points)
+        results: list[Result] = []
+        for start in range(0, len(points), self.chunk):
+            results += self._run(points[start:start + self.chunk])
+        return results
+
+    def _run(self, points: list[Point]) -> list[Result]:
+        deck, log = self.deck_path, self.log_path
+        deck.write_text(self.deck(points))
+        log.unlink(missing_ok=True)
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        proc = subprocess.Popen([self.ngspice, "-b", deck.name, "-o", log.name],
+                                cwd=self.workdir, env=env, stdin=subprocess.DEVNULL,
+                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                                start_new_session=True)
+        try:
+            stdout, stderr = proc.communicate(timeout=self.timeout)
+        except subprocess.TimeoutExpired:
+            os.killpg(proc.pid, signal.SIGKILL)   # the run's own process group
+            proc.communicate()
+            raise TesterError(deck, f"ngspice timed out after {self.timeout:g} s") from None
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        faults = [line.strip() for line in (text + "\n" + stdout + "\n" + stderr).splitlines()
+                  if _FAULT.search(line)]
+        if proc.returncode != 0:
+            raise TesterError(log, f"ngspice exited with {proc.returncode}"
+                              + (": " + " | ".join(faults[:5]) if faults else ""))
+        if faults:
+            raise TesterError(log, "ngspice printed an error: " + " | ".join(faults[:5]))
+        return self._parse(text, points, log)
+
+    def _parse(self, text: str, points: list[Point], log: Path) -> list[Result]:
+        tran = _TRAN_OP.search(text)
+        if tran:
+            k = len(_PLOT.findall(text[:tran.start()]))
+            where = f"point {k} ({points[k].describe()})" if k < len(points) else "a point"
+            raise TesterError(log, f"the operating point of {where} did not converge: ngspice "
+                                   f"fell back to a transient op, whose end is no DC solution")
+        values: dict[tuple[str, int], str] = {}
+        for name, k, value in _VALUE.findall(text):
+            values.setdefault((name, int(k)), value)
+        plots = dict((int(k), plot) for k, plot in _PLOT.findall(text))
+        results = []
+        for k, p in enumerate(points):
+            got = {}
+            for name in _NAMES:
+                if (name, k) not in values:
+                    raise TesterError(log, f"no value of {_NAMES[name]} for point {k} "
+                                           f"({p.describe()})")
+                raw = values[(name, k)]
+                try:
+                    x = float(raw)
+                except ValueError:
+                    x = math.nan
+                if not math.isfinite(x):
+                    raise TesterError(log, f"{_NAMES[name]} of point {k} ({p.describe()}) "
+                                           f"is not a number: {raw!r}")
+                got[name] = x
+            if self.vdd is not None and abs(got["vdd"] - self.vdd) > 1e-6:
+                raise TesterError(log, f"point {k} ran at vdd {got['vdd']:g} V, the tester is "
+                                       f"set to {self.vdd:g} V")
+            results.append(Result(got["e"], got["r"], got["i"]))
+        if len(set(plots.get(k) for k in range(len(points)))) != len(points) \
+                or None in (plots.get(k) for k in range(len(points))):
+            raise TesterError(log, "the points did not each run their own op")
+        if self.temp is not None:
+            temps = [float(t) for t in _TEMP.findall(text)]
+            if not temps:
+                raise TesterError(log, "ngspice did not report its temperature")
+            wrong = [t for t in temps if abs(t - self.temp) > 1e-6]
+            if wrong:
+                raise TesterError(log, f"ngspice ran at {wrong[0]:g} C, the tester is set to "
+                                       f"{self.temp:g} C")
+        return results

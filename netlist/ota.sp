@@ -1,0 +1,30 @@
+* ota: fully differential folded-cascode OTA around ota_pair.
+*   inp, inn  inputs (inp = vcmd, inn = pip in the clamp)   xp, xn  outputs (xp rises with inp - inn)
+*   fp, fn    folding nodes, brought out for the trim DAC (fp feeds xp, fn feeds xn)
+*   vcmfb     gate of the NMOS sinks, driven by the common-mode feedback
+*   vbp, vbpc PMOS source and cascode bias    vbnc  NMOS cascode bias
+.include wires.sp
+.subckt ota inp inn xp xn fp fn vcmfb vbp vbpc vbnc vdd vss
+* tail: 80 uA, 40x the 2 uA PMOS reference (4u/4u) of bias; L = 4u for output resistance
+* (common-mode and supply rejection) and matching; Vsd ~ 0.35-0.7 V left at ss 0 C 3.0 V.
+XMT tail vbp vdd vdd sg13_hv_pmos w=160u l=4u ng=8
+* input pair: inn's drain feeds fp (so xp falls when pip rises), inp's drain feeds fn
+Xpair fn fp inp inn tail ota_pair
+* NMOS sinks: 48 uA each (40 uA of the pair + 8 uA of the output branch), gate from the CMFB
+* diode (4u/4u at 4 uA), hence 12x: 48u/4u. Long L for low gm (their noise and mismatch refer
+* to the input divided by gm_pair) and area (current mismatch ~0.3%, ~0.2 mV at the input).
+XMSP fp vcmfb vss vss sg13_hv_nmos w=46u l=4u ng=2
+XMSN fn vcmfb vss vss sg13_hv_nmos w=46u l=4u ng=2
+* NMOS cascodes: 8 uA, 10u/1u: Vgs ~ 0.73 V at tt, so vbnc ~ 1.2 V holds the folding nodes
+* near 0.45-0.5 V (room for the trim DAC's sinks below them, and for xn down to 0.65 V).
+XMCP xp vbnc fp vss sg13_hv_nmos w=10u l=1u ng=2
+XMCN xn vbnc fn vss sg13_hv_nmos w=10u l=1u ng=2
+* PMOS cascodes: 8 uA, 20u/1u, moderate inversion; with the sources keep xp up to vdd - 0.5 V
+XMQP xp vbpc qp vdd sg13_hv_pmos w=20u l=1u ng=2
+XMQN xn vbpc qn vdd sg13_hv_pmos w=20u l=1u ng=2
+* PMOS top sources: 8 uA, 4x the reference (16u/4u), same density as the reference
+XMPP qp vbp vdd vdd sg13_hv_pmos w=16u l=4u ng=2
+XMPN qn vbp vdd vdd sg13_hv_pmos w=16u l=4u ng=2
+* estimated wire loads of this block's nets (netlist/wires.sp)
+Xw tail fp fn qp qn xp xn vss wires_ota
+.ends ota

@@ -1,0 +1,5 @@
+* Header for the tester plumbing tests: no kit models; the conditions of a cold, low-supply
+* corner, so that the trim at 27 C and 3.3 V is an override of both.
+.temp 0
+.param vdd=3.0
+.option seed=11

@@ -1,0 +1,300 @@
+"""The NgspiceTester's plumbing against a stand-in gralp (tests/cases/standin_gralp.sp) on the
+real bench fixture, and the sign-off command lines end to end on it. ngspice must be on PATH."""
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gralp.readout import current
+from gralp.record import load_record
+from gralp.tester import NgspiceTester, Point, TesterError
+from gralp.trim import trim
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+HEADER = CASES / "standin_header.inc"      # .temp 0, vdd 3.0, seed 11
+HEADER_27 = CASES / "standin_header_27.inc"  # .temp 27, vdd 3.3, seed 11
+NETLIST = CASES / "empty_netlist.sp"
+TOP = CASES / "standin_gralp.sp"
+# the stand-in's constants; e also holds a mismatch draw of 1 nV sigma
+E0, STEP, TC, KV, DCM = 1.3e-3, 0.18e-3, 10e-6, 1e-3, 0.2
+MM = 1e-8
+NVT = {+1: 0.038, -1: 0.034}
+IS = {+1: 1e-16, -1: 3e-16}
+
+
+@pytest.fixture(autouse=True)
+def ngspice_on_path():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH: the plumbing tests cannot run")
+
+
+def standin_e(code, temp, vdd):
+    return E0 + TC * (temp - 27) + KV * (vdd - 3.3) - STEP * (code - 32)
+
+
+def standin_reading(i, e):
+    s = 1 if i > 0 else -1
+    return 2 * (s * NVT[s] * math.log(abs(i) / IS[s]) + e - DCM)
+
+
+def standin_tester(tmp_path, **kw):
+    kw.setdefault("top", TOP)
+    return NgspiceTester(HEADER, NETLIST, tmp_path, **kw)
+
+
+POINTS = [Point(0.1, 39, 1), Point(-0.1, 0, 1), Point(0.0, 63, 1), Point(0.05, 32, 2),
+          Point(0.0, 36, 0, 1e-10), Point(-0.1, 36, 0, -1e-8), Point(0.1, 7, 0, 1e-7),
+          Point(0.1, 7, 0, -1e-11)]
+
+
+def check(points, results, temp, vdd):
+    for p, r in zip(points, results):
+        assert r.e == pytest.approx(standin_e(p.code, temp, vdd), abs=MM), p
+        e = r.e
+        if p.cell == 1:   # 1 GOhm to the bath, the bath 100 Ohm to 1.5 V
+            i = (p.vclamp + e) / (1e9 + 100)
+        elif p.cell == 2:   # 5 MOhm + 120 MOhm to the bath at DC
+            i = (p.vclamp + e) / (125e6 + 100)
+        else:   # the source and 1 GOhm to vcmd
+            i = p.iin + e / 1e9
+        assert r.i_true == pytest.approx(i, rel=1e-8), p
+        assert r.reading == pytest.approx(standin_reading(r.i_true, r.e), rel=1e-9, abs=1e-9), p
+
+
+def test_corner_conditions(tmp_path):
+    results = standin_tester(tmp_path, temp=0.0, vdd=3.0).measure(POINTS)
+    check(POINTS, results, 0.0, 3.0)
+    deck = (tmp_path / "deck.sp").read_text()
+    assert ".temp" not in deck and "set numdgt=10" in deck
+
+
+def test_override_of_temperature_and_supply(tmp_path):
+    results = standin_tester(tmp_path, temp=27.0, vdd=3.3, override=True).measure(POINTS)
+    check(POINTS, results, 27.0, 3.3)
+    lines = (tmp_path / "deck.sp").read_text().splitlines()
+    includes = [k for k, line in enumerate(lines) if line.startswith(".include")]
+    assert lines[includes[-1] + 1:includes[-1] + 3] == [".temp 27.0", ".param vdd=3.3"]
+
+
+def test_override_keeps_the_mismatch_sample(tmp_path):
+    # the cold header overridden to 27 C and 3.3 V gives the 27 C header's results exactly
+    at27 = NgspiceTester(HEADER_27, NETLIST, tmp_path, top=TOP, temp=27.0, vdd=3.3)
+    cold = standin_tester(tmp_path, temp=27.0, vdd=3.3, override=True)
+    a, b = at27.measure(POINTS), cold.measure(POINTS)
+    assert a == b
+    draw = a[0].e - standin_e(POINTS[0].code, 27.0, 3.3)
+    assert 1e-12 < abs(draw) < MM
+    # another seed draws another sample
+    other = tmp_path / "seed12.inc"
+    other.write_text(HEADER_27.read_text().replace("seed=11", "seed=12"))
+    c = NgspiceTester(other, NETLIST, tmp_path, top=TOP, temp=27.0, vdd=3.3).measure(POINTS)
+    assert abs(c[0].e - a[0].e) > 1e-12
+
+
+def test_deck_includes_in_order(tmp_path):
+    t = standin_tester(tmp_path)
+    lines = t.deck(POINTS[:1]).splitlines()
+    assert lines[0] == "* gralp tester batch"
+    assert lines[1:5] == [f'.include "{HEADER}"', f'.include "{NETLIST}"', f'.include "{TOP}"',
+                          f'.include "{ROOT / "benches" / "fixture.inc"}"']
+
+
+def test_batches_in_chunks(tmp_path):
+    whole = standin_tester(tmp_path / "a").measure(POINTS)
+    chunked = standin_tester(tmp_path / "b", chunk=3).measure(POINTS)
+    assert chunked == whole
+
+
+def test_conditions_not_met(tmp_path):
+    # the header runs at 0 C and 3.0 V: a tester set to 27 C without override must refuse it
+    with pytest.raises(TesterError, match="ran at 0 C"):
+        standin_tester(tmp_path, temp=27.0).measure(POINTS[:1])
+    with pytest.raises(TesterError, match="ran at vdd 3 V"):
+        standin_tester(tmp_path, vdd=3.3).measure(POINTS[:1])
+
+
+def test_trim_on_the_standin(tmp_path):
+    rec = trim(standin_tester(tmp_path, temp=0.0, vdd=3.0), 0.0, 3.0)
+    # e(c) = 0.73 mV - 0.18 mV (c - 32): zero at 36.06
+    assert rec.code == 36
+    assert rec.m_v == pytest.approx(0.73e-3 - 4 * STEP, abs=MM)
+    assert rec.pos.nvt_v == pytest.approx(NVT[+1], rel=1e-8)
+    assert rec.neg.nvt_v == pytest.approx(NVT[-1], rel=1e-8)
+    e = standin_e(36, 0.0, 3.0)
+    assert rec.pos.is_a == pytest.approx(IS[+1] * math.exp(-(e - DCM) / NVT[+1]), rel=1e-6)
+    assert rec.neg.is_a == pytest.approx(IS[-1] * math.exp((e - DCM) / NVT[-1]), rel=1e-6)
+
+
+# --- failures: no partial results -----------------------------------------------------------
+
+def test_nonzero_exit(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(f'.include "{TOP}"\n.include "{tmp_path / "absent.inc"}"\n')
+    with pytest.raises(TesterError, match="exited with 1.*absent.inc"):
+        standin_tester(tmp_path, top=top).measure(POINTS)
+
+
+def test_op_that_fails(tmp_path):
+    # a node with no solution: ngspice reports the op aborted
+    top = tmp_path / "top.sp"
+    top.write_text(TOP.read_text() + "Bbad bad 0 I = v(bad) > 0.5 ? 1m : -1m\n")
+    with pytest.raises(TesterError, match="exited|error"):
+        standin_tester(tmp_path, top=top).measure(POINTS[:2])
+
+
+def test_op_by_transient_fallback(tmp_path):
+    # with cell 2, a current source into a capacitor alone: no DC solution, and ngspice's
+    # transient op "finishes successfully"
+    top = tmp_path / "top.sp"
+    top.write_text(TOP.read_text() + "Ifl 0 fl 1m\nBfl fl 0 I = {cell==2 ? 0 : 1} * v(fl)\n"
+                   "Cfl fl 0 1p\n")
+    with pytest.raises(TesterError, match=r"point 3 \(Vclamp \+50.0 mV, code 32, cell 2.*"
+                                          r"transient op"):
+        standin_tester(tmp_path, top=top).measure(POINTS[:5])
+
+
+def fake_ngspice(tmp_path, body):
+    """An executable that stands for ngspice: called as NAME -b deck.sp -o deck.log."""
+    exe = tmp_path / "fake_ngspice"
+    exe.write_text("#!/bin/sh\n" + body + "\n")
+    exe.chmod(0o755)
+    return str(exe)
+
+
+def test_printed_error_with_zero_exit(tmp_path):
+    exe = fake_ngspice(tmp_path, 'echo "Error: no such vector v(pip)" > "$4"; exit 0')
+    with pytest.raises(TesterError, match="printed an error: Error: no such vector"):
+        standin_tester(tmp_path, ngspice=exe).measure(POINTS[:1])
+
+
+def test_missing_value(tmp_path):
+    exe = fake_ngspice(tmp_path, 'printf "e_0 = 1e-4\\nr_0 = 0.5\\nvdd_0 = 3\\nplot_0 op1\\n"'
+                                 ' > "$4"')
+    with pytest.raises(TesterError, match="no value of i_true for point 0"):
+        standin_tester(tmp_path, ngspice=exe).measure(POINTS[:1])
+
+
+def test_value_not_a_number(tmp_path):
+    exe = fake_ngspice(tmp_path, 'printf "e_0 = 1e-4\\nr_0 = nan\\ni_0 = 1e-10\\nvdd_0 = 3\\n'
+                                 'plot_0 op1\\n" > "$4"')
+    with pytest.raises(TesterError, match="reading of point 0 .* is not a number: 'nan'"):
+        standin_tester(tmp_path, ngspice=exe).measure(POINTS[:1])
+
+
+def test_same_op_for_two_points(tmp_path):
+    exe = fake_ngspice(tmp_path, 'printf "e_0 = 1\\nr_0 = 1\\ni_0 = 1\\nvdd_0 = 3\\nplot_0 op1\\n'
+                                 'e_1 = 1\\nr_1 = 1\\ni_1 = 1\\nvdd_1 = 3\\nplot_1 op1\\n" > "$4"')
+    with pytest.raises(TesterError, match="did not each run their own op"):
+        standin_tester(tmp_path, ngspice=exe).measure(POINTS[:2])
+
+
+def test_timeout(tmp_path):
+    exe = fake_ngspice(tmp_path, "sleep 30")
+    with pytest.raises(TesterError, match="timed out after 1 s"):
+        standin_tester(tmp_path, ngspice=exe, timeout=1).measure(POINTS[:1])
+
+
+def test_missing_include_file(tmp_path):
+    with pytest.raises(TesterError, match="no such file"):
+        NgspiceTester(tmp_path / "absent.inc", NETLIST, tmp_path, top=TOP)
+
+
+def test_ngspice_not_found(tmp_path):
+    with pytest.raises(TesterError, match="not found on PATH"):
+        standin_tester(tmp_path, ngspice="no-such-ngspice-here")
+
+
+# --- the command lines on the stand-in ---------------------------------------------------------
+
+def signoff_env(tmp_path):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    env.update(SIGNOFF_HEADER=str(HEADER), SIGNOFF_NETLIST=str(NETLIST),
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="ss", SIGNOFF_VDD="3.0",
+               SIGNOFF_TEMP="0", SIGNOFF_SEED="11")
+    return env
+
+
+def run(module, tmp_path, *args, env=None):
+    proc = subprocess.run([sys.executable, "-m", module, "--top", str(TOP), *args], cwd=ROOT,
+                          env=env or signoff_env(tmp_path), capture_output=True, text=True,
+                          timeout=300)
+    figures = {}
+    for line in proc.stdout.splitlines():
+        if "=" in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return proc, figures
+
+
+def test_trim_command(tmp_path):
+    proc, fig = run("gralp.trim", tmp_path, "--out", str(tmp_path / "t27"), "--temp", "27",
+                    "--vdd", "3.3")
+    assert proc.returncode == 0, proc.stderr
+    assert fig["code"] == 39   # e(c) = 1.3 mV - 0.18 mV (c - 32) at 27 C, 3.3 V
+    assert fig["m_mv"] == pytest.approx(0.04, abs=1e-5)
+    assert fig["n_pos"] == pytest.approx(0.038 / (1.380649e-23 * 300.15 / 1.602176634e-19),
+                                         rel=1e-5)
+    rec = load_record(tmp_path / "t27" / "trim.json")
+    assert rec.code == 39 and rec.conditions["override"] is True
+    assert rec.conditions["corner"] == "ss"
+    proc, fig = run("gralp.trim", tmp_path)
+    assert proc.returncode == 0, proc.stderr
+    assert fig["code"] == 36   # at the corner: 0 C, 3.0 V
+    assert (tmp_path / "trim.json").is_file() and (tmp_path / "trim_points.csv").is_file()
+
+
+def test_offset_command(tmp_path):
+    proc, fig = run("gralp.offset", tmp_path)
+    assert proc.returncode == 0, proc.stderr
+    assert all("=" not in line or line.count(" = ") == 1 for line in proc.stdout.splitlines())
+    assert fig["code"] == 39                           # trimmed at 27 C, 3.3 V
+    assert fig["trimmed_mv"] == pytest.approx(0.53, abs=1e-5)   # |0.73 - 7 x 0.18| at 0 C
+    assert fig["untrimmed_mv"] == pytest.approx(0.73, abs=1e-5)
+    assert fig["untrimmed0_mv"] == pytest.approx(0.73, abs=1e-5)
+    assert fig["e100n_mv"] == pytest.approx(0.53, abs=1e-5)
+    assert load_record(tmp_path / "trim.json").conditions["temp_c"] == 27.0
+    assert (tmp_path / "offset_points.csv").is_file()
+
+
+def test_function_command(tmp_path):
+    env = signoff_env(tmp_path)
+    env["SIGNOFF_SEED"] = ""   # a run without a mismatch sample
+    proc, fig = run("gralp.function", tmp_path, env=env)
+    assert proc.returncode == 0, proc.stderr
+    assert fig["code"] == 36
+    # the stand-in follows the law exactly: the decoded current is the true one
+    assert fig["reading_err_pct"] < 1e-4
+    rec = load_record(tmp_path / "trim.json")
+    assert rec.conditions["seed"] is None and rec.conditions["corner"] == "ss"
+    rows = np.genfromtxt(tmp_path / "function_points.csv", delimiter=",", names=True,
+                         dtype=None, encoding=None)
+    read = rows[rows["stage"] == "read"]
+    assert len(read) == 102
+    assert np.allclose(current(read["reading"], rec), read["i_true"], rtol=1e-6, atol=0)
+
+
+def test_missing_environment(tmp_path):
+    env = signoff_env(tmp_path)
+    del env["SIGNOFF_HEADER"]
+    proc, fig = run("gralp.offset", tmp_path, env=env)
+    assert proc.returncode == 1 and proc.stdout == ""
+    assert "SIGNOFF_HEADER is not set" in proc.stderr
+    assert not (tmp_path / "trim.json").exists()
+
+
+def test_failed_simulation_exits_nonzero(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(TOP.read_text() + "Bbad bad 0 I = v(bad) > 0.5 ? 1m : -1m\n")
+    proc = subprocess.run([sys.executable, "-m", "gralp.function", "--top", str(top)], cwd=ROOT,
+                          env=signoff_env(tmp_path), capture_output=True, text=True,
+                          timeout=300)
+    assert proc.returncode == 1 and proc.stdout == ""
+    assert "gralp.function: error:" in proc.stderr
+    assert not (tmp_path / "trim.json").exists()
+    assert not (tmp_path / "function_points.csv").exists()
