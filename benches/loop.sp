@@ -13,15 +13,18 @@ Gralp loop stability: clamp-loop and common-mode-loop phase margins by Tian's do
 * crossings are printed beside it.
 *
 * Operating points: from scratch, ngspice's homotopies do not reliably converge at 10 pA or at
-* 0 (at tt, -10 pA and 0 ended in the transient fallback, unsettled, pip 0.2 V off vcmd). So,
-* as in the conformity bench, a DC sweep of the tester's source steps down from 100 nA, each
-* point starting from the last; xp and outn (= xn at DC) of the wanted points are then held
-* through 1e18 H while the probe's ac runs solve their own operating point. The inductors are
-* open at every frequency of the sweeps (6e16 Ohm at 10 mHz); the held and free operating
-* points give the same margin at +100 nA, where both converge. Before the ac runs each point is
-* checked: the held wires may carry at most 80 nA (1% of an output branch), the true current in
-* the pip wire must be within 2% (+0.1 pA) of the target and pip within 2 mV of vcmd; a point
-* that fails gives margins of -180 and counts in op_bad.
+* 0 (at tt, -10 pA and 0 ended in the transient fallback, unsettled, pip 0.2 V off vcmd). So a
+* DC sweep of the source steps from +-100 nA to +-10 pA, each point starting from the last, and
+* xp, outn (= xn at DC) and pip are then held at the sweep's values through 1e18 H while the
+* probe's ac runs solve their own operating point; the inductors are open at every frequency of
+* the sweeps (6e16 Ohm at 10 mHz), and the held and free operating points give the same margin
+* at +100 nA, where both converge. At 0 no sweep gets there (its last step fails), so xp alone
+* is held, at the value that a regula falsi (Illinois) finds for the hold to carry under 20 nA
+* (0.25% of an output branch's 8 uA). A held point is the circuit's own operating point when
+* its holds carry nothing, so each is checked: xp and outn holds under 40 nA, the pip hold under
+* 1% of I + 1 pA, pip within 2 mV of vcmd, and the CMFB sense node within 1 mV of the outputs'
+* mean (KCL of the sense resistors, which an unsettled point breaks); a point that fails gives
+* margins of -180 and counts in op_bad.
 * Every figure comes from this run: a loop with no crossing of |T| = 1 reads a margin of
 * -180 deg and a crossover of 0 Hz.
 .include ../netlist/gralp.sp
@@ -47,22 +50,17 @@ Vdd vdd 0 {vdd}
 Xdut vdd 0 vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5 xp xpl vcmfb vcmfbo
 + gralp_core
 
-* the tester's source (as in the conformity bench): I = sg x 1 pA x (10^v(swc) - 10^v(zr)),
-* swept in v(swc) from 5 (100 nA) down; with zr = -3 it is 10 pA at v(swc) = 1 (less 1 fA) and
-* exactly 0 at v(swc) = -3. The fixture's own source iin stays at 0.
-Vsw swc 0 5
-Vzr zr 0 -3
-Vsg sg 0 1
-Bsrc pcell vcmd I=v(sg)*1e-12*(pow(10, v(swc)) - pow(10, v(zr)))
-
-* DC holds of the operating point found by the sweep: open (1e30 Ohm) during the sweep, 1 Ohm
-* while the probe runs; 1e18 H keeps them out of every ac run
-Vhp hp 0 0
+* DC holds of xp, outn and pip: sources set by the control block below, through 1 Ohm (1e30,
+* open, until the control block closes them) and 1e18 H, which keeps them out of every ac run
+Vhp hp 0 1.5
 Rhp hp hp1 1e30
 Lhp hp1 xp 1e18
-Vhn hn 0 0
+Vhn hn 0 1.5
 Rhn hn hn1 1e30
 Lhn hn1 outn 1e18
+Vhi hi 0 1.5
+Rhi hi hi1 1e30
+Lhi hi1 pip 1e18
 
 * clamp-loop probe: xp (OTA side, the driver) to xpl (logel's pin, the load)
 Vpx xpl xp dc 0 ac 0
@@ -115,50 +113,115 @@ Cm2 cm2 bath 228p
 * 40 points a decade from 10 mHz (below the feedback pole at 10 pA, a few Hz) to 1 GHz
 set lp_ac = "dec 40 0.01 1g"
 
-* continuation with the holds open: + sign from 100 nA through 10 pA to 0, - sign to -10 pA
-alter vsg dc = 1
-dc vsw 5 -3 -0.25
+* continuation from +-100 nA to +-10 pA, 100 steps, holds open
+dc iin 1e-7 1e-11 -9.999e-10
 let hx = v(xp)
 let hn = v(outn)
+let hi = v(pip)
 set pla = $curplot
-alter vsg dc = -1
-dc vsw 5 1 -0.25
+reset
+dc iin -1e-7 -1e-11 9.999e-10
 let hx = v(xp)
 let hn = v(outn)
+let hi = v(pip)
 set plb = $curplot
 
-* the points: name, sign, v(swc), sweep and index in it (0.25 a step from 5), probes to run
+* the points: name, current, sweep and its index (-1: none, the search instead), the search's
+* start (xp - vcmd), probes to run
 set c_name = ( "100n_pos" "10p_pos" "0" "100n_neg" "10p_neg" )
+set c_i = ( 1e-7 1e-11 0 -1e-7 -1e-11 )
+set c_pl = ( $pla $pla $pla $plb $plb )
+set c_ix = ( 0 100 -1 0 100 )
+set c_x0 = ( 0.49 0.25 -0.15 -0.49 -0.25 )
+set c_clamp = ( 1 1 0 1 1 )
+set c_cm = ( 1 0 1 1 0 )
 * unit suffixes of the printed names
 set _deg = "_deg"
 set _hz = "_hz"
 set _a = "_a"
-set c_sg = ( 1 1 1 -1 -1 )
-set c_v = ( 5 1 -3 5 1 )
-set c_pl = ( $pla $pla $pla $plb $plb )
-set c_ix = ( 0 16 32 0 16 )
-set c_clamp = ( 1 1 0 1 1 )
-set c_cm = ( 1 0 1 1 0 )
 set opbad = 0
-alter rhp = 1
-alter rhn = 1
+setplot new
+set wp = $curplot
 foreach k 1 2 3 4 5
   set cn = "$c_name[$k]"
-  set pl = $c_pl[$k]
-  set ix = $c_ix[$k]
-  alter vsg dc = $c_sg[$k]
-  alter vsw dc = $c_v[$k]
-  alter vhp dc = {$pl}.hx[$ix]
-  alter vhn dc = {$pl}.hn[$ix]
+  if $c_ix[$k] > -0.5
+    * the sweep's point, held
+    set pl = $c_pl[$k]
+    set ix = $c_ix[$k]
+    reset
+    alter iin dc = $c_i[$k]
+    alter vhp dc = {$pl}.hx[$ix]
+    alter vhn dc = {$pl}.hn[$ix]
+    alter vhi dc = {$pl}.hi[$ix]
+    alter rhp = 1
+    alter rhn = 1
+    alter rhi = 1
+    op
+    set po = $curplot
+  else
+    * xp such that its hold carries nothing; the hold's current falls as xp rises. Steps of
+    * 0.1 V from the start until the root is bracketed, then regula falsi (Illinois' variant).
+    * Each op starts from a reset circuit. The search's vectors live in the plot wp; each op's
+    * hold current is read from its own plot.
+    setplot $wp
+    let xx = 1.5 + $c_x0[$k]
+    let xa = 0
+    let xb = 0
+    let fa = 0
+    let fb = 0
+    let hasa = 0
+    let hasb = 0
+    let side = 0
+    let nit = 0
+    let done = 0
+    while done < 0.5
+      reset
+      alter iin dc = $c_i[$k]
+      alter vhp dc = xx
+      alter rhp = 1
+      op
+      set po = $curplot
+      setplot $wp
+      let fx = {$po}.vhp#branch
+      if fx > 0
+        if side > 0.5 and hasb > 0.5
+          let fb = fb/2
+        end
+        let xa = xx
+        let fa = fx
+        let hasa = 1
+        let side = 1
+      else
+        if side < -0.5 and hasa > 0.5
+          let fa = fa/2
+        end
+        let xb = xx
+        let fb = fx
+        let hasb = 1
+        let side = -1
+      end
+      let nit = nit + 1
+      if abs(fx) < 20e-9 or nit > 29
+        let done = 1
+      else
+        if hasa > 0.5 and hasb > 0.5
+          let xx = (xa*fb - xb*fa)/(fb - fa)
+        else
+          let xx = xx + 0.1*side
+        end
+      end
+    end
+  end
+
   * the held point against the clamp's
-  op
-  let itgt = $c_sg[$k]*1e-12*(10^($c_v[$k]) - 10^(-3))
+  setplot $po
   let itrue = i(vipip)
+  let cmerr = v(xdut.xcmfb.sense) - (v(xp) + v(xdut.xn))/2
   let opok = 1
-  if abs(i(vhp)) > 80e-9 or abs(i(vhn)) > 80e-9
+  if abs(i(vhp)) > 40e-9 or abs(i(vhn)) > 40e-9 or abs(v(pip) - v(vcmd)) > 2e-3 or abs(cmerr) > 1e-3
     let opok = 0
   end
-  if abs(itrue - itgt) > 0.02*abs(itgt) + 1e-13 or abs(v(pip) - v(vcmd)) > 2e-3
+  if abs(i(vhi)) > 0.01*abs($c_i[$k]) + 1e-12
     let opok = 0
   end
   echo "i_$cn$_a = $&itrue"
@@ -203,7 +266,6 @@ foreach k 1 2 3 4 5
   end
 end
 echo "op_bad = $opbad"
-
 * each row: the worse sign (the worst point for the common-mode loop) and its crossover
 if $pmx_10p_pos <= $pmx_10p_neg
   echo "pm_10p_deg = $pmx_10p_pos"

@@ -25,8 +25,10 @@
 *   lp_ncross  number of crossings
 *   lp_pm1     deg, the margin at the first (lowest) crossing, and lp_fc1 its frequency
 *   lp_t0      |T| at the sweep's first point
-* A sweep with no crossing, with |T| < 1 at its first point or |T| >= 1 at its last, gives
-* margins of -180 and crossovers of 0, so that no earlier run's value can stand in for this one.
+* A sweep with no crossing, with |T| < 1 at its first point or |T| >= 1 at its last, or with
+* T not positive at its first point (|phase| >= 90 deg: positive feedback, or a wrong probe
+* orientation), gives margins of -180 and crossovers of 0, so that no earlier run's value can
+* stand in for this one.
 
 * voltage injection
 alter $lp_i acmag = 0
@@ -78,7 +80,7 @@ while lp_k < lp_len
   end
   let lp_k = lp_k + 1
 end
-if lp_ncross < 0.5 or lp_t0 < 1 or lp_mag[lp_len - 1] >= 1
+if lp_ncross < 0.5 or lp_t0 < 1 or lp_mag[lp_len - 1] >= 1 or abs(lp_ph[0]) >= 90
   let lp_pm = -180
   let lp_fc = 0
   let lp_pm1 = -180

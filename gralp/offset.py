@@ -3,13 +3,14 @@
 The trim (search, fit) runs at 27 C and 3.3 V on the corner's mismatch sample (the same
 header, with .temp and .param vdd overridden); then at the corner's own conditions, at DC:
 
-    trimmed_mv    worst |e| over Vclamp -100, 0, +100 mV on cell models 1 and 2, trimmed code
-                  (row offset, max 1.0 mV)
+    trimmed_mv    worst |e| over Vclamp -100, 0, +100 mV, trimmed code, on cell models 1 and 2
+                  and at I = +-100 nA (cell 0): the specification holds the pipette error across
+                  the current range (row offset, max 1.0 mV)
+    cells_mv      the same on the two cell models alone (the plan's first definition)
     untrimmed_mv  (e(+100 mV) + e(-100 mV)) / 2 on cell model 1 at code 32, signed
                   (row offset_untrimmed, the sigma over the samples)
     untrimmed0_mv e(0) on cell model 1 at code 32, signed
     e100n_mv      worst |e| at I = +-100 nA (cell 0) over the three Vclamps, trimmed code
-                  (printed, not judged)
 
     python3 -m gralp.offset [--out DIR]
 """
@@ -38,6 +39,7 @@ class Offset:
     record: TrimRecord
     trimmed_v: float
     trimmed_at: Point
+    cells_v: float
     untrimmed_v: float
     untrimmed0_v: float
     e100n_v: float
@@ -70,9 +72,11 @@ def offset(trim_tester: Tester, corner_tester: Tester,
     tp, up, ep = trimmed_points(record.code), untrimmed_points(), e100n_points(record.code)
     results = corner_tester.measure(tp + up + ep)
     tr, ur, er = results[:len(tp)], results[len(tp):len(tp) + len(up)], results[len(tp) + len(up):]
-    trimmed_v, trimmed_at = worst_e(tp, tr)
+    cells_v, _ = worst_e(tp, tr)
     e100n_v, e100n_at = worst_e(ep, er)
+    trimmed_v, trimmed_at = worst_e(tp + ep, tr + er)
     return Offset(record=record, trimmed_v=abs(trimmed_v), trimmed_at=trimmed_at,
+                  cells_v=abs(cells_v),
                   untrimmed_v=(ur[0].e + ur[1].e) / 2, untrimmed0_v=ur[2].e,
                   e100n_v=abs(e100n_v), e100n_at=e100n_at)
 
@@ -101,6 +105,7 @@ def main(argv=None) -> int:
         benchio.figure("trim_m_mv", o.record.m_v * 1e3)
         benchio.figure("trimmed_mv", o.trimmed_v * 1e3)
         print(f"trimmed worst at {o.trimmed_at.describe()}")
+        benchio.figure("cells_mv", o.cells_v * 1e3)
         benchio.figure("untrimmed_mv", o.untrimmed_v * 1e3)
         benchio.figure("untrimmed0_mv", o.untrimmed0_v * 1e3)
         benchio.figure("e100n_mv", o.e100n_v * 1e3)

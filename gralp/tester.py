@@ -201,7 +201,8 @@ _FAULT = re.compile(r"\berror\b|\baborted\b|\bfatal\b|not available|timestep too
                     r"no such command|is not a valid .* line, ignored|undefined parameter|"
                     r"unable to open input file|too (few|many) parameters for subcircuit|"
                     r"^\s*Message: .*(failed to|cannot open|mismatched)", re.IGNORECASE)
-_VALUE = re.compile(r"^\s*(e|r|i|vdd)_(\d+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+_VALUE = re.compile(r"^\s*(e|r|i|vdd|eh)_(\d+)\s*=\s*(\S+)", re.MULTILINE)
+_MARK = re.compile(r"^\s*grp_start_(\d+)\s*$", re.MULTILINE)
 _PLOT = re.compile(r"^\s*plot_(\d+)\s+(\S+)\s*$", re.MULTILINE)
 _TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 # a failed op that ngspice silently replaces by a transient one: its end is no DC solution
@@ -209,13 +210,56 @@ _TRAN_OP = re.compile(r"Transient op started", re.IGNORECASE)
 _NAMES = {"e": "e", "r": "reading", "i": "i_true", "vdd": "v(vdd)"}
 
 
+VBATH = 1.5          # V, the fixture's bath; the command source is VBATH + vclamp
+SWEEP_STEP = 0.001    # V, the step of the command sweeps
+LEAD = 10             # steps of each sweep below its lowest point, not reported
+DEAD_ZONE_V = 0.02    # V, |Vclamp| below which a cell-model point is read after a wait
+WAIT_S = 1.0          # s, the tester's wait at a dead-zone point
+DZ_START_V = 0.02     # V, the dead-zone transient starts from the operating point this far above
+SETTLED_V = 50e-6     # V, the most that e may still move over the second half of the wait
+
+
+def sweep_groups(points: Sequence[Point]) -> list[tuple[int, list[Point]]]:
+    """Runs of consecutive points that differ only in vclamp, on the sweep's 1 mV grid and on
+    the same side of Vclamp 0 (with a cell model, a sweep across it would cross the dead zone).
+
+    Each group is one DC sweep of the command source, from LEAD steps below its lowest Vclamp to
+    its highest, so that every reported point is solved by Newton from its neighbour's solution:
+    near I = 0 (cell model 1 at Vclamp 0, the dead zone) an operating point solved from rest is
+    ill-conditioned, and at some codes ngspice reaches the sweep's first point only through its
+    transient fallback. That first point is a lead-in and is never reported.
+    """
+    groups: list[tuple[int, list[Point]]] = []
+    for k, p in enumerate(points):
+        if groups and not dead_zone(p) and not dead_zone(groups[-1][1][0]):
+            group = groups[-1][1]
+            q = group[0]
+            steps = (p.vclamp - q.vclamp) / SWEEP_STEP
+            if (p.code, p.cell, p.iin) == (q.code, q.cell, q.iin) \
+                    and abs(steps - round(steps)) < 1e-6 \
+                    and (p.vclamp > 0) == (q.vclamp > 0) \
+                    and all(abs(p.vclamp - r.vclamp) > 1e-12 for r in group):
+                group.append(p)
+                continue
+        groups.append((k, [p]))
+    return groups
+
+
+def dead_zone(p: Point) -> bool:
+    """A point whose cell draws almost no current (a cell model near Vclamp 0): both elements
+    are nearly off, and neither an operating point from rest, nor a sweep of Vclamp, nor a
+    homotopy of the current converged there on this macro (on the element MN's side, below
+    ~1 pA); the point is read as a tester reads it, after a wait (see NgspiceTester.deck)."""
+    return p.cell in (1, 2) and abs(p.vclamp) < DEAD_ZONE_V
+
+
 class NgspiceTester(Tester):
     """Simulates the macro in ngspice, one deck a batch (of at most `chunk` points).
 
     The deck includes the corner header (models, .temp, .param vdd, .option seed), the leaf
     cells netlist, the top subcircuit (netlist/gralp.sp) and the bench fixture
-    (benches/fixture.inc), then for each point sets vclamp, code, cell and iin with
-    alterparam, resets and runs op. With override, `.temp` and `.param vdd` follow the includes,
+    (benches/fixture.inc), then for each group of points (sweep_groups) sets code, cell and iin
+    with alterparam, resets and sweeps the command source over the group's Vclamps. With override, `.temp` and `.param vdd` follow the includes,
     so the same mismatch sample runs at other conditions than the corner. Where temp and vdd are
     given, the run is checked to have been made at them (ngspice's TEMP and v(vdd)).
     """
@@ -251,7 +295,16 @@ class NgspiceTester(Tester):
         return self.workdir / f"{self.name}.log"
 
     def deck(self, points: Sequence[Point]) -> str:
-        """The ngspice deck of one batch."""
+        """The ngspice deck of one batch: one DC sweep a group.
+
+        A group of ordinary points is a sweep of the command source (sweep_groups). A dead-zone
+        point is what a tester reads after its wait: from the operating point DZ_START_V above
+        the point's Vclamp (20 pA through the cell model: it converges), the command steps to
+        the point's Vclamp in 10 us at 1 ms and the transient runs to WAIT_S, whose last point
+        is taken; e at half the wait is kept too, and a point whose e still moved by more than
+        SETTLED_V over the second half fails (the null relaxes over ~1 s there, and no operating
+        point converges).
+        """
         lines = ["* gralp tester batch",
                  f'.include "{self.header}"',
                  f'.include "{self.netlist}"',
@@ -260,19 +313,52 @@ class NgspiceTester(Tester):
         if self.override:
             lines += [f".temp {self.temp!r}", f".param vdd={self.vdd!r}"]
         lines += [".control", "set numdgt=10", "set num_threads=1"]
-        for k, p in enumerate(points):
-            lines += [f"alterparam vclamp={p.vclamp!r}",
+        for first, group in sweep_groups(points):
+            p = group[0]
+            lines += [f"echo grp_start_{first}"]
+            if dead_zone(p):
+                k = first
+                v0, v1 = VBATH + p.vclamp + DZ_START_V, VBATH + p.vclamp
+                lines += [f"alterparam vclamp={p.vclamp + DZ_START_V!r}",
+                          f"alterparam code={p.code}",
+                          f"alterparam cell={p.cell}",
+                          f"alterparam iin={p.iin!r}",
+                          "reset",
+                          f"alter @vcmd[pwl] = [ 0 {v0!r} 1m {v0!r} 1.01m {v1!r} ]",
+                          f"tran {WAIT_S / 200!r} {WAIT_S!r}",
+                          "let ev = v(pip)-v(vcmd)",
+                          "let rv = v(outp)-v(outn)",
+                          "let iv = i(vipip)",
+                          "let vv = v(vdd)",
+                          "let nl = length(ev) - 1",
+                          f"meas tran eh_{k} find ev at={WAIT_S / 2!r}",
+                          f"let e_{k} = ev[nl]",
+                          f"let r_{k} = rv[nl]",
+                          f"let i_{k} = iv[nl]",
+                          f"let vdd_{k} = vv[nl]",
+                          f"print e_{k} r_{k} i_{k} vdd_{k}",
+                          f"echo plot_{k} $curplot"]
+                continue
+            lo, hi = min(q.vclamp for q in group), max(q.vclamp for q in group)
+            lines += [f"alterparam vclamp={lo!r}",
                       f"alterparam code={p.code}",
                       f"alterparam cell={p.cell}",
                       f"alterparam iin={p.iin!r}",
                       "reset",
-                      "op",
-                      f"let e_{k} = v(pip)-v(vcmd)",
-                      f"let r_{k} = v(outp)-v(outn)",
-                      f"let i_{k} = i(vipip)",
-                      f"let vdd_{k} = v(vdd)",
-                      f"print e_{k} r_{k} i_{k} vdd_{k}",
-                      f"echo plot_{k} $curplot"]
+                      f"dc vcmd {VBATH + lo - LEAD * SWEEP_STEP!r} {VBATH + hi!r} {SWEEP_STEP!r}",
+                      "let ev = v(pip)-v(vcmd)",
+                      "let rv = v(outp)-v(outn)",
+                      "let iv = i(vipip)",
+                      "let vv = v(vdd)"]
+            for j, q in enumerate(group):
+                k = first + j
+                at = f"[{LEAD + round((q.vclamp - lo) / SWEEP_STEP)}]"
+                lines += [f"let e_{k} = ev{at}",
+                          f"let r_{k} = rv{at}",
+                          f"let i_{k} = iv{at}",
+                          f"let vdd_{k} = vv{at}",
+                          f"print e_{k} r_{k} i_{k} vdd_{k}",
+                          f"echo plot_{k} $curplot"]
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
@@ -308,40 +394,66 @@ class NgspiceTester(Tester):
             raise TesterError(log, "ngspice printed an error: " + " | ".join(faults[:5]))
         return self._parse(text, points, log)
 
+    @staticmethod
+    def _values(values: dict, k: int, prefix: str, p: Point, log: Path) -> dict[str, float]:
+        """e, r, i, vdd of point k as numbers."""
+        got = {}
+        for name in _NAMES:
+            if (prefix + name, k) not in values:
+                raise TesterError(log, f"no value of {_NAMES[name]} for point {k} "
+                                       f"({p.describe()})")
+            raw = values[(prefix + name, k)]
+            try:
+                x = float(raw)
+            except ValueError:
+                x = math.nan
+            if not math.isfinite(x):
+                raise TesterError(log, f"{_NAMES[name]} of point {k} ({p.describe()}) "
+                                       f"is not a number: {raw!r}")
+            got[name] = x
+        return got
+
     def _parse(self, text: str, points: list[Point], log: Path) -> list[Result]:
-        tran = _TRAN_OP.search(text)
-        if tran:
-            k = len(_PLOT.findall(text[:tran.start()]))
-            where = f"point {k} ({points[k].describe()})" if k < len(points) else "a point"
-            raise TesterError(log, f"the operating point of {where} did not converge: ngspice "
-                                   f"fell back to a transient op, whose end is no DC solution")
+        # Where ngspice fell back to a transient op: the last marker before each fallback names
+        # the group (grp_start_K) that it was in.
+        marks = [(m.start(), m.group(1), "") for m in _MARK.finditer(text)]
+        fallbacks: dict[tuple[int, str], int] = {}
+        for m in _TRAN_OP.finditer(text):
+            before = [(k, side) for at, k, side in marks if at < m.start()]
+            key = (int(before[-1][0]), before[-1][1] or "") if before else (-1, "")
+            fallbacks[key] = fallbacks.get(key, 0) + 1
+        for (k, side), count in fallbacks.items():
+            where = f"point {k} ({points[k].describe()})" if 0 <= k < len(points) else "a point"
+            raise TesterError(log, f"the sweep to {where} did not converge: ngspice fell back "
+                                   f"to a transient op {count} time(s), whose end is no DC "
+                                   f"solution")
         values: dict[tuple[str, int], str] = {}
         for name, k, value in _VALUE.findall(text):
             values.setdefault((name, int(k)), value)
         plots = dict((int(k), plot) for k, plot in _PLOT.findall(text))
         results = []
         for k, p in enumerate(points):
-            got = {}
-            for name in _NAMES:
-                if (name, k) not in values:
-                    raise TesterError(log, f"no value of {_NAMES[name]} for point {k} "
-                                           f"({p.describe()})")
-                raw = values[(name, k)]
-                try:
-                    x = float(raw)
-                except ValueError:
-                    x = math.nan
-                if not math.isfinite(x):
-                    raise TesterError(log, f"{_NAMES[name]} of point {k} ({p.describe()}) "
-                                           f"is not a number: {raw!r}")
-                got[name] = x
+            if dead_zone(p):
+                got = self._values(values, k, "", p, log)
+                half = values.get(("eh", k))
+                if half is None or not math.isfinite(float(half)):
+                    raise TesterError(log, f"no e at half the wait for point {k} ({p.describe()})")
+                if abs(got["e"] - float(half)) > SETTLED_V:
+                    raise TesterError(log, f"point {k} ({p.describe()}) had not settled after "
+                                           f"{WAIT_S:g} s: e moved from {float(half):.6g} V to "
+                                           f"{got['e']:.6g} V over the second half of the wait")
+            else:
+                got = self._values(values, k, "", p, log)
             if self.vdd is not None and abs(got["vdd"] - self.vdd) > 1e-6:
                 raise TesterError(log, f"point {k} ran at vdd {got['vdd']:g} V, the tester is "
                                        f"set to {self.vdd:g} V")
             results.append(Result(got["e"], got["r"], got["i"]))
-        if len(set(plots.get(k) for k in range(len(points)))) != len(points) \
-                or None in (plots.get(k) for k in range(len(points))):
-            raise TesterError(log, "the points did not each run their own op")
+        groups = sweep_groups(points)
+        seen = [plots.get(first) for first, _ in groups]
+        inside = all(plots.get(first + j) == plots.get(first)
+                     for first, group in groups for j in range(len(group)))
+        if None in seen or len(set(seen)) != len(groups) or not inside:
+            raise TesterError(log, "the points did not each run their own analysis")
         if self.temp is not None:
             temps = [float(t) for t in _TEMP.findall(text)]
             if not temps:

@@ -64,7 +64,8 @@ def check(points, results, temp, vdd):
         else:   # the source and 1 GOhm to vcmd
             i = p.iin + e / 1e9
         assert r.i_true == pytest.approx(i, rel=1e-8), p
-        assert r.reading == pytest.approx(standin_reading(r.i_true, r.e), rel=1e-9, abs=1e-9), p
+        # (10 printed digits of a ~1 V reading: a few nV)
+        assert r.reading == pytest.approx(standin_reading(r.i_true, r.e), rel=1e-9, abs=5e-9), p
 
 
 def test_corner_conditions(tmp_path):
@@ -154,8 +155,8 @@ def test_op_by_transient_fallback(tmp_path):
     top = tmp_path / "top.sp"
     top.write_text(TOP.read_text() + "Ifl 0 fl 1m\nBfl fl 0 I = {cell==2 ? 0 : 1} * v(fl)\n"
                    "Cfl fl 0 1p\n")
-    with pytest.raises(TesterError, match=r"point 3 \(Vclamp \+50.0 mV, code 32, cell 2.*"
-                                          r"transient op"):
+    # (in a sweep ngspice then gives up on the point, or falls back twice: either must fail)
+    with pytest.raises(TesterError, match=r"[Tt]ransient op"):
         standin_tester(tmp_path, top=top).measure(POINTS[:5])
 
 
@@ -190,7 +191,7 @@ def test_value_not_a_number(tmp_path):
 def test_same_op_for_two_points(tmp_path):
     exe = fake_ngspice(tmp_path, 'printf "e_0 = 1\\nr_0 = 1\\ni_0 = 1\\nvdd_0 = 3\\nplot_0 op1\\n'
                                  'e_1 = 1\\nr_1 = 1\\ni_1 = 1\\nvdd_1 = 3\\nplot_1 op1\\n" > "$4"')
-    with pytest.raises(TesterError, match="did not each run their own op"):
+    with pytest.raises(TesterError, match="did not each run their own analysis"):
         standin_tester(tmp_path, ngspice=exe).measure(POINTS[:2])
 
 

@@ -41,8 +41,10 @@ def test_offset_worst_e(first_is_worst):
     model = ModelTester(e0=1.3e-3)
     o = offset(model, Scripted(model, set_e(values)))
     assert o.record.code == CODE
-    assert o.trimmed_v == pytest.approx(0.9e-3)
-    assert o.trimmed_at == (tp[0] if first_is_worst else tp[-1])
+    assert o.cells_v == pytest.approx(0.9e-3)
+    # the row's figure holds the +-100 nA points too, whose e is the larger here
+    assert o.trimmed_v == pytest.approx(2.7e-3)
+    assert o.trimmed_at == (ep[0] if first_is_worst else ep[-1])
     assert o.e100n_v == pytest.approx(2.7e-3)
     assert o.e100n_at == (ep[0] if first_is_worst else ep[-1])
     assert o.untrimmed_v == pytest.approx(0.1e-3)

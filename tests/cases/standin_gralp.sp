@@ -2,7 +2,8 @@
 * known pipette error and reading, on the macro's 13 pins.
 *   e       = E0 + TC (T - 27 C) + KV (vdd - 3.3 V) - STEP (code - 32) + MM
 *   reading = 2 (Vlog + e - DCM),  Vlog = nVT_s asinh(I / (2 Is_s)), s = sign(I)
-* where I is the current out of pip, code is read back from the trim pins (bit k = vdd or 0)
+* where I is the current out of pip, code is read back from the trim pins (bit k = vdd or 0;
+* the division holds off while a transient ramps vdd up from 0)
 * and MM = 1 nV x agauss(0, 1, 1) is the mismatch sample, drawn by the header's seed.
 * asinh(I / (2 Is)) equals ln(|I| / Is) to 1e-11 for |I| >= 10 pA.
 .param standin_e0=1.3m standin_step=0.18m standin_tc=10u standin_kv=1m
@@ -14,16 +15,29 @@
 Rib ibias vss 300k
 * the trim code read back from the pins
 Bcode code vss V = (v(trim0,vss) + 2*v(trim1,vss) + 4*v(trim2,vss) + 8*v(trim3,vss)
-+ + 16*v(trim4,vss) + 32*v(trim5,vss)) / v(vdd,vss)
++ + 16*v(trim4,vss) + 32*v(trim5,vss)) / max(v(vdd,vss), 1)
 Rcode code vss 1Meg
-* the clamp: pip held at vcmd + e by an ideal source; Vsense carries the current out of pip
-Bpip pint vss V = v(vcmd,vss) + standin_e0 + standin_tc*(temper-27)
-+ + standin_kv*(v(vdd,vss)-3.3) - standin_step*(v(code,vss)-32) + standin_mm
+* the clamp: pip held at vcmd + e by an ideal source; Vsense carries the current out of pip.
+* pip and the outputs follow the supply while it ramps from 0 (a transient from power-up), and
+* stand at their values from vdd = 2.5 V up.
+Bpip pint vss V = min(v(vdd,vss)/2.5, 1) * (v(vcmd,vss) + standin_e0 + standin_tc*(temper-27)
++ + standin_kv*(v(vdd,vss)-3.3) - standin_step*(v(code,vss)-32) + standin_mm)
 Vsense pint pip 0
 * the reading, split about 1.5 V
-Blog vlog vss V = i(Vsense) > 0 ? standin_nvtp*asinh(i(Vsense)/(2*standin_isp))
-+ : standin_nvtn*asinh(i(Vsense)/(2*standin_isn))
-Rlog vlog vss 1Meg
-Bp outp vss V = 1.5 + (v(vlog,vss) + v(pip,vcmd) - standin_dcm)
-Bn outn vss V = 1.5 - (v(vlog,vss) + v(pip,vcmd) - standin_dcm)
+* (below |I| = 0.5 pA the law is a straight line through zero that meets it there, so that a
+* transient through I = 0 does not meet the log law's slope of nVT/(2 Is) at zero; every
+* point that the tests check has |I| >= 1 pA)
+.param standin_ik=5e-13
+Blog vlog0 vss V = i(Vsense) >= standin_ik ? standin_nvtp*asinh(i(Vsense)/(2*standin_isp))
++ : i(Vsense) <= -standin_ik ? standin_nvtn*asinh(i(Vsense)/(2*standin_isn))
++ : i(Vsense) >= 0 ? standin_nvtp*asinh(standin_ik/(2*standin_isp))*i(Vsense)/standin_ik
++ : standin_nvtn*asinh(standin_ik/(2*standin_isn))*i(Vsense)/standin_ik
+Rlog vlog0 vlog 1k
+Clog vlog vss 1p
+Bp outp0 vss V = min(v(vdd,vss)/2.5, 1) * (1.5 + (v(vlog,vss) + v(pip,vcmd) - standin_dcm))
+Bn outn0 vss V = min(v(vdd,vss)/2.5, 1) * (1.5 - (v(vlog,vss) + v(pip,vcmd) - standin_dcm))
+* 1 kOhm at each output, so that the reading's 2 pF is not driven by an ideal source (a transient
+* from power-up); at DC no current flows in them
+Rop outp0 outp 1k
+Ron outn0 outn 1k
 .ends gralp

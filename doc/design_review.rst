@@ -1,0 +1,106 @@
+Gralp design review
+==================
+
+The plan (the architecture as fixed) was reviewed once before any design work, by reviewers
+who had no part in it and who got only the requirements and the plan; a second reading of the
+plan and the specification added two cases (R1, R2). Each row below is a failing case that the
+review could show, its severity, the fix or the reason for none, and the test or run that
+covers it. "Covers" names the file; what each run gave is in the README's table of results
+and in doc/notes/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 30 24
+
+   * - id
+     - failing case
+     - sev
+     - fix, or the reason for none
+     - test or run that covers it
+   * - DR1
+     - The clamp loop feeds back xp alone (Adm/2) and the sense resistors load each output:
+       Adm <= 0.45 mS x 7 MOhm = 70 dB; the pipette split summed to 1.35-1.48 mV.
+     - high
+     - Sense resistors 12 MOhm of rppd a side (netlist/cmfb.sp); input pair raised to
+       gm ~ 0.84 mS a side (600u/0.5u at 40 uA, 80 uA tail; netlist/ota_pair.sp, ota.sp);
+       split rewritten for the cell models, the +-100 nA error counted (R1).
+     - benches/ota_ac.sp (adm_db, axp_db with the real cmfb load, every corner);
+       offset bench (gralp/offset.py: trimmed_mv, e100n_mv)
+   * - DR2
+     - A follower whose body sits on a rail has gain ~1/n: Vw moves 25 mV over +100 mV of
+       Vclamp, Is ~1 %/mV: +26 % conformity error, -15 % in the protocol.
+     - high
+     - Each follower in the well of the element it biases (FN in bodyn's isolated p-well, FP
+       in wellp's n-well), body on source, L = 10 um (netlist/logel.sp).
+     - benches/logel.sp (track_n_pct, track_p_pct, shift_pct_* at +-10 pA and +-10 nA);
+       benches/conformity.sp (err_vclamp_m100_pct, _0_, _p100_); planted fault
+       tests/faults/fp_well_on_vdd.patch
+   * - DR3
+     - The 1 GOhm returned to the bath draws 100 pA at Vclamp +100 mV: a -10 pA point reads
+       +90 pA, or the small points are never tested.
+     - high
+     - The 1 GOhm returns to vcmd; the true current is the 0 V source in the pip wire; the
+       tester's source is corrected for what the 1 GOhm takes; a point off its target by > 1 %
+       prints a failing figure.
+     - benches/conformity.sp with gralp/conformity.py (target_dev_pct);
+       tests/test_conformity.py (known answers in both signs, target miss)
+   * - DR4
+     - A Tian probe at the outp pin also cuts the CM loop: a loop with a true 30 deg margin
+       reads 55-60 deg.
+     - high
+     - Probe between the xp net and logel's xp pin (gralp_core brings both out); cmfb_pm breaks
+       the correction wire with the clamp loop closed.
+     - benches/loop.sp; benches/loop_known.sp (an ideal loop whose margin is worked by hand,
+       read within 2 deg); both placements run once (README, "Loop probe")
+   * - DR5
+     - Crossover ~0.55-0.75 MHz into ~6 pF sits on the element's zero at 100 nA: PM 45-54 deg.
+     - med
+     - Riso ~100 kOhm of rppd between each OTA output and its pin (netlist/gralp.sp); Cf stays
+       1 pF as the specification fixes it.
+     - benches/loop.sp (fc_10p_hz, fc_100n_hz beside the margins); benches/settle.sp
+   * - DR6
+     - The offset at Vclamp 0 on cell model 1 sits in the dead zone: e is compressed, the
+       untrimmed sigma reads low, the null relaxes over seconds and a search stalls.
+     - med
+     - The search runs on the sign of (e(+100 mV) + e(-100 mV))/2 on cell model 1
+       (gralp/trim.py); untrimmed figure measured the same way.
+     - offset bench (untrimmed_mv and untrimmed0_mv over the 30 samples); tests/test_search.py.
+       The transient trim with the tester's wait per code is not run yet (pending list)
+   * - DR7
+     - Protocol hold 1 shorter than 4 tau; the cell starts from 0 V, so hold 1 never reaches
+       -0.56 nA and the first step does not reverse the current.
+     - med
+     - 12 ms holds, the cell starts at its -70 mV state while the supply ramps, samples at
+       1, 2, 4 tau from the cell's values; failing figure on a sample outside its hold or a
+       hold-1 current off by > 5 %.
+     - benches/protocol.sp with gralp/protocol.py (hold1_na, step1_na); tests/test_protocol.py
+   * - DR8
+     - I/gm in e_pip and dcm = (I/2)/Gcm are proportional to I, so the fit cannot absorb them.
+     - med
+     - Both in the conformity split; Gcm >= 0.4 mS (CMFB pair 100u/1u, sinks 46u/4u).
+     - benches/conformity.sp (residual per point); benches/ota_ac.sp (gcm_ms)
+   * - DR9
+     - CMFB and sense-resistor noise on xn enters the reading (~0.3 pA at 100 pA).
+     - low
+     - In the noise split (total ~0.65 pA).
+     - benches/noise.sp (.noise holds every device)
+   * - DR10
+     - A two-point fit at 100 pA and 10 nA leaves ~0.53 sqrt(IC) at 100 nA: IC 0.02 gives 7.8 %.
+     - high
+     - IC <= 1e-3 at 100 nA: MN 210u/0.5u (W/L 420), MP 700u/0.5u (W/L 1400); the first
+       estimates (340, 830) measured IC 1.07e-3 and 1.50e-3 at ss.
+     - benches/logel.sp (ic_n, ic_p); benches/conformity.sp at every corner
+   * - R1
+     - The offset row used only the cell models (<= 0.8 nA); at +-100 nA the plan's own budget
+       reaches 1.10 mV while the row would read ~0.8 mV.
+     - med
+     - The row's figure trimmed_mv now holds the +-100 nA points too (gralp/offset.py), and the
+       pair's gm was raised to ~0.84 mS with the spare supply current (DR1).
+     - offset bench (trimmed_mv, cells_mv, e100n_mv); tests/test_worst.py
+   * - R2
+     - The crossing "fast and hot at low supply" (ff 70 C 3.0 V) is never simulated; a part can
+       pass ff at 3.6 V and fail at 3.0 V.
+     - med
+     - Added to the crossings run before the corners close, for the shortest benches and the
+       offset bench (Makefile target crossings).
+     - make crossings: not run yet (pending list, crossings)
