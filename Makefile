@@ -2,13 +2,15 @@
 #   make test       Python tests, then the sign-off of every configuration in signoff/
 #   make trim       the production trim procedure against the simulated macro at tt
 #   make sim BENCH=noise CORNER=ss   one bench at one corner, while designing
+#   make review     the design-review runs outside the rows (OTA open loop, logel alone, the loop
+#                   probe's known answer) at the three corners; signoff run runs only the rows
 #   make crossings  the shortest benches at the crossings outside CI (results recorded in doc/)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= conformity
 CORNER ?= tt
 
-.PHONY: test pytest signoff trim sim crossings clean
+.PHONY: test pytest signoff trim sim review crossings clean
 
 test: pytest signoff
 
@@ -29,6 +31,11 @@ trim:
 
 sim:
 	signoff sim signoff/gralp.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
+
+review:
+	@for b in ota_ac logel loop_known; do for c in tt ss ff; do \
+	  signoff sim signoff/gralp.toml $$b --corner $$c --out build/review/$$b-$$c | head -1 || exit $$?; \
+	done; done
 
 # slow and cold (ss 0 C 3.0 V is a CI corner); ss hot at 3.0 V; ff cold at 3.0 V; ff hot at 3.0 V
 crossings:

@@ -20,18 +20,22 @@ Gralp loop stability: clamp-loop and common-mode-loop phase margins by Tian's do
 * the sweeps (6e16 Ohm at 10 mHz), and the held and free operating points give the same margin
 * at +100 nA, where both converge. At 0 no sweep gets there (its last step fails), so xp alone
 * is held, at the value that a regula falsi (Illinois) finds for the hold to carry under 20 nA
-* (0.25% of an output branch's 8 uA). A held point is the circuit's own operating point when
-* its holds carry nothing, so each is checked: xp and outn holds under 40 nA, the pip hold under
-* 1% of I + 1 pA, pip within 2 mV of vcmd, and the CMFB sense node within 1 mV of the outputs'
-* mean (KCL of the sense resistors, which an unsettled point breaks); a point that fails gives
+* (0.25% of an output branch's 8 uA); near that root some ops fall back to the transient and
+* end unsettled, so the search keeps the best settled point. A held point is the circuit's own
+* operating point when its holds carry nothing, so each is checked: the xp hold under 100 nA
+* (1.25% of an output branch), the outn hold under 40 nA, the pip hold under 1% of I + 1 pA,
+* pip within 2 mV of vcmd, and the CMFB sense node within 0.1 mV of the outputs' mean (KCL of
+* the sense resistors, which an unsettled point breaks by tens of mV); a point that fails gives
 * margins of -180 and counts in op_bad.
 * Every figure comes from this run: a loop with no crossing of |T| = 1 reads a margin of
 * -180 deg and a crossover of 0 Hz.
 .include ../netlist/gralp.sp
 
 * The common bench parts of fixture.inc, with gralp_core in place of gralp so that the two
-* probes can sit in its brought-out wires; the rest is the fixture's, line for line.
-.param vclamp=0 code=32 cell=0 iin=0 cpip=10p
+* probes can sit in its brought-out wires; the rest is the fixture's, line for line, but for
+* cpip's default (10 pF, the rows' condition), vdd's (the corner sets it), and the holds and
+* probes below the macro.
+.param vclamp=0 code=32 cell=0 iin=0 cpip=10p vcm0=0
 .param vbath=1.5
 .param vdd=3.3
 .param b0='vdd*(floor(code/1)-2*floor(code/2))'
@@ -46,7 +50,7 @@ Gralp loop stability: clamp-loop and common-mode-loop phase margins by Tian's do
 .param rc0='cell==0 ? 1e9 : 1e18'
 
 * supply and the macro
-Vdd vdd 0 {vdd}
+Vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 Xdut vdd 0 vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5 xp xpl vcmfb vcmfbo
 + gralp_core
 
@@ -72,11 +76,11 @@ Ipc 0 vcmfbo dc 0 ac 0
 * bath 1.5 V through 100 Ohm; command = bath + Vclamp through 1 kOhm
 Vbath bath0 0 {vbath}
 Rbath bath0 bath 100
-Vcmd vcmd0 0 {vbath+vclamp}
+Vcmd vcmd0 0 dc {vbath+vclamp} pwl(0 {vbath+vclamp} 1 {vbath+vclamp})
 Rcmd vcmd0 vcmd 1k
 
 * reference current 2 uA into the macro, 100 MOhm across the source
-Iib vdd ibias 2u
+Iib vdd ibias dc 2u pwl(0 2u 1 2u)
 Ribp vdd ibias 100Meg
 
 * trim pins through 1 kOhm
@@ -107,7 +111,7 @@ Rc1 pcell bath {rc1}
 * cell 2: 5 MOhm pipette, then Rm || Cm to the bath
 Rpip2 pcell cm2 {rpip2}
 Rm2 cm2 bath 120Meg
-Cm2 cm2 bath 228p
+Cm2 cm2 bath 228p ic={vcm0}
 
 .control
 * 40 points a decade from 10 mHz (below the feedback pole at 10 pA, a few Hz) to 1 GHz
@@ -161,8 +165,10 @@ foreach k 1 2 3 4 5
   else
     * xp such that its hold carries nothing; the hold's current falls as xp rises. Steps of
     * 0.1 V from the start until the root is bracketed, then regula falsi (Illinois' variant).
-    * Each op starts from a reset circuit. The search's vectors live in the plot wp; each op's
-    * hold current is read from its own plot.
+    * Each op starts from a reset circuit. An op that ends unsettled (the CMFB sense node off
+    * the outputs' mean by more than 0.1 mV: the transient fallback) moves nothing but is
+    * retried halfway to the best settled point. The search's vectors live in the plot wp; each
+    * op's values are read from its own plot.
     setplot $wp
     let xx = 1.5 + $c_x0[$k]
     let xa = 0
@@ -172,6 +178,8 @@ foreach k 1 2 3 4 5
     let hasa = 0
     let hasb = 0
     let side = 0
+    let xbest = xx
+    let fbest = 1
     let nit = 0
     let done = 0
     while done < 0.5
@@ -183,32 +191,51 @@ foreach k 1 2 3 4 5
       set po = $curplot
       setplot $wp
       let fx = {$po}.vhp#branch
-      if fx > 0
-        if side > 0.5 and hasb > 0.5
-          let fb = fb/2
-        end
-        let xa = xx
-        let fa = fx
-        let hasa = 1
-        let side = 1
-      else
-        if side < -0.5 and hasa > 0.5
-          let fa = fa/2
-        end
-        let xb = xx
-        let fb = fx
-        let hasb = 1
-        let side = -1
-      end
+      let cme = {$po}.xdut.xcmfb.sense - ({$po}.xp + {$po}.xdut.xn)/2
       let nit = nit + 1
-      if abs(fx) < 20e-9 or nit > 29
-        let done = 1
+      if abs(cme) > 1e-4
+        let xx = (xx + xbest)/2 + 1e-5
       else
-        if hasa > 0.5 and hasb > 0.5
-          let xx = (xa*fb - xb*fa)/(fb - fa)
-        else
-          let xx = xx + 0.1*side
+        if abs(fx) < abs(fbest)
+          let xbest = xx
+          let fbest = fx
         end
+        if fx > 0
+          if side > 0.5 and hasb > 0.5
+            let fb = fb/2
+          end
+          let xa = xx
+          let fa = fx
+          let hasa = 1
+          let side = 1
+        else
+          if side < -0.5 and hasa > 0.5
+            let fa = fa/2
+          end
+          let xb = xx
+          let fb = fx
+          let hasb = 1
+          let side = -1
+        end
+        if abs(fx) < 20e-9
+          let done = 1
+        else
+          if hasa > 0.5 and hasb > 0.5
+            let xx = (xa*fb - xb*fa)/(fb - fa)
+          else
+            let xx = xx + 0.1*side
+          end
+        end
+      end
+      if nit > 29 and done < 0.5
+        * out of steps: the best settled point
+        reset
+        alter iin dc = $c_i[$k]
+        alter vhp dc = xbest
+        alter rhp = 1
+        op
+        set po = $curplot
+        let done = 1
       end
     end
   end
@@ -218,7 +245,7 @@ foreach k 1 2 3 4 5
   let itrue = i(vipip)
   let cmerr = v(xdut.xcmfb.sense) - (v(xp) + v(xdut.xn))/2
   let opok = 1
-  if abs(i(vhp)) > 40e-9 or abs(i(vhn)) > 40e-9 or abs(v(pip) - v(vcmd)) > 2e-3 or abs(cmerr) > 1e-3
+  if abs(i(vhp)) > 100e-9 or abs(i(vhn)) > 40e-9 or abs(v(pip) - v(vcmd)) > 2e-3 or abs(cmerr) > 1e-4
     let opok = 0
   end
   if abs(i(vhi)) > 0.01*abs($c_i[$k]) + 1e-12

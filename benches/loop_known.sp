@@ -33,8 +33,8 @@ Gralp loop probe, known answer: the clamp-loop bench's method on a two-pole loop
 * A second probe breaks the same loop at n, between the feedback element (driver) and Cin with
 * gm1's input (load); a single loop has one return ratio, so it must read the same.
 * Printed: pm_known_deg, pm_expected_deg, pm_known_err_deg (measured - expected), and
-* fc_known_hz, fc_expected_hz, fc_known_err_pct; pm_known_in_deg and fc_known_in_hz for the
-* second placement.
+* fc_known_hz, fc_expected_hz, fc_known_err_hz (and _pct); pm_known_in_deg and fc_known_in_hz
+* for the second placement.
 .param gm1=1m r1=1k c1=100p gm2=0.6m ro=5Meg co=2p rf=10Meg cf=1p cin=10p
 
 * input node: Cin, and gm1's input (no current)
@@ -82,12 +82,14 @@ set pm_i = $&lp_pm
 set fc_i = $&lp_fc
 
 let pm_err = $pm_o - $pm_exp
-let fc_err = 100*($fc_o - $fc_exp)/$fc_exp
+let fc_errhz = $fc_o - $fc_exp
+let fc_err = 100*fc_errhz/$fc_exp
 echo "pm_known_deg = $pm_o"
 echo "pm_expected_deg = $pm_exp"
 echo "pm_known_err_deg = $&pm_err"
 echo "fc_known_hz = $fc_o"
 echo "fc_expected_hz = $fc_exp"
+echo "fc_known_err_hz = $&fc_errhz"
 echo "fc_known_err_pct = $&fc_err"
 echo "pm_known_in_deg = $pm_i"
 echo "fc_known_in_hz = $fc_i"

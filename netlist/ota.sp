@@ -10,11 +10,12 @@
 XMT tail vbp vdd vdd sg13_hv_pmos w=160u l=4u ng=8
 * input pair: inn's drain feeds fp (so xp falls when pip rises), inp's drain feeds fn
 Xpair fn fp inp inn tail ota_pair
-* NMOS sinks: 48 uA each (40 uA of the pair + 8 uA of the output branch), gate from the CMFB
-* diode (4u/4u at 4 uA), hence 12x: 48u/4u. Long L for low gm (their noise and mismatch refer
-* to the input divided by gm_pair) and area (current mismatch ~0.3%, ~0.2 mV at the input).
-XMSP fp vcmfb vss vss sg13_hv_nmos w=46u l=4u ng=2
-XMSN fn vcmfb vss vss sg13_hv_nmos w=46u l=4u ng=2
+* NMOS sinks: 46 uA each (40 uA of the pair + 8 uA of the output branch - ~2 uA that the trim
+* DAC sinks from each folding node), gate from the CMFB diode (2u/2u at 4 uA), hence 11.5x:
+* 23u/2u. L = 2u keeps their gates' load on vcmfb small (the common-mode loop's second pole);
+* their current mismatch, ~0.5%, refers to ~0.3 mV at the input, inside the trim range.
+XMSP fp vcmfb vss vss sg13_hv_nmos w=23u l=2u ng=2
+XMSN fn vcmfb vss vss sg13_hv_nmos w=23u l=2u ng=2
 * NMOS cascodes: 8 uA, 10u/1u: Vgs ~ 0.73 V at tt, so vbnc ~ 1.2 V holds the folding nodes
 * near 0.45-0.5 V (room for the trim DAC's sinks below them, and for xn down to 0.65 V).
 XMCP xp vbnc fp vss sg13_hv_nmos w=10u l=1u ng=2

@@ -1,0 +1,75 @@
+# Gralp
+
+Gralp is a hard macro for a multichannel patch-clamp recording chip on IHP SG13G2: one channel
+of a voltage clamp whose feedback element is a pair of anti-parallel subthreshold transistors,
+so that the whole-cell current becomes a signed logarithmic voltage and no gigaohm feedback
+resistor is needed. The OTA holds the pipette node at the command Vclamp; the cell current flows
+through the element between the pipette node and the OTA's positive output, so that output sits
+at Vclamp plus a voltage that is the logarithm of the current; common-mode feedback mirrors it
+onto the negative output, and the reading is outp - outn, signed by the current's polarity. It
+ships with its production trim procedure (gralp/, Python).
+
+```
+                     +------------------------ logel ---------------------------+
+                     | MN sg13_hv_nmos 210u/0.5u  d,g=pip s=xp b=bodyn           |
+                     | MP sg13_hv_pmos 700u/0.5u  d,g=pip s=xp b=wellp           |
+                     | Cf 1 pF cap_cmim (Metal5 plate on xp)                     |
+                     | FN, FP: followers in those wells, bodyn = pip - Vb,       |
+                     |         wellp = pip + Vw (0.5 uA each from bias)          |
+                     +-----------+---------------------------------+-----------+
+                                 |                                 |
+ cell --- pip -------------------+---(-) ota: folded cascode   xp -+--- Riso 100k --- outp -+
+                                      ota_pair 600u/0.5u PMOS      |                        2 pF
+ vcmd (bath + Vclamp) ---------------(+) 80 uA tail            xn -+--- Riso 100k --- outn -+
+                                          |  fp, fn  ^ vcmfb        cmfb: 12 MOhm rppd sense,
+ trim[5:0] --- trimdac: 63 x 62.5 nA -----+          +------------- PMOS pair vs vcmd, diode
+ ibias 2 uA --- bias: vbp, vbpc, vbnc; follower and DAC reference currents
+```
+
+The reading is 2 (Vlog + e - dcm): Vlog = s n_s VT ln(|I|/Is_s) with its own n and Is for each
+sign s of the current, e = pip - vcmd the pipette error, dcm the output common-mode error. The
+element's wells are held by followers at a fixed distance from pip, so every junction stays
+reversed and the law depends on xp - pip alone.
+
+## Setting up and using a fresh machine
+
+Two commands, from a clone (the machine needs ngspice 45 with the IHP SG13G2 kit under
+$PDK_ROOT, and the sign-off tool `signoff`, as this project's machines have them):
+
+    bash .ci/run      # installs what the checks use, then runs the tests: make test
+    make trim         # the main job: the production trim procedure against the simulated macro
+
+`make trim` runs the trim procedure (code search, two-point fit per polarity) on the macro's
+transistors at the typical corner, prints the trim record and a few readings against the true
+currents. `make test` runs the Python tests, then `signoff run` on every configuration in
+signoff/, then prints signoff/pending. `make sim BENCH=noise CORNER=ss` runs one bench at one
+corner while designing.
+
+## Sign-off
+
+The project needs the sign-off tool `signoff` (installed on the project's machines; the project
+neither writes nor wraps its checks). Its last line is its verdict, and only **SIGNOFF PASS** is
+signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the one
+list of what is not met or not built yet; CI prints it.
+
+## Results
+
+Every figure below is from the schematic (hand-written netlists with the kit's devices,
+estimated wire loads in netlist/wires.sp), simulated in ngspice 45 with the kit's models. None
+is from an extracted layout (no block is drawn yet) or from the model (not built yet). The run
+that made them is named in the last column.
+
+RESULTS_TABLE
+
+## Files
+
+- netlist/: one block a file (ota_pair, ota, cmfb, logel, trimdac, bias), the top gralp.sp,
+  and wires.sp, the estimated wire loads.
+- benches/: plain ngspice decks, one a row or design-review run; fixture.inc is the part every
+  whole-macro bench shares (supply, bath, command, reference, trim pins, load, cell models).
+- gralp/: the trim procedure (trim, fit, record, readout, tester) and the benches' measurement
+  steps (offset, function, conformity, protocol, benchio).
+- signoff/: gralp.toml (the configuration), gralp.limits.toml (the locked rows, copied
+  unchanged), pending.
+- tests/: Python tests; tests/cases/ (inputs written here); tests/faults/ (planted faults).
+- doc/design_review.rst: the design review's table; doc/notes/: design failures, cause and fix.
