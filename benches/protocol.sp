@@ -4,14 +4,18 @@ Gralp voltage-clamp protocol on cell model 2 from a supply ramp
 * in 10 us while the cell starts at its -70 mV state (Cm's initial voltage, uic); Vclamp
 * -70 mV for 12 ms, +30 mV for 12 ms, -70 mV for 12 ms, with 10 us edges; code 32.
 * The reading is decoded with the deck's own two-point fit at Vclamp 0 (DC points at +-100 pA
-* and +-10 nA from the current source, before the transient). Samples at 1, 2 and 4 tau after
+* and +-10 nA from a current source, swept down from 100 nA, before the transient). Samples at 1, 2 and 4 tau after
 * each step and at the end of each hold, tau = (5 MOhm || 120 MOhm) x 228 pF = 1.094 ms; the
 * figures (gralp.protocol) come from protocol.txt: the worst reading error, the hold-1 current
 * (a miss of -0.56 nA by more than 5% fails) and the current just after the first step (it
 * must have reversed).
 .include ../netlist/gralp.sp
 .include fixture.inc
-.param vdd=3.3
+.param vdd=3.3 isg=0
+* the fit's source: |I| = 1 pA x 10^v(swc) of sign isg, swept from 100 nA down (each point
+* starts from the last: an operating point from rest at 100 pA did not converge at ss)
+Vsw swc 0 0
+Bsrc pcell vcmd I=isg*1e-12*pow(10,v(swc))
 .control
 set numdgt=10
 save v(outp) v(outn) i(vipip)
@@ -20,14 +24,24 @@ alterparam cell=0
 alterparam code=32
 alterparam cpip=5p
 alterparam vclamp=0
-foreach it 1e-10 1e-8 -1e-10 -1e-8
-  alterparam iin=$it
+alterparam iin=0
+foreach sg 1 -1
+  alterparam isg=$sg
   reset
-  op
-  let ik = i(vipip)
-  let rk = v(outp) - v(outn)
-  echo "fit 0 $it $&ik $&rk" >> protocol.txt
+  dc vsw 5 2 -0.25
+  let ip = i(vipip)
+  let rp = v(outp) - v(outn)
+  let n2 = length(ip) - 1
+  let i1 = ip[n2]
+  let r1 = rp[n2]
+  let i2 = ip[4]
+  let r2 = rp[4]
+  let t1 = $sg*1e-10
+  let t2 = $sg*1e-8
+  echo "fit 0 $&t1 $&i1 $&r1" >> protocol.txt
+  echo "fit 0 $&t2 $&i2 $&r2" >> protocol.txt
 end
+alterparam isg=0
 alterparam cell=2
 alterparam iin=0
 alterparam vclamp=-0.07

@@ -201,7 +201,7 @@ _FAULT = re.compile(r"\berror\b|\baborted\b|\bfatal\b|not available|timestep too
                     r"no such command|is not a valid .* line, ignored|undefined parameter|"
                     r"unable to open input file|too (few|many) parameters for subcircuit|"
                     r"^\s*Message: .*(failed to|cannot open|mismatched)", re.IGNORECASE)
-_VALUE = re.compile(r"^\s*(e|r|i|vdd|eh)_(\d+)\s*=\s*(\S+)", re.MULTILINE)
+_VALUE = re.compile(r"^\s*(e|r|i|vdd|eh|ih)_(\d+)\s*=\s*(\S+)", re.MULTILINE)
 _MARK = re.compile(r"^\s*grp_start_(\d+)\s*$", re.MULTILINE)
 _PLOT = re.compile(r"^\s*plot_(\d+)\s+(\S+)\s*$", re.MULTILINE)
 _TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
@@ -214,9 +214,13 @@ VBATH = 1.5          # V, the fixture's bath; the command source is VBATH + vcla
 SWEEP_STEP = 0.001    # V, the step of the command sweeps
 LEAD = 10             # steps of each sweep below its lowest point, not reported
 DEAD_ZONE_V = 0.02    # V, |Vclamp| below which a cell-model point is read after a wait
-WAIT_S = 1.0          # s, the tester's wait at a dead-zone point
+WAIT_S = 3.0          # s, the tester's wait at a dead-zone point
+# s, the wait after power-up at a point whose operating point failed, by cell: cell model 2
+# starts near its DC state but settles with its own tau of 1.1 ms (5 MOhm || 120 MOhm, 228 pF)
+SETTLE_S = {0: 3e-3, 1: 3e-3, 2: 15e-3}
 DZ_START_V = 0.02     # V, the dead-zone transient starts from the operating point this far above
-SETTLED_V = 50e-6     # V, the most that e may still move over the second half of the wait
+SETTLED_V = 100e-6    # V, the most that e may still move over the second half of the wait
+SETTLED_I_REL, SETTLED_I_A = 1e-2, 1e-13   # and the current, relative plus absolute
 
 
 def sweep_groups(points: Sequence[Point]) -> list[tuple[int, list[Point]]]:
@@ -294,7 +298,7 @@ class NgspiceTester(Tester):
     def log_path(self) -> Path:
         return self.workdir / f"{self.name}.log"
 
-    def deck(self, points: Sequence[Point]) -> str:
+    def deck(self, points: Sequence[Point], settle: bool = False) -> str:
         """The ngspice deck of one batch: one DC sweep a group.
 
         A group of ordinary points is a sweep of the command source (sweep_groups). A dead-zone
@@ -302,7 +306,7 @@ class NgspiceTester(Tester):
         the point's Vclamp (20 pA through the cell model: it converges), the command steps to
         the point's Vclamp in 10 us at 1 ms and the transient runs to WAIT_S, whose last point
         is taken; e at half the wait is kept too, and a point whose e still moved by more than
-        SETTLED_V over the second half fails (the null relaxes over ~1 s there, and no operating
+        SETTLED_V over the second half fails (the null relaxes over seconds there, and no operating
         point converges).
         """
         lines = ["* gralp tester batch",
@@ -313,9 +317,40 @@ class NgspiceTester(Tester):
         if self.override:
             lines += [f".temp {self.temp!r}", f".param vdd={self.vdd!r}"]
         lines += [".control", "set numdgt=10", "set num_threads=1"]
-        for first, group in sweep_groups(points):
+        groups = [(k, [p]) for k, p in enumerate(points)] if settle else sweep_groups(points)
+        for first, group in groups:
             p = group[0]
             lines += [f"echo grp_start_{first}"]
+            if settle:
+                # from power-up: the supply and the reference ramp in 10 us, then the tester waits
+                wait = WAIT_S if dead_zone(p) else SETTLE_S[p.cell]
+                k = first
+                lines += [f"alterparam vclamp={p.vclamp!r}",
+                          f"alterparam code={p.code}",
+                          f"alterparam cell={p.cell}",
+                          f"alterparam iin={p.iin!r}",
+                          # cell model 2 starts at its DC state: Cm at 120/125 of Vclamp
+                          f"alterparam vcm0={p.vclamp * 120 / 125!r}",
+                          "reset",
+                          "let vsup = @vdd[dc]",
+                          "alter @vdd[pwl] = [ 0 0 10u $&vsup ]",
+                          "alter @iib[pwl] = [ 0 0 10u 2u ]",
+                          f"tran 10u {wait!r} 0 {wait / 100!r} uic",
+                          "let ev = v(pip)-v(vcmd)",
+                          "let rv = v(outp)-v(outn)",
+                          "let iv = i(vipip)",
+                          "let vv = v(vdd)",
+                          "let nl = length(ev) - 1",
+                          f"meas tran eh_{k} find ev at={wait / 2!r}",
+                          f"meas tran ih_{k} find iv at={wait / 2!r}",
+                          f"let e_{k} = ev[nl]",
+                          f"let r_{k} = rv[nl]",
+                          f"let i_{k} = iv[nl]",
+                          f"let vdd_{k} = vv[nl]",
+                          f"print e_{k} r_{k} i_{k} vdd_{k}",
+                          f"echo plot_{k} $curplot",
+                          "alterparam vcm0=0"]
+                continue
             if dead_zone(p):
                 k = first
                 v0, v1 = VBATH + p.vclamp + DZ_START_V, VBATH + p.vclamp
@@ -370,8 +405,25 @@ class NgspiceTester(Tester):
         return results
 
     def _run(self, points: list[Point]) -> list[Result]:
-        deck, log = self.deck_path, self.log_path
-        deck.write_text(self.deck(points))
+        """One batch. A group whose operating point ngspice reached only by its transient
+        fallback (no DC solution) is measured again, point by point, as a tester reads it: a
+        transient from power-up that must have settled (deck with settle)."""
+        text, log = self._ngspice(self.deck(points), self.name)
+        failed = self._fallbacks(text, points)
+        results = self._parse(text, points, log, skip=failed)
+        if failed:
+            again = [points[k] for k in failed]
+            text, log = self._ngspice(self.deck(again, settle=True), self.name + "_settle")
+            if self._fallbacks(text, again, settle=True):
+                raise TesterError(log, "a transient from power-up fell back to a transient op")
+            for k, r in zip(failed, self._parse(text, again, log, settle=True)):
+                results[k] = r
+        return results
+
+    def _ngspice(self, text: str, name: str) -> tuple[str, Path]:
+        """Run one deck; its log's text. Any error, a non-zero exit or a time-out raises."""
+        deck, log = self.workdir / f"{name}.sp", self.workdir / f"{name}.log"
+        deck.write_text(text)
         log.unlink(missing_ok=True)
         env = dict(os.environ, OMP_NUM_THREADS="1")
         proc = subprocess.Popen([self.ngspice, "-b", deck.name, "-o", log.name],
@@ -392,7 +444,19 @@ class NgspiceTester(Tester):
                               + (": " + " | ".join(faults[:5]) if faults else ""))
         if faults:
             raise TesterError(log, "ngspice printed an error: " + " | ".join(faults[:5]))
-        return self._parse(text, points, log)
+        return text, log
+
+    @staticmethod
+    def _fallbacks(text: str, points: list[Point], settle: bool = False) -> list[int]:
+        """The points of the groups in which ngspice fell back to a transient op (by the last
+        group marker before each fallback), in order."""
+        groups = [(k, [p]) for k, p in enumerate(points)] if settle else sweep_groups(points)
+        marks = [(m.start(), int(m.group(1))) for m in _MARK.finditer(text)]
+        hit = set()
+        for m in _TRAN_OP.finditer(text):
+            before = [k for at, k in marks if at < m.start()]
+            hit.add(before[-1] if before else groups[0][0])
+        return [first + j for first, group in groups if first in hit for j in range(len(group))]
 
     @staticmethod
     def _values(values: dict, k: int, prefix: str, p: Point, log: Path) -> dict[str, float]:
@@ -413,42 +477,42 @@ class NgspiceTester(Tester):
             got[name] = x
         return got
 
-    def _parse(self, text: str, points: list[Point], log: Path) -> list[Result]:
-        # Where ngspice fell back to a transient op: the last marker before each fallback names
-        # the group (grp_start_K) that it was in.
-        marks = [(m.start(), m.group(1), "") for m in _MARK.finditer(text)]
-        fallbacks: dict[tuple[int, str], int] = {}
-        for m in _TRAN_OP.finditer(text):
-            before = [(k, side) for at, k, side in marks if at < m.start()]
-            key = (int(before[-1][0]), before[-1][1] or "") if before else (-1, "")
-            fallbacks[key] = fallbacks.get(key, 0) + 1
-        for (k, side), count in fallbacks.items():
-            where = f"point {k} ({points[k].describe()})" if 0 <= k < len(points) else "a point"
-            raise TesterError(log, f"the sweep to {where} did not converge: ngspice fell back "
-                                   f"to a transient op {count} time(s), whose end is no DC "
-                                   f"solution")
+    def _parse(self, text: str, points: list[Point], log: Path, skip: Sequence[int] = (),
+               settle: bool = False) -> list[Result | None]:
+        """The results of the points (None for those in skip, which are measured again)."""
         values: dict[tuple[str, int], str] = {}
         for name, k, value in _VALUE.findall(text):
             values.setdefault((name, int(k)), value)
         plots = dict((int(k), plot) for k, plot in _PLOT.findall(text))
-        results = []
+        results: list[Result | None] = []
         for k, p in enumerate(points):
-            if dead_zone(p):
+            if k in skip:
+                results.append(None)
+                continue
+            if settle or dead_zone(p):
                 got = self._values(values, k, "", p, log)
                 half = values.get(("eh", k))
                 if half is None or not math.isfinite(float(half)):
                     raise TesterError(log, f"no e at half the wait for point {k} ({p.describe()})")
+                wait = WAIT_S if dead_zone(p) or not settle else SETTLE_S[p.cell]
                 if abs(got["e"] - float(half)) > SETTLED_V:
                     raise TesterError(log, f"point {k} ({p.describe()}) had not settled after "
-                                           f"{WAIT_S:g} s: e moved from {float(half):.6g} V to "
+                                           f"{wait:g} s: e moved from {float(half):.6g} V to "
                                            f"{got['e']:.6g} V over the second half of the wait")
+                ihalf = values.get(("ih", k))
+                if settle and (ihalf is None or abs(got["i"] - float(ihalf))
+                               > SETTLED_I_REL * abs(got["i"]) + SETTLED_I_A):
+                    raise TesterError(log, f"point {k} ({p.describe()}) had not settled after "
+                                           f"{wait:g} s: its current moved from {ihalf} A to "
+                                           f"{got['i']:.6g} A over the second half of the wait")
             else:
                 got = self._values(values, k, "", p, log)
             if self.vdd is not None and abs(got["vdd"] - self.vdd) > 1e-6:
                 raise TesterError(log, f"point {k} ran at vdd {got['vdd']:g} V, the tester is "
                                        f"set to {self.vdd:g} V")
             results.append(Result(got["e"], got["r"], got["i"]))
-        groups = sweep_groups(points)
+        groups = [(k, [p]) for k, p in enumerate(points)] if settle else sweep_groups(points)
+        groups = [(first, group) for first, group in groups if first not in skip]
         seen = [plots.get(first) for first, _ in groups]
         inside = all(plots.get(first + j) == plots.get(first)
                      for first, group in groups for j in range(len(group)))

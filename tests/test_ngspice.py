@@ -149,14 +149,26 @@ def test_op_that_fails(tmp_path):
         standin_tester(tmp_path, top=top).measure(POINTS[:2])
 
 
-def test_op_by_transient_fallback(tmp_path):
+def test_op_by_transient_fallback_is_read_again(tmp_path):
     # with cell 2, a current source into a capacitor alone: no DC solution, and ngspice's
-    # transient op "finishes successfully"
+    # transient op "finishes successfully"; that group is read again from power-up (settle deck)
     top = tmp_path / "top.sp"
-    top.write_text(TOP.read_text() + "Ifl 0 fl 1m\nBfl fl 0 I = {cell==2 ? 0 : 1} * v(fl)\n"
-                   "Cfl fl 0 1p\n")
-    # (in a sweep ngspice then gives up on the point, or falls back twice: either must fail)
-    with pytest.raises(TesterError, match=r"[Tt]ransient op"):
+    top.write_text(TOP.read_text() + "Ifl 0 fl 1u\nBfl fl 0 I = {cell==2 ? 0 : 1} * v(fl)\n"
+                   "Cfl fl 0 1n\n")
+    results = standin_tester(tmp_path, top=top).measure(POINTS[:5])
+    assert (tmp_path / "deck_settle.sp").is_file()
+    assert "Ifl" not in (tmp_path / "deck_settle.sp").read_text()   # the deck includes the top
+    check(POINTS[:5], results, 0.0, 3.0)
+
+
+def test_settle_that_does_not_settle_fails(tmp_path):
+    # cell 2 with e drifting for ever: the op falls back, and the read from power-up has not
+    # settled by the end of its wait
+    top = tmp_path / "top.sp"
+    text = TOP.read_text().replace("+ standin_mm)", "+ standin_mm + (cell==2 ? v(drift) : 0))")
+    top.write_text(text + "Idr 0 drift 1u\nBdr drift 0 I = {cell==2 ? 0 : 1} * v(drift)\n"
+                   "Cdr drift 0 1n\n")
+    with pytest.raises(TesterError, match="(?i)had not settled|transient op|error"):
         standin_tester(tmp_path, top=top).measure(POINTS[:5])
 
 
