@@ -150,10 +150,10 @@ def test_op_that_fails(tmp_path):
 
 
 def test_op_by_transient_fallback_is_read_again(tmp_path):
-    # with cell 2, a current source into a capacitor alone: no DC solution, and ngspice's
+    # with cell 0, a current source into a capacitor alone: no DC solution, and ngspice's
     # transient op "finishes successfully"; that group is read again from power-up (settle deck)
     top = tmp_path / "top.sp"
-    top.write_text(TOP.read_text() + "Ifl 0 fl 1u\nBfl fl 0 I = {cell==2 ? 0 : 1} * v(fl)\n"
+    top.write_text(TOP.read_text() + "Ifl 0 fl 1u\nBfl fl 0 I = {cell==0 ? 0 : 1} * v(fl)\n"
                    "Cfl fl 0 1n\n")
     results = standin_tester(tmp_path, top=top).measure(POINTS[:5])
     assert (tmp_path / "deck_settle.sp").is_file()

@@ -61,6 +61,35 @@ that made them is named in the last column.
 
 RESULTS_TABLE
 
+## Design-review runs
+
+These runs are not rows; `make review` repeats them (signoff sim at tt, ss and ff; schematic).
+Figures from the run made for this README:
+
+| run | figure | tt | ss | ff |
+|---|---|---|---|---|
+| benches/ota_ac.sp (DR1, DR8) | Adm with the cmfb load, dB | 75.5 | 76.4 | 74.4 |
+| | gain to xp, dB | 69.5 | 70.4 | 68.3 |
+| | Gcm per output, mS | 0.44 | 0.46 | 0.41 |
+| | supply current of the OTA, cmfb, bias and DAC, uA | 114.0 | 112.9 | 115.2 |
+| benches/logel.sp (DR2, DR10) | IC at 100 nA, MN / MP | 0.77e-3 / 0.76e-3 | 0.89e-3 / 0.89e-3 | 0.68e-3 / 0.64e-3 |
+| | tracking d(bodyn - pip)/dpip, d(wellp - pip)/dpip, % | -0.17 / -0.03 | -0.13 / -0.03 | -0.24 / -0.03 |
+| | bodyn at Vclamp -100 mV, wellp at +100 mV, V | 0.59 / 2.41 | 0.52 / 2.49 | 0.67 / 2.32 |
+| | leakage into pip at I = 0, fA | 80 | -23 | 14861 |
+| benches/loop_known.sp (DR4) | known-answer margin: measured - worked by hand, deg | +0.0045 | +0.0045 | +0.0045 |
+
+logel.sp drives the element alone with ideal sources and stands in for the follower currents
+(0.5 uA with 1 GOhm); ota_ac.sp breaks the clamp loop with a DC-only unity feedback. The
+known-answer loop is made of ideal elements (its expected margin, 39.83 deg at 1.910 MHz, is
+worked out in the deck's comments); the same probe text serves benches/loop.sp.
+
+Loop probe (DR4): both placements were run once, at tt, on the circuit before the common-mode
+loop was stabilised (doc/notes/cmfb-loop-unstable.md): with the probe at the OTA's outp pin
+(which also cuts the common-mode loop) the clamp loop read -18 to -19 deg at ~11.9 MHz; with the
+probe between xp and logel's xp pin, its first crossing read 93-96 deg near 5 MHz and the
+common-mode loop's resonance showed through at 12 MHz. The outp placement was not run again
+after the fix.
+
 ## Files
 
 - netlist/: one block a file (ota_pair, ota, cmfb, logel, trimdac, bias), the top gralp.sp,

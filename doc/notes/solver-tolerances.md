@@ -9,5 +9,7 @@ the pA currents the clamp resolves: Newton's iterations stop when the currents a
 1 pA, and the gmin shunts themselves carry pA.
 
 Fix: [spice] options in signoff/gralp.toml: gmin=1e-15, abstol=1e-16 (with gear and reltol
-1e-4 against the kit's 'timestep too small'). Every corner then converges, and the conformity
-points land within 0.001% of their targets (benches/conformity.sp, schematic, tt).
+1e-4 against the kit's 'timestep too small'). The OTA deck's operating point then converges at
+every corner (benches/ota_ac.sp), and the conformity points land within 0.001% of their targets
+(benches/conformity.sp, schematic, tt). Operating points near zero current are another matter:
+see dead-zone-operating-point.md.
