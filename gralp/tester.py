@@ -218,6 +218,7 @@ WAIT_S = 3.0          # s, the tester's wait at a dead-zone point
 # s, the wait after power-up at a point whose operating point failed, by cell: cell model 2
 # starts near its DC state but settles with its own tau of 1.1 ms (5 MOhm || 120 MOhm, 228 pF)
 SETTLE_S = {0: 3e-3, 1: 3e-3, 2: 15e-3}
+SETTLE_FROM_V = 0.02  # V, the Vclamp of the operating point from which a cell-model read starts
 SETTLED_V = 100e-6    # V, the most that e may still move over the second half of the wait
 SETTLED_I_REL, SETTLED_I_A = 1e-2, 1e-13   # and the current, relative plus absolute
 
@@ -319,23 +320,31 @@ class NgspiceTester(Tester):
             p = group[0]
             lines += [f"echo grp_start_{first}"]
             if settle:
-                # from power-up: the supply and the reference current ramp together in 100 us
-                # (with 10 us ramps, or the reference after the supply, ngspice stalled on the
-                # reference's diode node at ss), and the tester waits
                 wait = WAIT_S if dead_zone(p) else SETTLE_S[p.cell]
                 k = first
-                lines += [f"alterparam vclamp={p.vclamp!r}",
-                          f"alterparam code={p.code}",
+                lines += [f"alterparam code={p.code}",
                           f"alterparam cell={p.cell}",
-                          f"alterparam iin={p.iin!r}",
-                          # cell model 2 starts at its DC state: Cm at 120/125 of Vclamp
-                          f"alterparam vcm0={p.vclamp * 120 / 125!r}",
-                          "reset",
-                          "let vsup = @vdd[dc]",
-                          "alter @vdd[pwl] = [ 0 0 100u $&vsup ]",
-                          "alter @iib[pwl] = [ 0 0 100u 2u ]",
-                          f"tran 10u {wait!r} 0 {wait / 100!r} uic",
-                          "let ev = v(pip)-v(vcmd)",
+                          f"alterparam iin={p.iin!r}"]
+                if p.cell in (1, 2):
+                    # from the operating point at Vclamp +20 mV (the element's MP side, where
+                    # Newton converges), the command steps to the point's Vclamp in 10 us at
+                    # 1 ms, and the tester waits
+                    v0, v1 = VBATH + SETTLE_FROM_V, VBATH + p.vclamp
+                    wait += 1e-3
+                    lines += [f"alterparam vclamp={SETTLE_FROM_V!r}",
+                              "reset",
+                              f"alter @vcmd[pwl] = [ 0 {v0!r} 1m {v0!r} 1.01m {v1!r} ]",
+                              f"tran {wait / 1000!r} {wait!r} 0 {wait / 100!r}"]
+                else:
+                    # from power-up: the supply and the reference current ramp together in
+                    # 100 us, and the tester waits
+                    lines += [f"alterparam vclamp={p.vclamp!r}",
+                              "reset",
+                              "let vsup = @vdd[dc]",
+                              "alter @vdd[pwl] = [ 0 0 100u $&vsup ]",
+                              "alter @iib[pwl] = [ 0 0 100u 2u ]",
+                              f"tran 10u {wait!r} 0 {wait / 100!r} uic"]
+                lines += ["let ev = v(pip)-v(vcmd)",
                           "let rv = v(outp)-v(outn)",
                           "let iv = i(vipip)",
                           "let vv = v(vdd)",
@@ -347,8 +356,7 @@ class NgspiceTester(Tester):
                           f"let i_{k} = iv[nl]",
                           f"let vdd_{k} = vv[nl]",
                           f"print e_{k} r_{k} i_{k} vdd_{k}",
-                          f"echo plot_{k} $curplot",
-                          "alterparam vcm0=0"]
+                          f"echo plot_{k} $curplot"]
                 continue
             lo, hi = min(q.vclamp for q in group), max(q.vclamp for q in group)
             lines += [f"alterparam vclamp={lo!r}",

@@ -19,15 +19,16 @@ Fix:
 - [spice] options: optran=0 0 1 1u 5m 0, so that ngspice's fallback is a 5 ms pseudo-transient
   that settles (noise at ss then reads 0.77 pA rms, schematic).
 - The tester of the trim procedure sweeps the command source over each group of points, from a
-  lead-in 10 mV below; a group that still needed the fallback is read again point by point as a
-  tester reads it, from power-up, and must have settled (e within 0.1 mV, and but for cell model
-  2, whose current settles with the cell's own tau, the current within 1%
-  over the second half of the wait). There the supply and the 2 uA reference ramp together
-  in 100 us: with both in 10 us, ngspice stalled on the reference's diode node at ss in 3 of
-  30 samples (timestep too small), and with the reference ramped after the supply in one of two
-  samples; the 100 us ramps passed on each of those decks. A dead-zone point (a cell model at
-  |Vclamp| < 20 mV) is swept alone, from 10 mV below; where that needs the fallback too, it is
-  read from power-up after a 3 s wait, settled the same way.
+  lead-in 10 mV below; a dead-zone point (a cell model at |Vclamp| < 20 mV) is a group of its
+  own. A group that still needed the fallback is read again point by point as a tester reads
+  it, and must have settled over the second half of its wait (e within 0.1 mV; the current
+  within 1%, but for cell model 2, whose current settles with the cell's own tau): on a cell
+  model, from the operating point at Vclamp +20 mV (the MP side, where Newton converges) with
+  the command stepped to the point's Vclamp, a wait of 3 ms (cell model 1), 15 ms (cell
+  model 2) or 3 s (a dead-zone point); with the current source, from power-up with the supply
+  and the reference ramped together in 100 us. Reads from power-up alone stalled ngspice on the
+  reference's diode node in some samples at tt and ss (timestep too small); 12 samples at tt,
+  5 at ss and 3 at ff then passed (signoff sim of the offset bench).
 - The supply bench starts from rest (uic) with the supply and the reference ramped in 10 us
   (it also shows that the macro starts up); the conformity bench sweeps each sign from 100 nA
   down, each point starting from the last; the protocol bench's fit points come from such a
