@@ -59,7 +59,29 @@ estimated wire loads in netlist/wires.sp), simulated in ngspice 45 with the kit'
 is from an extracted layout (no block is drawn yet) or from the model (not built yet). The run
 that made them is named in the last column.
 
-RESULTS_TABLE
+Run: `signoff run signoff/gralp.toml` from `.ci/run` in a clean clone of commit bb2565d
+(2026-12-20), schematic at every corner; offset over 30 fixed-seed mismatch samples a corner.
+
+| row | limit | tt (3.3 V, 27 C) | ss (3.0 V, 0 C) | ff (3.6 V, 70 C) | status |
+|---|---|---|---|---|---|
+| conformity, % | <= 5 | 1.07 | 0.36 | 1000 (failing figure) | pending: ff leakage |
+| conformity_1p (stretch), % | <= 10 | 1000 (failing figure) | - | - | missed, printed |
+| offset (trimmed, +-100 nA included), mV | <= 1.0 | 0.38 (30 of 30) | 0.49 (28 of 30) | 0.61 (30 of 30) | pending: 2 ss samples not measured |
+| offset_untrimmed (printed), sigma, mV | - | 1.05 | 0.92 (28) | 1.18 | printed |
+| noise, pA rms | <= 2 | 0.76 | 0.77 | 0.79 | met |
+| settle, us | <= 300 | 108 | 141 | 72 | met |
+| pm_10p, deg | >= 45 | 87.7 | -180 (failing figure) | 94.0 | pending: ss operating point |
+| pm_100n, deg | >= 45 | 86.4 | 82.4 | 92.5 | met |
+| cmfb_pm, deg | >= 45 | 54.3 | 53.3 | 55.9 | met |
+| supply, uA | <= 150 | 114.0 | - | - | met |
+| function, % | <= 5 | 1.06 | - | - | met |
+| protocol, % | <= 5 | 2.76 | 2.67 | 88.8 | pending: ff leakage |
+| model, mV | <= 3 | - | - | - | pending: not built |
+
+Margins a designer would watch: cmfb_pm is met by 8-11 deg; the offset at ff uses 61% of its
+limit, most of it the +-100 nA error (I/gm and 2 Vlog/Adm). Every failing figure above is
+explained in signoff/pending and doc/notes/. That run's verdict was SIGNOFF FAIL, as these rows
+were not yet listed; VERDICT_LINE
 
 ## Design-review runs
 
