@@ -24,7 +24,7 @@ and in doc/notes/.
      - Sense resistors 12 MOhm of rppd a side (netlist/cmfb.sp); input pair raised to
        gm ~ 0.84 mS a side (600u/0.5u at 40 uA, 80 uA tail; netlist/ota_pair.sp, ota.sp);
        split rewritten for the cell models, the +-100 nA error counted (R1).
-     - benches/ota_ac.sp (adm_db, axp_db with the real cmfb load, every corner);
+     - benches/ota_ac.sp (adm_db, axp_db with the real cmfb load, every corner; make review);
        offset bench (gralp/offset.py: trimmed_mv, e100n_mv)
    * - DR2
      - A follower whose body sits on a rail has gain ~1/n: Vw moves 25 mV over +100 mV of
@@ -32,7 +32,8 @@ and in doc/notes/.
      - high
      - Each follower in the well of the element it biases (FN in bodyn's isolated p-well, FP
        in wellp's n-well), body on source, L = 10 um (netlist/logel.sp).
-     - benches/logel.sp (track_n_pct, track_p_pct, shift_pct_* at +-10 pA and +-10 nA);
+     - benches/logel.sp (track_n_pct, track_p_pct, shift_pct_* at +-10 pA and +-10 nA; make
+       review);
        benches/conformity.sp (err_vclamp_m100_pct, _0_, _p100_); planted fault
        tests/faults/fp_well_on_vdd.patch
    * - DR3
@@ -50,8 +51,9 @@ and in doc/notes/.
      - high
      - Probe between the xp net and logel's xp pin (gralp_core brings both out); cmfb_pm breaks
        the correction wire with the clamp loop closed.
-     - benches/loop.sp; benches/loop_known.sp (an ideal loop whose margin is worked by hand,
-       read within 2 deg); both placements run once (README, "Loop probe")
+     - benches/loop.sp (rows pm_10p, pm_100n, cmfb_pm); benches/loop_known.sp (an ideal loop
+       whose margin, 39.83 deg, is worked by hand; read within 0.005 deg), run by make review,
+       not by the rows; both placements run once (README, "Loop probe")
    * - DR5
      - Crossover ~0.55-0.75 MHz into ~6 pF sits on the element's zero at 100 nA: PM 45-54 deg.
      - med

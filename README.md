@@ -81,7 +81,10 @@ Run: `signoff run signoff/gralp.toml` from `.ci/run` in a clean clone of commit 
 Margins a designer would watch: cmfb_pm is met by 8-11 deg; the offset at ff uses 61% of its
 limit, most of it the +-100 nA error (I/gm and 2 Vlog/Adm). Every failing figure above is
 explained in signoff/pending and doc/notes/. That run's verdict was SIGNOFF FAIL, as these rows
-were not yet listed; VERDICT_LINE
+were not yet listed; with them in signoff/pending, the next clean-clone run of .ci/run (commit
+bb309f4, the same circuits, benches and code) gave the same figures and SIGNOFF OPEN, with the
+planted fault caught (the function row read 35.5 % at tt with FP's body on vdd). Only SIGNOFF
+PASS is signed off.
 
 ## Design-review runs
 
