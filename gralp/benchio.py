@@ -145,3 +145,27 @@ def run_cli(prog: str, body: Callable[[], None]) -> int:
         print(f"{prog}: error: {exc}", file=sys.stderr)
         return 1
     return 0
+
+
+def post_main(prog: str, argv, table: str, figures_of: Callable[[Path], dict],
+              errors: tuple) -> int:
+    """A deck's post step: figures from the table it wrote (argv[0], or $SIGNOFF_DIR/table),
+    printed as "name = value" (text entries as "name: text"). A missing or unreadable table
+    prints the fault and returns 1; no table named and no SIGNOFF_DIR returns 2."""
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        path = Path(argv[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / table
+    else:
+        print(f"{prog}: give the table, or run under the sign-off tool (SIGNOFF_DIR)",
+              file=sys.stderr)
+        return 2
+    try:
+        values = figures_of(path)
+    except errors as error:
+        print(f"{prog}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name}: {value}" if isinstance(value, str) else f"{name} = {value:.6g}")
+    return 0

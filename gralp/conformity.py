@@ -17,11 +17,11 @@ $SIGNOFF_DIR/points.txt). Prints "name = value" lines.
 from __future__ import annotations
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import benchio
 from .fit import FitError, fit_polarity, FIT_CURRENTS
 from .record import Polarity
 
@@ -147,22 +147,8 @@ def figures(points: list[Point]) -> dict[str, float | str]:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "points.txt"
-    else:
-        print("gralp.conformity: give the points table, or run under the sign-off tool (SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    try:
-        values = figures(read_points(path))
-    except (PointsError, FitError, ValueError) as error:
-        print(f"gralp.conformity: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name}: {value}" if isinstance(value, str) else f"{name} = {value:.6g}")
-    return 0
+    return benchio.post_main("gralp.conformity", argv, "points.txt",
+                             lambda path: figures(read_points(path)), (PointsError, FitError, ValueError))
 
 
 if __name__ == "__main__":

@@ -17,10 +17,10 @@ $SIGNOFF_DIR/protocol.txt).
 from __future__ import annotations
 
 import math
-import os
 import sys
 from pathlib import Path
 
+from . import benchio
 from .fit import FitError, fit_polarity
 
 HOLD_S = 12e-3                 # each hold, s
@@ -111,22 +111,8 @@ def figures(rows) -> dict[str, float | str]:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "protocol.txt"
-    else:
-        print("gralp.protocol: give the table, or run under the sign-off tool (SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    try:
-        values = figures(read_table(path))
-    except (ProtocolError, FitError) as error:
-        print(f"gralp.protocol: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name}: {value}" if isinstance(value, str) else f"{name} = {value:.6g}")
-    return 0
+    return benchio.post_main("gralp.protocol", argv, "protocol.txt",
+                             lambda path: figures(read_table(path)), (ProtocolError, FitError))
 
 
 if __name__ == "__main__":

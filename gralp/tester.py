@@ -228,10 +228,10 @@ def sweep_groups(points: Sequence[Point]) -> list[tuple[int, list[Point]]]:
     the same side of Vclamp 0 (with a cell model, a sweep across it would cross the dead zone).
 
     Each group is one DC sweep of the command source, from LEAD steps below its lowest Vclamp to
-    its highest, so that every reported point is solved by Newton from its neighbour's solution:
-    near I = 0 (cell model 1 at Vclamp 0, the dead zone) an operating point solved from rest is
-    ill-conditioned, and at some codes ngspice reaches the sweep's first point only through its
-    transient fallback. That first point is a lead-in and is never reported.
+    its highest, so that every reported point is solved by Newton from its neighbour's solution
+    (near I = 0, the dead zone, and on the element MN's side at ss, an operating point solved from
+    rest is ill-conditioned). The lead-in points are never reported; a group in which ngspice
+    needed its transient fallback anywhere is read again (NgspiceTester._run).
     """
     groups: list[tuple[int, list[Point]]] = []
     for k, p in enumerate(points):
@@ -262,8 +262,9 @@ class NgspiceTester(Tester):
     The deck includes the corner header (models, .temp, .param vdd, .option seed), the leaf
     cells netlist, the top subcircuit (netlist/gralp.sp) and the bench fixture
     (benches/fixture.inc), then for each group of points (sweep_groups) sets code, cell and iin
-    with alterparam, resets and sweeps the command source over the group's Vclamps. With override, `.temp` and `.param vdd` follow the includes,
-    so the same mismatch sample runs at other conditions than the corner. Where temp and vdd are
+    with alterparam, resets and sweeps the command source over the group's Vclamps. With
+    override, `.temp` and `.param vdd` follow the includes, so the same mismatch sample runs at
+    other conditions than the corner. Where temp and vdd are
     given, the run is checked to have been made at them (ngspice's TEMP and v(vdd)).
     """
 
@@ -288,14 +289,6 @@ class NgspiceTester(Tester):
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.temp, self.vdd, self.override = temp, vdd, override
         self.timeout, self.chunk, self.name = float(timeout), int(chunk), name
-
-    @property
-    def deck_path(self) -> Path:
-        return self.workdir / f"{self.name}.sp"
-
-    @property
-    def log_path(self) -> Path:
-        return self.workdir / f"{self.name}.log"
 
     def deck(self, points: Sequence[Point], settle: bool = False) -> str:
         """The ngspice deck of one batch: one DC sweep a group.
