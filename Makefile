@@ -2,15 +2,20 @@
 #   make test       Python tests, then the sign-off of every configuration in signoff/
 #   make trim       the production trim procedure against the simulated macro at tt
 #   make sim BENCH=noise CORNER=ss   one bench at one corner, while designing
+#   make layout     draws the drawn cells (klayout.db scripts) into build/layout/*.gds
 #   make review     the design-review runs outside the rows (OTA open loop, logel alone, the loop
 #                   probe's known answer) at the three corners; signoff run runs only the rows
+#   make transient-trim   the trim search read with the tester's wait per point, beside the DC one
 #   make crossings  the shortest benches at the crossings outside CI (results recorded in doc/)
 PYTHON ?= python3
+# the machine's Python with the klayout module (the kit's PCells need KLayout's own)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CELLS_DRAWN := ota_pair
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= conformity
 CORNER ?= tt
 
-.PHONY: test pytest signoff trim sim review crossings clean
+.PHONY: test pytest layout signoff trim sim review transient-trim crossings clean
 
 test: pytest signoff
 
@@ -19,26 +24,32 @@ pytest:
 
 # the verdict is the last line of each run: only SIGNOFF PASS is signed off; OPEN means that all
 # that failed stands in signoff/pending
-signoff:
+layout:
+	@for c in $(CELLS_DRAWN); do $(LAYOUT_PYTHON) layout/$$c.py || exit $$?; done
+
+signoff: layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit $$?; done
 	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
 
-trim:
+trim: layout
 	signoff sim signoff/gralp.toml function --corner tt --out build/trim
 	@echo "== trim record"; cat build/trim/spec/function/tt/trim.json
 	@echo "== readings at Vclamp 0 against true currents"
 	@$(PYTHON) -c "import csv; rows = [r for r in csv.DictReader(open('build/trim/spec/function/tt/function_points.csv')) if r.get('stage') == 'read' and float(r['vclamp']) == 0.0]; [print(f\"  I = {float(r['i_true']):+.4e} A   reading = {float(r['reading']):+.5f} V   read {float(r['i_read']):+.4e} A   error {float(r['err_pct']):+.2f} %\") for r in rows[::4]]"
 
-sim:
+sim: layout
 	signoff sim signoff/gralp.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
 
-review:
+review: layout
 	@for b in ota_ac logel loop_known; do for c in tt ss ff; do \
 	  signoff sim signoff/gralp.toml $$b --corner $$c --out build/review/$$b-$$c | head -1 || exit $$?; \
 	done; done
 
+transient-trim: layout
+	for b in trim_dc trim_transient; do signoff sim signoff/gralp.toml $$b --corner tt --out build/review/$$b || exit $$?; done
+
 # slow and cold (ss 0 C 3.0 V is a CI corner); ss hot at 3.0 V; ff cold at 3.0 V; ff hot at 3.0 V
-crossings:
+crossings: layout
 	signoff sim signoff/gralp.toml conformity --corner ss --at temp=70 --out build/crossings/ss70
 	signoff sim signoff/gralp.toml conformity --corner ff --at temp=0,vdd=3.0 --out build/crossings/ff0
 	signoff sim signoff/gralp.toml conformity --corner ff --at vdd=3.0 --out build/crossings/ff70

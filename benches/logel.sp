@@ -1,43 +1,8 @@
 logel bench: log law, dead zone, inversion level, well tracking, leakage and capacitance
-* Gralp log feedback element `logel` alone, with two copies:
-*   Xdut  the log law. pip is held by Vpip alone; xp = pip + v(vlg) from an ideal source, the
-*         way the OTA drives it, and the current the element puts into pip (into Vpip) is the
-*         cell current I (I > 0 leaves pip into the cell, so xp > pip). A figure "at I" is read
-*         where the swept curve passes I (log interpolation over 1 mV steps), which holds the
-*         current crossing into pip exactly. A current forced into xp instead would also feed
-*         the xp-side junctions, which at 70 C take as much as 15 pA (MP's source in its
-*         n-well), and would set xp only to the solver's current tolerance at 10 pA.
-*   Xlk   leakage and capacitance: pip2 = xp2 = v(pip) (I = 0, xp = pip), each through its
-*         own 0 V source, which also carries the AC drive of the .ac runs.
-* The corner sets temperature, models and vdd; vdd here is a default only.
-* Figures (name = value):
-*   leak_fa             current from the element into pip at I = 0, xp = pip, vp = 1.5 V, fA
-*   vb_v, vw_v          pip - bodyn and wellp - pip at vp = 1.5 V
-*   cpip_pf_10k, _1m    capacitance seen at pip with xp held (Cf, the pair, the followers)
-*   cxp_pf_10k, _1m     capacitance seen at xp with pip held
-*   cf_pf               capacitance from xp to pip (charge into pip per volt on xp), 10 kHz
-*   track_n_pct         d(bodyn - pip)/dpip, least-squares slope over vp = 1.4 .. 1.6 V, %
-*   track_p_pct         d(wellp - pip)/dpip, the same
-*   bodyn_min_v         bodyn at vp = 1.4 V; wellp_max_v: wellp at vp = 1.6 V (headroom)
-*   vlog_p10p_v ...     xp - pip at I = +-10 pA and +-100 nA; dz_v: the width at +-10 pA
-*   nvt_p10p_mv ...     local slope dVlog/dln|Ich| of the channel current Ich at 10 pA, 100 nA
-*   r_p, r_n            (dln|Ich|/dVlog at 100 nA)/(the same at 10 pA)
-*   r10u_p, r10u_n      (dln|Ich|/dVlog at 10 uA)/(the same at 1 nA)
-*   ic_p, ic_n          inversion coefficient at 100 nA of MP (p) and MN (n): (1 - r)/r^2 (EKV)
-*                       taken at 10 uA and scaled by 100 nA/10 uA. At 100 nA itself 1 - r is
-*                       ~1e-3, less than the slope changes between 10 pA and 100 nA that the
-*                       short channel and the reverse current make (r_p, r_n show them); at
-*                       10 uA (IC ~ 0.1) it is more than ten times larger than they are.
-*   mi_p_pct, lo_p_pct  residual at 100 nA (mi) and 10 pA (lo) of the two-point fit of n and Is
-*                       at 100 pA and 10 nA, on the channel current: the element's own share
-*   cell_lo_p_pct       the same at 10 pA on the cell current, leakage included
-*   shift_pct_p10p ...  decoded-current shift over vp = 1.4 .. 1.6 V at a fixed cell current,
-*                       100*(exp(dV/(n VT)) - 1), dV the change of xp - pip, n VT the local
-*                       slope dVlog/dln|I| at vp = 1.5 V
-* Ich = I less the leakage into pip measured on Xlk at the same vp: the drain junctions on pip
-* sit at the fixed well offsets, so their leakage does not depend on I. Every figure comes from
-* the analysis just run (destroy all before each), so a failed analysis leaves no number.
-
+* logel alone: Xdut holds the log law (xp = pip + vlg), Xlk the leakage and capacitance (xp = pip).
+* Figures and their definitions are in the control block's comments; every figure comes from the
+* analysis just run (destroy all before each), so a failed analysis leaves no number.
+.include ../netlist/junctions.sp
 .param vdd=3.3
 .param vp=1.5
 Vdd vdd 0 {vdd}
@@ -49,8 +14,7 @@ Vlg vlg 0 0
 Exp xp 0 vol = 'v(pip) + v(vlg)'
 Xdut pip xp bodyn wellp vdd vss logel
 
-* Bench-only stand-in for the bias block, which is not yet built: 0.5 uA pulled out of bodyn
-* and 0.5 uA pushed into wellp, each with the cascoded sources' 1 GOhm output resistance.
+* stand-in for the bias block's follower currents: 0.5 uA each, with a cascoded source's 1 GOhm
 Ibn bodyn 0 0.5u
 Rbn bodyn 0 1G
 Iwp vdd wellp 0.5u
@@ -67,19 +31,44 @@ Rbn2 bodyn2 0 1G
 Iwp2 vdd wellp2 0.5u
 Rwp2 vdd wellp2 1G
 
+* --- leakage at a cell current: pip3 = xp3 = v(pip), the wells forced to the offsets from pip
+*     that Xdut has at that current (every junction on pip sees only pip and the wells)
+Epip3 pip3s 0 pip 0 1
+Vpip3 pip3s pip3 0
+Exp3 xp3 0 pip 0 1
+Ebn3 bn3s 0 pip 0 1
+Vbn3 bn3s bodyn3 0.8
+Ewp3 wp3s 0 pip 0 1
+Vwp3 wellp3 wp3s 0.8
+Xlk3 pip3 xp3 bodyn3 wellp3 vdd vss logel
+Xlk3j pip3 vss junctions_logel
+
 .control
-save v(pip) v(xp) v(bodyn) v(wellp) v(pip2) v(bodyn2) v(wellp2) i(Vpip) i(Vpip2) i(Vxp2)
+save v(pip) v(xp) v(bodyn) v(wellp) v(pip2) v(bodyn2) v(wellp2) i(Vpip) i(Vpip2) i(Vxp2) i(Vpip3)
 let pi2 = 2*3.14159265358979
 
-* 1. leakage into pip at I = 0, xp = pip, vp = 1.5 V, and the follower offsets
+* 1. net junction current into pip at I = 0 (xp = pip, vp = 1.5 V), fA, on Xlk3 with the wells
+*    at Xlk's offsets; Vb = pip - bodyn, Vw = wellp - pip and vbw_mv = Vb - Vw, which sets how
+*    well the replica (reversed by Vb) matches MP's drain (reversed by Vw). wj: the replica wells'
+*    substrate junction alone, into pip (Xlk3 less Xlk), which the cell current below adds.
 destroy all
 op
-let leak_fa = -1e15*i(Vpip2)
 let vb_v = v(pip2) - v(bodyn2)
 let vw_v = v(wellp2) - v(pip2)
-print leak_fa
+let vbw_mv = 1000*(vb_v - vw_v)
+let lel = -i(Vpip2)
+set lel = "$&lel"
 print vb_v
 print vw_v
+print vbw_mv
+alter Vbn3 dc = vb_v
+alter Vwp3 dc = vw_v
+destroy all
+op
+let leak_fa = -1e15*i(Vpip3)
+let wj = -i(Vpip3) - $lel
+set wj = "$&wj"
+print leak_fa
 
 * 2. capacitance at I = 0: drive pip2 with xp2 AC-grounded, then xp2 with pip2 AC-grounded
 *    (the AC source sits between the copy of v(pip) and the node, so the node moves by -1)
@@ -136,7 +125,7 @@ set vce = ( 1e-11 1e-10 1e-8 1e-7 -1e-11 -1e-10 -1e-8 -1e-7 )
 destroy all
 dc Vlg -0.85 0.85 0.001
 let vl = v(xp) - v(pip)
-let yc = i(Vpip)
+let yc = i(Vpip) + $wj
 let ych = i(Vpip) + i(Vpip2)
 foreach j 1 2 3 4 5 6 7 8 9 10 11 12
   let tt = $vch[$j]
@@ -181,29 +170,84 @@ end
 let dz_v = ve_p10p - ve_n10p
 print dz_v
 
-* 5. shift over the clamp range at a fixed cell current: vlg swept as in 4 (1701 points) at
-*    vp = 1.4, 1.5, 1.6 V (segments a, b, c from 0, 1701, 3402); n VT from segment b.
+* 4b. net junction current into pip at I = +10 pA and -10 pA (leak_p10p_fa, leak_n10p_fa): Xdut
+*     at that Vlog gives the wells' offsets, Xlk3 the junction current with those offsets
+set lks = ( p10p n10p )
+set vlk = ( "$&ve_p10p" "$&ve_n10p" )
+foreach j 1 2
+  alter Vlg dc = $vlk[$j]
+  destroy all
+  op
+  let dbn = v(pip) - v(bodyn)
+  let dwp = v(wellp) - v(pip)
+  alter Vbn3 dc = dbn
+  alter Vwp3 dc = dwp
+  destroy all
+  op
+  let leak_$lks[$j]_fa = -1e15*i(Vpip3)
+  print leak_$lks[$j]_fa
+end
+alter Vlg dc = 0
+
+* 5. shift over the clamp range at a fixed cell current: vlg swept as in 4 at vp = 1.4 (a), 1.5 (b)
+*    and 1.6 V (c), one sweep each; n VT from b. A target outside a sweep leaves its list short,
+*    and the figure then fails.
 set tsh = ( p10p n10p p10n n10n )
 set vsh = ( 1e-11 -1e-11 1e-8 -1e-8 )
+alter Vpip dc = 1.4
 destroy all
-dc Vlg -0.85 0.85 0.001 Vpip 1.4 1.6 0.1
-let vla = v(xp)[0,1700] - v(pip)[0,1700]
-let vlb = v(xp)[1701,3401] - v(pip)[1701,3401]
-let vlc = v(xp)[3402,5102] - v(pip)[3402,5102]
-let ya = i(Vpip)[0,1700]
-let yb = i(Vpip)[1701,3401]
-let yc = i(Vpip)[3402,5102]
+dc Vlg -0.85 0.85 0.001
+let vl = v(xp) - v(pip)
+let yy = i(Vpip)
+set la = ( )
+set na = ( )
 foreach j 1 2 3 4
   let tt = $vsh[$j]
-  let ka = floor(mean(ya lt tt)*length(ya) + 0.5) - 1
-  let kb = floor(mean(yb lt tt)*length(yb) + 0.5) - 1
-  let kc = floor(mean(yc lt tt)*length(yc) + 0.5) - 1
-  if (ka ge 0) & (ka le 1699) & (kb ge 9) & (kb le 1690) & (kc ge 0) & (kc le 1699)
-    let va_$tsh[$j] = vla[ka] + (vla[ka+1] - vla[ka])*ln(tt/ya[ka])/ln(ya[ka+1]/ya[ka])
-    let vc_$tsh[$j] = vlc[kc] + (vlc[kc+1] - vlc[kc])*ln(tt/yc[kc])/ln(yc[kc+1]/yc[kc])
-    let nvt_$tsh[$j] = (vlb[kb+10] - vlb[kb-9])/ln(yb[kb+10]/yb[kb-9])
+  let kk = floor(mean(yy lt tt)*length(yy) + 0.5) - 1
+  if (kk ge 9) & (kk le length(yy) - 11)
+    let vv = vl[kk] + (vl[kk+1] - vl[kk])*ln(tt/yy[kk])/ln(yy[kk+1]/yy[kk])
+    let nn = (vl[kk+10] - vl[kk-9])/ln(yy[kk+10]/yy[kk-9])
+    set la = ( $la "$&vv" )
+    set na = ( $na "$&nn" )
   end
-  let shift_pct_$tsh[$j] = 100*(exp((vc_$tsh[$j] - va_$tsh[$j])/nvt_$tsh[$j]) - 1)
+end
+alter Vpip dc = 1.5
+destroy all
+dc Vlg -0.85 0.85 0.001
+let vl = v(xp) - v(pip)
+let yy = i(Vpip)
+set lb = ( )
+set nb = ( )
+foreach j 1 2 3 4
+  let tt = $vsh[$j]
+  let kk = floor(mean(yy lt tt)*length(yy) + 0.5) - 1
+  if (kk ge 9) & (kk le length(yy) - 11)
+    let vv = vl[kk] + (vl[kk+1] - vl[kk])*ln(tt/yy[kk])/ln(yy[kk+1]/yy[kk])
+    let nn = (vl[kk+10] - vl[kk-9])/ln(yy[kk+10]/yy[kk-9])
+    set lb = ( $lb "$&vv" )
+    set nb = ( $nb "$&nn" )
+  end
+end
+alter Vpip dc = 1.6
+destroy all
+dc Vlg -0.85 0.85 0.001
+let vl = v(xp) - v(pip)
+let yy = i(Vpip)
+set lc = ( )
+set nc = ( )
+foreach j 1 2 3 4
+  let tt = $vsh[$j]
+  let kk = floor(mean(yy lt tt)*length(yy) + 0.5) - 1
+  if (kk ge 9) & (kk le length(yy) - 11)
+    let vv = vl[kk] + (vl[kk+1] - vl[kk])*ln(tt/yy[kk])/ln(yy[kk+1]/yy[kk])
+    let nn = (vl[kk+10] - vl[kk-9])/ln(yy[kk+10]/yy[kk-9])
+    set lc = ( $lc "$&vv" )
+    set nc = ( $nc "$&nn" )
+  end
+end
+alter Vpip dc = 1.5
+foreach j 1 2 3 4
+  let shift_pct_$tsh[$j] = 100*(exp(($lc[$j] - $la[$j])/$nb[$j]) - 1)
   print shift_pct_$tsh[$j]
 end
 .endc

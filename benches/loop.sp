@@ -1,34 +1,11 @@
 Gralp loop stability: clamp-loop and common-mode-loop phase margins by Tian's double injection
-* Rows pm_10p, pm_100n (architecture, rows and benches): the clamp loop's return ratio with the
-* probe in the wire from the OTA's positive output (xp) to logel's xp pin, so that the common-
-* mode loop, which senses xp on the OTA's side, stays closed; 10 pF at pip; a current source
-* (cell 0) at +10 pA, -10 pA, +100 nA and -100 nA; Vclamp 0; trim code 32. Each row takes the
-* worse sign, and its crossover is that sign's.
-* Row cmfb_pm: the common-mode loop's return ratio with the probe in the CMFB correction wire,
-* from the CMFB diode (vcmfb) to the gates of the OTA's NMOS sinks (vcmfbo), the clamp loop
-* closed, at I = 0, +100 nA and -100 nA; worst.
-* The method and its crossing search are the included loop_probe.inc, which loop_known.sp
-* checks on a loop worked by hand. Each margin is the worst over all crossings of |T| = 1 (a
-* resonance that lifts |T| above 1 again counts); the first crossing's margin and the number of
-* crossings are printed beside it.
-*
-* Operating points: from scratch, ngspice's homotopies do not reliably converge at 10 pA or at
-* 0 (at tt, -10 pA and 0 ended in the transient fallback, unsettled, pip 0.2 V off vcmd). So a
-* DC sweep of the source steps from +-100 nA to +-10 pA, each point starting from the last, and
-* xp, outn (= xn at DC) and pip are then held at the sweep's values through 1e18 H while the
-* probe's ac runs solve their own operating point; the inductors are open at every frequency of
-* the sweeps (6e16 Ohm at 10 mHz), and the held and free operating points give the same margin
-* at +100 nA, where both converge. At 0 no sweep gets there (its last step fails), so xp alone
-* is held, at the value that a regula falsi (Illinois) finds for the hold to carry under 20 nA
-* (0.25% of an output branch's 8 uA); near that root some ops fall back to the transient and
-* end unsettled, so the search keeps the best settled point. A held point is the circuit's own
-* operating point when its holds carry nothing, so each is checked: the xp hold under 100 nA
-* (1.25% of an output branch), the outn hold under 40 nA, the pip hold under 1% of I + 1 pA,
-* pip within 2 mV of vcmd, and the CMFB sense node within 0.1 mV of the outputs' mean (KCL of
-* the sense resistors, which an unsettled point breaks by tens of mV); a point that fails gives
-* margins of -180 and counts in op_bad.
-* Every figure comes from this run: a loop with no crossing of |T| = 1 reads a margin of
-* -180 deg and a crossover of 0 Hz.
+* Clamp probe between xp and logel's xp pin at +-10 pA, +-100 nA (10 pF); CMFB probe in its wire.
+* The method and its crossing search are loop_probe.inc (checked by loop_known.sp). Each margin is
+* the worst over all crossings of |T| = 1; the worse sign is the row's. Each operating point is
+* searched: xp held through 1e18 H (open at every ac frequency) at the value whose hold carries
+* nothing (a DC sweep of the source from +-100 nA landed on false states at ss, and its first
+* point fails from rest on the MN side). A point whose hold still carries current, whose pip is
+* off vcmd, or whose CMFB sense node breaks KCL reads -180 deg and counts in op_bad.
 .include ../netlist/gralp.sp
 
 * The common bench parts of fixture.inc, with gralp_core in place of gralp so that the two
@@ -117,25 +94,9 @@ Cm2 cm2 bath 228p ic={vcm0}
 * 40 points a decade from 10 mHz (below the feedback pole at 10 pA, a few Hz) to 1 GHz
 set lp_ac = "dec 40 0.01 1g"
 
-* continuation from +-100 nA to +-10 pA, 100 steps, holds open
-dc iin 1e-7 1e-11 -9.999e-10
-let hx = v(xp)
-let hn = v(outn)
-let hi = v(pip)
-set pla = $curplot
-reset
-dc iin -1e-7 -1e-11 9.999e-10
-let hx = v(xp)
-let hn = v(outn)
-let hi = v(pip)
-set plb = $curplot
-
-* the points: name, current, sweep and its index (-1: none, the search instead), the search's
-* start (xp - vcmd), probes to run
+* the points: name, current, the search's start (xp - vcmd), probes to run
 set c_name = ( "100n_pos" "10p_pos" "0" "100n_neg" "10p_neg" )
 set c_i = ( 1e-7 1e-11 0 -1e-7 -1e-11 )
-set c_pl = ( $pla $pla $pla $plb $plb )
-set c_ix = ( 0 100 -1 0 100 )
 set c_x0 = ( 0.49 0.25 -0.15 -0.49 -0.25 )
 set c_clamp = ( 1 1 0 1 1 )
 set c_cm = ( 1 0 1 1 0 )
@@ -148,95 +109,79 @@ setplot new
 set wp = $curplot
 foreach k 1 2 3 4 5
   set cn = "$c_name[$k]"
-  if $c_ix[$k] > -0.5
-    * the sweep's point, held
-    set pl = $c_pl[$k]
-    set ix = $c_ix[$k]
+  * xp such that its hold carries nothing; the hold's current falls as xp rises. Steps of
+  * 0.1 V from the start until the root is bracketed, then regula falsi (Illinois' variant).
+  * Each op starts from a reset circuit. An op that ends unsettled (the CMFB sense node off
+  * the outputs' mean by more than 0.1 mV: the transient fallback) moves nothing but is
+  * retried halfway to the best settled point. The search's vectors live in the plot wp; each
+  * op's values are read from its own plot.
+  setplot $wp
+  let xx = 1.5 + $c_x0[$k]
+  let xa = 0
+  let xb = 0
+  let fa = 0
+  let fb = 0
+  let hasa = 0
+  let hasb = 0
+  let side = 0
+  let xbest = xx
+  let fbest = 1
+  let nit = 0
+  let done = 0
+  while done < 0.5
     reset
     alter iin dc = $c_i[$k]
-    alter vhp dc = {$pl}.hx[$ix]
-    alter vhn dc = {$pl}.hn[$ix]
-    alter vhi dc = {$pl}.hi[$ix]
+    alter vhp dc = xx
     alter rhp = 1
-    alter rhn = 1
-    alter rhi = 1
     op
     set po = $curplot
-  else
-    * xp such that its hold carries nothing; the hold's current falls as xp rises. Steps of
-    * 0.1 V from the start until the root is bracketed, then regula falsi (Illinois' variant).
-    * Each op starts from a reset circuit. An op that ends unsettled (the CMFB sense node off
-    * the outputs' mean by more than 0.1 mV: the transient fallback) moves nothing but is
-    * retried halfway to the best settled point. The search's vectors live in the plot wp; each
-    * op's values are read from its own plot.
     setplot $wp
-    let xx = 1.5 + $c_x0[$k]
-    let xa = 0
-    let xb = 0
-    let fa = 0
-    let fb = 0
-    let hasa = 0
-    let hasb = 0
-    let side = 0
-    let xbest = xx
-    let fbest = 1
-    let nit = 0
-    let done = 0
-    while done < 0.5
+    let fx = {$po}.vhp#branch
+    let cme = {$po}.xdut.xcmfb.sense - ({$po}.xp + {$po}.xdut.xn)/2
+    let nit = nit + 1
+    if abs(cme) > 1e-4
+      let xx = (xx + xbest)/2 + 1e-5
+    else
+      if abs(fx) < abs(fbest)
+        let xbest = xx
+        let fbest = fx
+      end
+      if fx > 0
+        if side > 0.5 and hasb > 0.5
+          let fb = fb/2
+        end
+        let xa = xx
+        let fa = fx
+        let hasa = 1
+        let side = 1
+      else
+        if side < -0.5 and hasa > 0.5
+          let fa = fa/2
+        end
+        let xb = xx
+        let fb = fx
+        let hasb = 1
+        let side = -1
+      end
+      if abs(fx) < 20e-9
+        let done = 1
+      else
+        if hasa > 0.5 and hasb > 0.5
+          let xx = (xa*fb - xb*fa)/(fb - fa)
+        else
+          let xx = xx + 0.1*side
+        end
+      end
+    end
+    if nit > 29 and done < 0.5
+      * out of steps: the best settled point
       reset
       alter iin dc = $c_i[$k]
-      alter vhp dc = xx
+      alter vhp dc = xbest
       alter rhp = 1
       op
       set po = $curplot
-      setplot $wp
-      let fx = {$po}.vhp#branch
-      let cme = {$po}.xdut.xcmfb.sense - ({$po}.xp + {$po}.xdut.xn)/2
-      let nit = nit + 1
-      if abs(cme) > 1e-4
-        let xx = (xx + xbest)/2 + 1e-5
-      else
-        if abs(fx) < abs(fbest)
-          let xbest = xx
-          let fbest = fx
-        end
-        if fx > 0
-          if side > 0.5 and hasb > 0.5
-            let fb = fb/2
-          end
-          let xa = xx
-          let fa = fx
-          let hasa = 1
-          let side = 1
-        else
-          if side < -0.5 and hasa > 0.5
-            let fa = fa/2
-          end
-          let xb = xx
-          let fb = fx
-          let hasb = 1
-          let side = -1
-        end
-        if abs(fx) < 20e-9
-          let done = 1
-        else
-          if hasa > 0.5 and hasb > 0.5
-            let xx = (xa*fb - xb*fa)/(fb - fa)
-          else
-            let xx = xx + 0.1*side
-          end
-        end
-      end
-      if nit > 29 and done < 0.5
-        * out of steps: the best settled point
-        reset
-        alter iin dc = $c_i[$k]
-        alter vhp dc = xbest
-        alter rhp = 1
-        op
-        set po = $curplot
-        let done = 1
-      end
+      let done = 1
     end
   end
 

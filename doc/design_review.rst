@@ -106,3 +106,68 @@ and in doc/notes/.
      - Added to the crossings run before the corners close, for the shortest benches and the
        offset bench (Makefile target crossings).
      - make crossings: not run yet (pending list, crossings)
+   * - R3
+     - Leakage into pip at 70 C: MP's drain (p+ on pip, reversed by Vw) leaks ~15 pA at ff, so
+       +-10 pA decode ~100 % off; conformity 1000 % and protocol 88.8 % at ff.
+     - high
+     - A replica of MP's drain junction (MRa, MRb: MP's finger in n-wells on pip over nBuLay,
+       diffusions on bodyn) cancels it; the replica wells' substrate junction is modelled beside
+       the cell (netlist/junctions.sp). Budget, components and the attempt: doc/notes/
+       logel-leakage-70c.md.
+     - benches/logel.sp (leak_fa at I = 0, leak_p10p_fa, leak_n10p_fa, vbw_mv, every corner;
+       make review); signoff/logel.toml (row leak); conformity and protocol at ff
+   * - R3a
+     - A replica reversed by Vb against MP's drain reversed by Vw leaks 1.4 pA more at
+       Vw 0.80 V, Vb 0.90 V.
+     - high
+     - FN and FP sized so that Vb and Vw agree; Vb - Vw printed at every corner (it stays a
+       difference of an NMOS and a PMOS gate voltage: not one offset).
+     - benches/logel.sp (vbw_mv); benches/logel_leak.sp (vbw_mv)
+   * - R3b
+     - The replica's well (pip) cannot share MP's fingers, and its junction to the substrate
+       leaks out of pip.
+     - med
+     - Two halves in wells of their own, one each side of MP (layout/logel.py); the wells on
+       nBuLay, their junction from the kit's ddnwpsub leakage diodes at the drawn size.
+     - DRC and LVS of logel (signoff/logel.toml); benches/logel.sp
+   * - R3c
+     - MN's drain takes ~0.3 pA out of pip at ff by itself.
+     - med
+     - The replica is sized for the net of MP's drain, MN's drain and the wells' junction
+       (30 fingers, not 36).
+     - benches/logel.sp (the net current)
+   * - R3d
+     - With 2 % for leakage the conformity budget sums to 6.5 %.
+     - low
+     - Budget split: ~2.7 % at the 10 pA end, ~3.5 % at the 100 nA end.
+     - benches/conformity.sp at every corner
+   * - R4
+     - Points that are not the circuit's own: pm_10p -180 deg at ss, offset samples at ss not
+       measured, -1 pA prints 1000 %.
+     - high
+     - A transient from power-up at ss at -10 pA and -1 pA shows the state once
+       (benches/powerup_state.sp); the loop bench searches the MN side's points instead of a
+       sweep whose first point fails from rest; the conformity bench reaches 1 pA in the same
+       sweep as its other points.
+     - benches/powerup_state.sp (make review); benches/loop.sp (op_bad); benches/conformity.sp
+   * - R5
+     - cmfb_pm is the thinnest margin, 53-56 deg against 45, on schematic wiring.
+     - med
+     - Printed with the drawn input pair extracted and at the crossings.
+     - benches/loop.sp (cmfb_pm, every corner); make crossings
+   * - R6
+     - The crossings required before the corners close are not run.
+     - med
+     - make crossings, recorded in doc/crossings.md.
+     - doc/crossings.md
+   * - R7
+     - DR6's transient trim with the tester's wait per code is not run.
+     - med
+     - Run once, compared with the DC search.
+     - doc/notes (where recorded); pending list otherwise
+   * - R8
+     - After a power-up ramp xn rings rail to rail at ~75-80 kHz, decaying with tau ~ 90 us;
+       the supply row averages it away. A vcmd step excites it too (the protocol's steps at ff).
+     - high
+     - See doc/notes/xn-ring.md.
+     - benches/startup.sp, benches/cmstep.sp (the project's own rows in signoff/gralp.toml)

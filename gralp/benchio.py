@@ -69,8 +69,11 @@ def clear(folder: Path, *names: str) -> None:
 
 def add_tester_arguments(ap: argparse.ArgumentParser) -> None:
     ap.add_argument("--top", help="top subcircuit gralp (default netlist/gralp.sp)")
-    ap.add_argument("--timeout", type=float, default=300.0,
-                    help="time-out of one ngspice batch, s (default 300)")
+    ap.add_argument("--timeout", type=float, default=1500.0,
+                    help="time-out of one ngspice batch, s (default 1500): a hang guard")
+    ap.add_argument("--read", choices=("dc", "transient"), default="dc",
+                    help="dc: DC sweeps, a point read again as a tester reads it where its "
+                         "operating point fails; transient: every point read so (design review DR6)")
 
 
 def ngspice_tester(workdir: Path, args, *, temp: float, vdd: float,
@@ -78,7 +81,7 @@ def ngspice_tester(workdir: Path, args, *, temp: float, vdd: float,
     """An NgspiceTester on $SIGNOFF_HEADER and $SIGNOFF_NETLIST in the work folder."""
     return NgspiceTester(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), workdir,
                          temp=temp, vdd=vdd, override=override, top=args.top,
-                         timeout=args.timeout)
+                         timeout=args.timeout, read=args.read)
 
 
 def sample(override: bool) -> dict:

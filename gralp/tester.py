@@ -270,7 +270,8 @@ class NgspiceTester(Tester):
 
     def __init__(self, header, netlist, workdir, *, temp: float | None = None,
                  vdd: float | None = None, override: bool = False, top=None, fixture=None,
-                 timeout: float = 300.0, chunk: int = 40, ngspice: str = "ngspice",
+                 timeout: float = 1500.0, chunk: int = 40, ngspice: str = "ngspice",
+                 read: str = "dc",
                  name: str = "deck"):
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
@@ -289,6 +290,9 @@ class NgspiceTester(Tester):
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.temp, self.vdd, self.override = temp, vdd, override
         self.timeout, self.chunk, self.name = float(timeout), int(chunk), name
+        if read not in ("dc", "transient"):
+            raise ValueError(f"read is 'dc' or 'transient', not {read!r}")
+        self.read = read
 
     def deck(self, points: Sequence[Point], settle: bool = False) -> str:
         """The ngspice deck of one batch: one DC sweep a group.
@@ -385,6 +389,12 @@ class NgspiceTester(Tester):
         """One batch. A group whose operating point ngspice reached only by its transient
         fallback (no DC solution) is measured again, point by point, as a tester reads it: a
         transient from power-up that must have settled (deck with settle)."""
+        if self.read == "transient":
+            # every point read as a tester reads it, with its wait (design review DR6)
+            text, log = self._ngspice(self.deck(points, settle=True), self.name + "_settle")
+            if self._fallbacks(text, points, settle=True):
+                raise TesterError(log, "a transient from power-up fell back to a transient op")
+            return self._parse(text, points, log, settle=True)
         text, log = self._ngspice(self.deck(points), self.name)
         failed = self._fallbacks(text, points)
         results = self._parse(text, points, log, skip=failed)

@@ -8,6 +8,8 @@
 * benches can put a probe in them: xp (the OTA's side) and xpl (logel's xp pin), and vcmfb (the
 * CMFB diode's side) and vcmfbo (the gates of the OTA's sinks). gralp joins each pair.
 .include wires.sp
+.include junctions.sp
+.include ota.sp
 .subckt gralp vdd vss vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5
 Xcore vdd vss vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5 xp xp vcmfb vcmfb
 + gralp_core
@@ -19,6 +21,7 @@ Xbias ibias vbp vbpc vbnc bodyn wellp idac idacc vdd vss bias
 Xota vcmd pip xp xn fp fn vcmfbo vbp vbpc vbnc vdd vss ota
 Xcmfb xp xn vcmd vcmfb vbp vdd vss cmfb
 Xlog pip xpl bodyn wellp vdd vss logel
+Xlogj pip vss junctions_logel
 Xdac trim0 trim1 trim2 trim3 trim4 trim5 fp fn idac idacc vdd vss trimdac
 * output isolation: ~100 kOhm of rppd (1u x 387u) between each OTA output and its pin keeps
 * the reading's 2 pF out of the clamp loop above ~1 MHz (carries no DC current: outp = xp)

@@ -311,3 +311,18 @@ def test_failed_simulation_exits_nonzero(tmp_path):
     assert "gralp.function: error:" in proc.stderr
     assert not (tmp_path / "trim.json").exists()
     assert not (tmp_path / "function_points.csv").exists()
+
+
+def test_transient_read_mode(tmp_path):
+    # read="transient": every point read as a tester reads it (DR6), with the same answers as
+    # the DC sweeps, from one deck of transients and no DC sweep
+    results = standin_tester(tmp_path, read="transient").measure(POINTS[:4])
+    deck = (tmp_path / "deck_settle.sp").read_text()
+    assert "tran " in deck and "dc vcmd" not in deck
+    assert not (tmp_path / "deck.sp").exists()
+    check(POINTS[:4], results, 0.0, 3.0)
+
+
+def test_read_mode_garbled(tmp_path):
+    with pytest.raises(ValueError, match="read is 'dc' or 'transient'"):
+        standin_tester(tmp_path, read="transients")
