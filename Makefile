@@ -4,13 +4,14 @@
 #   make sim BENCH=noise CORNER=ss   one bench at one corner, while designing
 #   make layout     draws the drawn cells (klayout.db scripts) into build/layout/*.gds
 #   make review     the design-review runs outside the rows (OTA open loop, logel alone, the loop
-#                   probe's known answer) at the three corners; signoff run runs only the rows
+#                   probe's known answer) at the three corners, and the state after power-up at
+#                   -10 pA and -1 pA at ss; signoff run runs only the rows
 #   make transient-trim   the trim search read with the tester's wait per point, beside the DC one
 #   make crossings  the shortest benches at the crossings outside CI (results recorded in doc/)
 PYTHON ?= python3
 # the machine's Python with the klayout module (the kit's PCells need KLayout's own)
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-CELLS_DRAWN := ota_pair
+CELLS_DRAWN := ota_pair logel
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= conformity
 CORNER ?= tt
@@ -28,7 +29,8 @@ layout:
 	@for c in $(CELLS_DRAWN); do $(LAYOUT_PYTHON) layout/$$c.py || exit $$?; done
 
 signoff: layout
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit $$?; done
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; t0=$$(date +%s); signoff run $$c || exit $$?; \
+	  echo "== $$c took $$(( $$(date +%s) - t0 )) s"; done
 	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
 
 trim: layout
@@ -44,16 +46,18 @@ review: layout
 	@for b in ota_ac logel loop_known; do for c in tt ss ff; do \
 	  signoff sim signoff/gralp.toml $$b --corner $$c --out build/review/$$b-$$c | head -1 || exit $$?; \
 	done; done
+	signoff sim signoff/gralp.toml powerup_state --corner ss --out build/review/powerup_state-ss | head -1
 
 transient-trim: layout
 	for b in trim_dc trim_transient; do signoff sim signoff/gralp.toml $$b --corner tt --out build/review/$$b || exit $$?; done
 
-# slow and cold (ss 0 C 3.0 V is a CI corner); ss hot at 3.0 V; ff cold at 3.0 V; ff hot at 3.0 V
+# the crossings (review/crossings.toml): slow and hot, fast and cold, fast and hot at 3.0 V, and the
+# passives at the opposite corner to the transistors; each block's shortest bench and the macro's
+# conformity, and the offset bench over its samples at fast and hot at 3.0 V (doc/crossings.md)
+CROSSINGS := ss_hot ff_cold_lv ff_hot_lv ss_cold_passives_bcs ff_hot_passives_wcs
 crossings: layout
-	signoff sim signoff/gralp.toml conformity --corner ss --at temp=70 --out build/crossings/ss70
-	signoff sim signoff/gralp.toml conformity --corner ff --at temp=0,vdd=3.0 --out build/crossings/ff0
-	signoff sim signoff/gralp.toml conformity --corner ff --at vdd=3.0 --out build/crossings/ff70
-	signoff sim signoff/gralp.toml offset --corner ff --at vdd=3.0 --out build/crossings/ff70-offset
+	for c in $(CROSSINGS); do signoff sim review/crossings.toml logel ota_ac loop startup conformity --corner $$c -j 4 --out build/crossings/$$c || exit $$?; done
+	signoff sim review/crossings.toml offset --corner ff_hot_lv -j 4 --out build/crossings/ff_hot_lv-offset
 
 clean:
 	rm -rf build

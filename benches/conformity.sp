@@ -1,10 +1,10 @@
 Gralp log conformity: residual of the two-point fit per polarity, +-10 pA .. +-100 nA
 * DC sweeps of a tester's current source from 100 nA down, both signs, Vclamp -100, 0, +100 mV.
+.include ../netlist/gralp.sp
+.include fixture.inc
 * The source sets the target less what its 1 GOhm (returned to vcmd) takes; the true current is the
 * 0 V source in the pip wire. One sweep a group, 4 points a decade, each point from the last, on
 * to 1 pA (the stretch row's point); gralp.conformity fits and judges points.txt.
-.include ../netlist/gralp.sp
-.include fixture.inc
 .param vdd=3.3 isg=1
 * the tester's source: |I| = 1 pA x 10^v(swc), sign isg, less what Rc0 takes at e = v(ecp); Vecp
 * is altered, not a parameter, so that the second sweep needs no reset and starts from the first

@@ -1,8 +1,8 @@
-* Gralp bench fixture: the parts that every whole-macro bench shares (architecture, "Rows and
-* benches", common bench parts). Included by the decks and by the ngspice tester of the trim
-* procedure. Everything here is outside the macro: ideal sources stand only where a tester or
-* a cell would, each behind a real source impedance.
-*
+* Gralp bench fixture: the parts that every whole-macro bench shares.
+* Outside the macro: ideal sources stand only where a tester or a cell would, behind real impedances.
+.param vclamp=0 code=32 cell=0 iin=0 cpip=5p vcm0=0
+* The common bench parts of the architecture's rows and benches; included by the decks and by
+* the ngspice tester of the trim procedure.
 * Parameters a deck may change with alterparam (then reset):
 *   vclamp  command about the bath, V              code   trim code 0..63 (32 = mid)
 *   cell    0: current source (iin) with 1 GOhm and the pipette capacitance, returned to vcmd
@@ -14,7 +14,6 @@
 *   vcm0    initial voltage on Cm of cell model 2 (used by a transient with uic), V
 * Vdd and Vcmd also carry a constant PWL, so that a transient deck can replace it with
 * alter @vdd[pwl] = [...] and @iib[pwl] (supply ramp) and alter @vcmd[pwl] = [...] (protocol).
-.param vclamp=0 code=32 cell=0 iin=0 cpip=5p vcm0=0
 .param vbath=1.5
 * rail of each trim bit: bit k of code, driven to vdd or 0 through 1 kOhm
 .param b0='vdd*(floor(code/1)-2*floor(code/2))'

@@ -1,8 +1,8 @@
 logel bench: log law, dead zone, inversion level, well tracking, leakage and capacitance
 * logel alone: Xdut holds the log law (xp = pip + vlg), Xlk the leakage and capacitance (xp = pip).
+.include ../netlist/junctions.sp
 * Figures and their definitions are in the control block's comments; every figure comes from the
 * analysis just run (destroy all before each), so a failed analysis leaves no number.
-.include ../netlist/junctions.sp
 .param vdd=3.3
 .param vp=1.5
 Vdd vdd 0 {vdd}

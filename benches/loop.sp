@@ -1,12 +1,12 @@
 Gralp loop stability: clamp-loop and common-mode-loop phase margins by Tian's double injection
 * Clamp probe between xp and logel's xp pin at +-10 pA, +-100 nA (10 pF); CMFB probe in its wire.
+.include ../netlist/gralp.sp
 * The method and its crossing search are loop_probe.inc (checked by loop_known.sp). Each margin is
 * the worst over all crossings of |T| = 1; the worse sign is the row's. Each operating point is
 * searched: xp held through 1e18 H (open at every ac frequency) at the value whose hold carries
 * nothing (a DC sweep of the source from +-100 nA landed on false states at ss, and its first
 * point fails from rest on the MN side). A point whose hold still carries current, whose pip is
 * off vcmd, or whose CMFB sense node breaks KCL reads -180 deg and counts in op_bad.
-.include ../netlist/gralp.sp
 
 * The common bench parts of fixture.inc, with gralp_core in place of gralp so that the two
 * probes can sit in its brought-out wires; the rest is the fixture's, line for line, but for

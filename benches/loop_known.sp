@@ -1,4 +1,6 @@
 Gralp loop probe, known answer: the clamp-loop bench's method on a two-pole loop worked by hand
+* A loop of ideal elements whose margin is worked by hand below; the probe must read it within 2 deg.
+.param gm1=1m r1=1k c1=100p gm2=0.6m ro=5Meg co=2p rf=10Meg cf=1p cin=10p
 * The loop benches read phase margins with Tian's double injection (loop_probe.inc). This deck
 * runs the same included text on a loop of ideal elements whose return ratio is known in closed
 * form, with the probe between a driver and a load of comparable impedance, so that neither
@@ -35,7 +37,6 @@ Gralp loop probe, known answer: the clamp-loop bench's method on a two-pole loop
 * Printed: pm_known_deg, pm_expected_deg, pm_known_err_deg (measured - expected), and
 * fc_known_hz, fc_expected_hz, fc_known_err_hz (and _pct); pm_known_in_deg and fc_known_in_hz
 * for the second placement.
-.param gm1=1m r1=1k c1=100p gm2=0.6m ro=5Meg co=2p rf=10Meg cf=1p cin=10p
 
 * input node: Cin, and gm1's input (no current)
 Cin n 0 {cin}

@@ -1,6 +1,6 @@
-* Loop gain by Tian's double injection: control-language lines that the loop decks include
-* inside their .control block, once per probe, so that the macro's bench (loop.sp) and its
-* known-answer check (loop_known.sp) measure with the same text.
+* Loop gain by Tian's double injection: the control-language lines that the loop decks include.
+* Included once per probe inside .control, by loop.sp and by its known-answer check, loop_known.sp.
+
 *
 * The deck breaks the loop with a probe of two sources, both ac 0 and dc 0:
 *   Vx LD DRV dc 0 ac 0     in series with the loop, + on the load side, - on the driver side
@@ -29,7 +29,6 @@
 * T not positive at its first point (|phase| >= 90 deg: positive feedback, or a wrong probe
 * orientation), gives margins of -180 and crossovers of 0, so that no earlier run's value can
 * stand in for this one.
-
 * voltage injection
 alter $lp_i acmag = 0
 alter $lp_v acmag = 1

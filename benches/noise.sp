@@ -1,14 +1,12 @@
 Gralp input-referred noise over 1 Hz - 5 kHz at +-100 pA, 5 pF at pip
-* Conditions (architecture, rows and benches: noise): .noise from 1 Hz to 5 kHz at the reading
-* outp - outn, cell model 1 (1 GOhm to the bath) at Vclamp +100 mV and -100 mV, so +-100 pA
-* flows through the element; 5 pF at pip; code 32. The input is a 0 A current source Inz at
-* pip (the tester's source, beside the fixture's own). irn = sqrt(integral of
-* inoise_spectrum^2 over the band), integrated here from the spectrum: ngspice's own
-* inoise_total read 8.6e5 pA for a spectrum of ~10 fA/rtHz on this circuit. Every device's
-* .noise model counts: the element's shot noise,
-* the 1 GOhm's thermal noise, the OTA's and the CMFB's noise. Worst sign is the figure.
+* .noise at the reading, cell model 1 at Vclamp +-100 mV (+-100 pA through the element); worst sign.
 .include ../netlist/gralp.sp
 .include fixture.inc
+* code 32. The input is a 0 A current source Inz at pip (the tester's source, beside the
+* fixture's own). irn = sqrt(integral of inoise_spectrum^2 over the band), integrated here from
+* the spectrum (ngspice's inoise_total is not that integral on this circuit, doc/notes). Every
+* device's .noise model counts: the element's shot noise, the 1 GOhm's thermal noise, the OTA's
+* and the CMFB's noise.
 .param vdd=3.3
 Inz pcell vcmd dc 0 ac 1
 .control

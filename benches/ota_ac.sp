@@ -1,8 +1,9 @@
 Gralp OTA open loop: differential gain, gain to xp, common-mode conductance (DR1, DR8)
-* The OTA with its real loads: bias, cmfb (sense resistors attached), trimdac at code 32,
-* the output isolation resistors and the reading's 2 pF. The clamp loop is replaced by a
-* DC-only unity feedback from xp to inn (1 TOhm with 1 F to the AC source), so that the
-* operating point is the clamp's (xp at vcmd) while the AC gain is open loop.
+* The OTA with its real loads; the clamp loop replaced by a DC-only unity feedback from xp to inn.
+.include ../netlist/ota.sp
+* Its loads: bias, cmfb (sense resistors attached), trimdac at code 32, the output isolation
+* resistors and the reading's 2 pF. The DC-only feedback (1 TOhm with 1 F to the AC source) puts
+* the operating point where the clamp's is (xp at vcmd) while the AC gain is open loop.
 .param vdd=3.3 vcm=1.5
 Vdd vdd 0 {vdd}
 Iib vdd ibias 2u

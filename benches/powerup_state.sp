@@ -1,5 +1,5 @@
 Gralp state after power-up at a small current: the macro's own equilibrium at -10 pA and -1 pA
-* A transient from rest (supply and reference ramped in 10 us) at a fixed source current, long
+* From rest (supply, reference ramped in 10 us) at a fixed current; the last 10 %'s drift shows it settled.
 .include ../netlist/gralp.sp
 .include fixture.inc
 .param vdd=3.3
@@ -30,9 +30,10 @@ foreach k 1 2
   meas tran rd_90 find rd at=$&t1
   meas tran e_end find ee at=$&tend
   let drift_mv = 1000*(rd_end - rd_90)
+  let e_mv = 1000*e_end
   echo "i_$nm[$k]_a = $&i_end"
   echo "reading_$nm[$k]_v = $&rd_end"
-  echo "e_$nm[$k]_mv = $&e_end"
+  echo "e_$nm[$k]_mv = $&e_mv"
   echo "drift_last10pct_$nm[$k]_mv = $&drift_mv"
 end
 .endc

@@ -1,16 +1,14 @@
 Gralp voltage-clamp protocol on cell model 2 from a supply ramp
-* Conditions (architecture, rows and benches: protocol): cell model 2 (5 MOhm pipette into
-* Rm 120 MOhm || Cm 228 pF) with 5 pF at pip; the supply and the 2 uA reference ramp from 0
-* in 10 us while the cell starts at its -70 mV state (Cm's initial voltage, uic); Vclamp
-* -70 mV for 12 ms, +30 mV for 12 ms, -70 mV for 12 ms, with 10 us edges; code 32.
-* The reading is decoded with the deck's own two-point fit at Vclamp 0 (DC points at +-100 pA
-* and +-10 nA from a current source, swept down from 100 nA, before the transient). Samples at 1, 2 and 4 tau after
-* each step and at the end of each hold, tau = (5 MOhm || 120 MOhm) x 228 pF = 1.094 ms; the
-* figures (gralp.protocol) come from protocol.txt: the worst reading error, the hold-1 current
-* (a miss of -0.56 nA by more than 5% fails) and the current just after the first step (it
-* must have reversed).
+* Cell model 2 with 5 pF; Vclamp -70, +30, -70 mV for 12 ms each; decoded with the deck's own fit.
 .include ../netlist/gralp.sp
 .include fixture.inc
+* The supply and the 2 uA reference ramp from 0 in 10 us while the cell starts at its -70 mV
+* state (Cm's initial voltage, uic); 10 us edges; code 32. The fit: DC points at +-100 pA and
+* +-10 nA from a current source at Vclamp 0, swept down from 100 nA, before the transient.
+* Samples at 1, 2 and 4 tau after each step and at the end of each hold, tau = (5 MOhm ||
+* 120 MOhm) x 228 pF = 1.094 ms; gralp.protocol reads protocol.txt: the worst reading error, the
+* hold-1 current (a miss of -0.56 nA by more than 5% fails) and the current just after the
+* first step (it must have reversed).
 .param vdd=3.3 isg=0
 * the fit's source: |I| = 1 pA x 10^v(swc) of sign isg, swept from 100 nA down (each point
 * starts from the last: an operating point from rest at 100 pA did not converge at ss)

@@ -1,11 +1,11 @@
 Gralp settling after the input reverses from +10 nA to -10 nA, 5 pF at pip
-* Conditions (architecture, rows and benches: settle): the current source steps from +10 nA to
-* -10 nA with a 1 us edge at 20 us; 5 pF at pip; Vclamp 0; code 32. The band is the change of
-* the reading for a 5% change of the current, from two DC points of the same deck at -10 nA and
-* -10.5 nA. t_us is the time from the middle of the edge until the reading last leaves the band
-* about its final DC value; a reading that never enters the band gives the run's length.
+* The source steps from +10 nA to -10 nA with a 1 us edge at 20 us; Vclamp 0; code 32.
 .include ../netlist/gralp.sp
 .include fixture.inc
+* The band is the change of the reading for a 5% change of the current, from two DC points of
+* the same deck at -10 nA and -10.5 nA. t_us is the time from the middle of the edge until the
+* reading last leaves the band about its final DC value; a reading that never enters the band
+* gives the run's length.
 .param vdd=3.3
 * the step: Ibase (DC +10 nA, altered for the DC points) plus Istep (0 -> -20 nA)
 Ibase pcell vcmd dc 10n

@@ -1,13 +1,12 @@
 Gralp supply current at 3.3 V, typical corner
-* Conditions (architecture, rows and benches: supply): the mean of the vdd current over the
-* last 100 us of a 1 ms transient, at I = 0, +100 nA and -100 nA from the current source,
-* Vclamp 0, code 32; the worst is the figure. Each transient starts from rest (uic) with the
-* supply ramped from 0 to vdd in 10 us, so the figure also shows that the macro starts up; no
-* operating point is solved (at I = 0 the element sits in its dead zone, where the DC solution
-* is ill-conditioned and ngspice falls back to a slow transient of its own). The fixture's 2 uA reference source Iib is fed from the
-* same Vdd, so i(vdd) holds vdd plus ibias (and the 24 nA of its 100 MOhm shunt).
+* Mean vdd current plus ibias over the last 100 us of 1 ms from rest, at 0 and +-100 nA; worst.
 .include ../netlist/gralp.sp
 .include fixture.inc
+* Vclamp 0, code 32. Each transient starts from rest (uic) with the supply ramped in 10 us, so
+* the figure also shows that the macro starts up; no operating point is solved (at I = 0 the
+* element sits in its dead zone, where ngspice falls back to a slow transient of its own). The
+* fixture's 2 uA reference source Iib is fed from the same Vdd, so i(vdd) holds vdd plus ibias
+* (and the 24 nA of its 100 MOhm shunt).
 .param vdd=3.3
 .control
 set numdgt=10

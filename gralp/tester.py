@@ -201,7 +201,7 @@ _FAULT = re.compile(r"\berror\b|\baborted\b|\bfatal\b|not available|timestep too
                     r"no such command|is not a valid .* line, ignored|undefined parameter|"
                     r"unable to open input file|too (few|many) parameters for subcircuit|"
                     r"^\s*Message: .*(failed to|cannot open|mismatched)", re.IGNORECASE)
-_VALUE = re.compile(r"^\s*(e|r|i|vdd|eh|ih)_(\d+)\s*=\s*(\S+)", re.MULTILINE)
+_VALUE = re.compile(r"^\s*(e|r|i|vdd|eh|ih|rh)_(\d+)\s*=\s*(\S+)", re.MULTILINE)
 _MARK = re.compile(r"^\s*grp_start_(\d+)\s*$", re.MULTILINE)
 _PLOT = re.compile(r"^\s*plot_(\d+)\s+(\S+)\s*$", re.MULTILINE)
 _TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
@@ -216,10 +216,13 @@ LEAD = 10             # steps of each sweep below its lowest point, not reported
 DEAD_ZONE_V = 0.02    # V, |Vclamp| below which a cell-model point is read after a wait
 WAIT_S = 3.0          # s, the tester's wait at a dead-zone point
 # s, the wait after power-up at a point whose operating point failed, by cell: cell model 2
-# starts near its DC state but settles with its own tau of 1.1 ms (5 MOhm || 120 MOhm, 228 pF)
-SETTLE_S = {0: 3e-3, 1: 3e-3, 2: 15e-3}
+# starts near its DC state but settles with its own tau of 1.1 ms (5 MOhm || 120 MOhm, 228 pF);
+# from power-up the current source's reading must cross the dead zone on Cf, ~1 pF x 1 V / I,
+# 10 ms at 100 pA
+SETTLE_S = {0: 30e-3, 1: 3e-3, 2: 15e-3}
 SETTLE_FROM_V = 0.02  # V, the Vclamp of the operating point from which a cell-model read starts
 SETTLED_V = 100e-6    # V, the most that e may still move over the second half of the wait
+SETTLED_R_V = 0.5e-3  # V, and the reading: 1 % of the current at n VT = 26 mV
 SETTLED_I_REL, SETTLED_I_A = 1e-2, 1e-13   # and the current, relative plus absolute
 
 
@@ -300,9 +303,9 @@ class NgspiceTester(Tester):
         A group of points is a sweep of the command source (sweep_groups); a dead-zone point is
         a group of its own. With settle, each point is instead read as a tester reads it: a
         transient from power-up to its wait (WAIT_S for a dead-zone point, SETTLE_S by cell
-        otherwise), whose last point is taken; e and the current at half the wait are kept too,
-        and a point that still moved by more than SETTLED_V (or 1% of its current) over the
-        second half fails.
+        otherwise), whose last point is taken; e, the reading and the current at half the wait are
+        kept too, and a point whose e moved by more than SETTLED_V (its reading by SETTLED_R_V,
+        its current by 1%) over the second half fails.
         """
         lines = ["* gralp tester batch",
                  f'.include "{self.header}"',
@@ -348,6 +351,7 @@ class NgspiceTester(Tester):
                           "let nl = length(ev) - 1",
                           f"meas tran eh_{k} find ev at={wait / 2!r}",
                           f"meas tran ih_{k} find iv at={wait / 2!r}",
+                          f"meas tran rh_{k} find rv at={wait / 2!r}",
                           f"let e_{k} = ev[nl]",
                           f"let r_{k} = rv[nl]",
                           f"let i_{k} = iv[nl]",
@@ -486,8 +490,14 @@ class NgspiceTester(Tester):
                     raise TesterError(log, f"point {k} ({p.describe()}) had not settled after "
                                            f"{wait:g} s: e moved from {float(half):.6g} V to "
                                            f"{got['e']:.6g} V over the second half of the wait")
+                rhalf = values.get(("rh", k))
+                # readings are read on the current source (the fit, the function's readings);
+                # on the cell models only e is (the search, the offset)
+                if p.cell == 0 and (rhalf is None or abs(got["r"] - float(rhalf)) > SETTLED_R_V):
+                    raise TesterError(log, f"point {k} ({p.describe()}) had not settled after "
+                                           f"{wait:g} s: its reading moved from {rhalf} V to "
+                                           f"{got['r']:.6g} V over the second half of the wait")
                 ihalf = values.get(("ih", k))
-                # (cell model 2's current settles with the cell's own tau; no figure reads it)
                 if settle and p.cell != 2 and (ihalf is None or abs(got["i"] - float(ihalf))
                                                > SETTLED_I_REL * abs(got["i"]) + SETTLED_I_A):
                     raise TesterError(log, f"point {k} ({p.describe()}) had not settled after "

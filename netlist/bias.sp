@@ -1,10 +1,10 @@
 * bias: cascode bias distribution from the 2 uA reference current.
 * No self-biased loop: the reference comes from outside, so no start-up circuit is needed.
+.include wires.sp
+.subckt bias ibias vbp vbpc vbnc ifn ifp idac idacc vdd vss
 *   ibias  2 uA in, sunk by the diode NMOS     vbp, vbpc  PMOS source and cascode gates
 *   vbnc   NMOS cascode gate                   ifn  0.5 uA out of logel's bodyn (FN's current)
 *   ifp    0.5 uA into logel's wellp (FP)       idac, idacc  0.5 uA and 0.25 uA into trimdac
-.include wires.sp
-.subckt bias ibias vbp vbpc vbnc ifn ifp idac idacc vdd vss
 * reference diode: 2u/4u at 2 uA, strong inversion for mirror accuracy
 XMB0 ibias ibias vss vss sg13_hv_nmos w=2u l=4u
 * PMOS reference: 2 uA through 4u/4u; every PMOS source in the macro mirrors this density

@@ -1,10 +1,8 @@
 * cmfb: continuous-time common-mode feedback of the OTA.
-* rppd sense resistors from each output to the sense node, a cap_cmim across each (it carries
-* the loop above the sense network's RC corner), a PMOS pair comparing the sense node with vcmd,
-* and an NMOS diode whose gate (vcmfb) sets the OTA's NMOS sinks.
-*   xp, xn  OTA outputs    vcmd  common-mode reference    vcmfb  to the OTA's sinks
+* rppd sense bridged by cap_cmim; a PMOS pair compares the sense node with vcmd and sets vcmfb.
 .include wires.sp
 .subckt cmfb xp xn vcmd vcmfb vbp vdd vss
+*   xp, xn  OTA outputs    vcmd  common-mode reference    vcmfb  to the OTA's sinks
 * sense resistors: 12 MOhm a side at tt (46k squares of rppd at w = 0.5u; 10.8 MOhm at bcs),
 * so that they load each output far less than the cascodes do: Adm = gm (Rs || Rcasc) >= 74 dB.
 * Each side is four series pieces (5838u each), so that the simulation sees the resistor's
@@ -17,15 +15,27 @@ XRN1 xn sn1 vss rppd w=0.5u l=5838u
 XRN2 sn1 sn2 vss rppd w=0.5u l=5838u
 XRN3 sn2 sn3 vss rppd w=0.5u l=5838u
 XRN4 sn3 sense vss rppd w=0.5u l=5838u
-* bypass caps 0.1 pF each (8.1u x 8.1u) and 3 pF (44.7u x 44.7u) from the sense node to vss:
-* above ~130 kHz the sense node follows the outputs' common mode through the bypass caps, not
-* through the resistors' RC line, but only by 2 Cc / (2 Cc + Cs) ~ 1/17, which puts the common-
-* mode loop's crossover near 5 MHz, below the poles of vcmfb and of the folding nodes (PM 54-56
-* deg; with 0.5 pF and no Cs it crossed at 12 MHz with -6 deg, doc/notes). The lag between
-* ~8 kHz and ~130 kHz falls where the loop gain is still large.
-XCP xp sense cap_cmim w=8.1u l=8.1u
-XCN xn sense cap_cmim w=8.1u l=8.1u
-XCS sense vss cap_cmim w=44.7u l=44.7u
+* Bypass caps, 0.7 pF across each side (21.55u square; bottom plate on the output). A side's
+* rppd has 2.2 pF to the substrate spread along it, and a cap that bridges such a line gives
+* the xn -> sense transfer a pair of complex zeros: with 0.1 pF they sat at 75 kHz with Q ~ 19,
+* and the common-mode loop, which holds the sense node, put xn's own poles on them (design review
+* R8: xn rang for hundreds of us after power-up, doc/notes/xn-ring.md). At 0.7 pF, about a third
+* of the line's capacitance, the pair has Q ~ 0.75 (~0.9 at 0.5 pF, real above ~2 pF); a line cut
+* into finer pieces gives the same, so it is not an artefact of the four pieces.
+XCP sense xp cap_cmim w=21.55u l=21.55u
+XCN sense xn cap_cmim w=21.55u l=21.55u
+* Cs, 21 pF from the sense node to vcmd (four 59.2u squares, bottom plate on vcmd; they can sit
+* over the resistor arrays): above the network's corner the sense node follows the outputs'
+* common mode by 2 Cc / (2 Cc + Cs) ~ 1/16, which keeps the common-mode loop's crossover well
+* below the poles of vcmfb and of the folding nodes. Returned to vcmd, not to vss, it
+* moves the sense node with the command itself, so that a Vclamp step does not have to be
+* pushed through the outputs (to vss they would have to charge 23 pF through 6 MOhm, ~140 us,
+* and would rail on every 10 us edge); the loop holds sense at vcmd, so Cs carries next to no
+* current and vcmd still sees, in effect, a gate.
+XCS1 sense vcmd cap_cmim w=59.2u l=59.2u
+XCS2 sense vcmd cap_cmim w=59.2u l=59.2u
+XCS3 sense vcmd cap_cmim w=59.2u l=59.2u
+XCS4 sense vcmd cap_cmim w=59.2u l=59.2u
 * tail: 8 uA, 4x the 2 uA PMOS reference
 XMT ct vbp vdd vdd sg13_hv_pmos w=16u l=4u ng=2
 * pair: 100u/1u each, weak inversion at 4 uA (gm/Id ~ 22/V), gm ~ 0.09 mS; the common-mode

@@ -1,15 +1,16 @@
 * gralp: one channel of the log-feedback voltage clamp (top level of the macro).
-* The five blocks and the two output isolation resistors, nothing else; no ideal element.
-*   vdd, vss   3.0-3.6 V supply            vcmd  command: bath + Vclamp (gate load only)
-*   pip        pipette node                outp, outn  the reading outp - outn (2 pF outside)
-*   ibias      2 uA reference in           trim0..trim5  static offset code (0 or vdd)
-*
-* gralp_core is the same circuit with two wires brought out as pairs of pins, so that the loop
-* benches can put a probe in them: xp (the OTA's side) and xpl (logel's xp pin), and vcmfb (the
-* CMFB diode's side) and vcmfbo (the gates of the OTA's sinks). gralp joins each pair.
+* The five blocks and the two output isolation resistors; no ideal element.
 .include wires.sp
 .include junctions.sp
 .include ota.sp
+*   vdd, vss   3.0-3.6 V supply            vcmd  command: bath + Vclamp (gates, and the CMFB's
+*   pip        pipette node                      sense cap of 21 pF, which carries next to nothing)
+*   ibias      2 uA reference in           outp, outn  the reading outp - outn (2 pF outside)
+*                                          trim0..trim5  static offset code (0 or vdd)
+* junctions.sp holds logel's replica wells' substrate junction, beside logel (not extracted).
+* gralp_core is the same circuit with two wires brought out as pairs of pins, so that the loop
+* benches can put a probe in them: xp (the OTA's side) and xpl (logel's xp pin), and vcmfb (the
+* CMFB diode's side) and vcmfbo (the gates of the OTA's sinks). gralp joins each pair.
 .subckt gralp vdd vss vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5
 Xcore vdd vss vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5 xp xp vcmfb vcmfb
 + gralp_core

@@ -1,6 +1,6 @@
 * junctions: substrate junctions of drawn wells that the extraction of their cell does not hold.
 * Instantiated beside the cell, in the macro's top and in that cell's own benches.
-*
+.subckt junctions_logel pip vss
 * logel's two replica wells (n-well on nBuLay, on pip), each 16.90u x 13.64u of nBuLay as drawn by
 * layout/logel.py: their junction to the substrate, reversed by pip, leaks out of pip. The leakage
 * is the kit's ddnwpsub (diodes.lib, xd = 0): its area diode douter and its edge diode
@@ -11,7 +11,6 @@
 * (doc/notes/ddnwpsub-sweeps.md). The capacitance those stand for, ~30 fF a well at 1.5 V
 * reverse (area 70 aF/um^2, edge 0.47 fF/um, corners 5.6 fF, at zero bias), is a wire-load
 * element. The kit's diodes take the corner's temperature and have no process corner.
-.subckt junctions_logel pip vss
 .param ab=230.5 pb=61.08
 Douta vss pip dsub_lk area={ab} pj=0
 Doute vss pip dsubedge_lk area={pb} pj={pb}

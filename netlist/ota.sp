@@ -1,10 +1,10 @@
 * ota: fully differential folded-cascode OTA around ota_pair.
 *   inp, inn  inputs (inp = vcmd, inn = pip in the clamp)   xp, xn  outputs (xp rises with inp - inn)
+.include wires.sp
+.subckt ota inp inn xp xn fp fn vcmfb vbp vbpc vbnc vdd vss
 *   fp, fn    folding nodes, brought out for the trim DAC (fp feeds xp, fn feeds xn)
 *   vcmfb     gate of the NMOS sinks, driven by the common-mode feedback
 *   vbp, vbpc PMOS source and cascode bias    vbnc  NMOS cascode bias
-.include wires.sp
-.subckt ota inp inn xp xn fp fn vcmfb vbp vbpc vbnc vdd vss
 * tail: 80 uA, 40x the 2 uA PMOS reference (4u/4u) of bias; L = 4u for output resistance
 * (common-mode and supply rejection) and matching; Vsd ~ 0.35-0.7 V left at ss 0 C 3.0 V.
 XMT tail vbp vdd vdd sg13_hv_pmos w=160u l=4u ng=8

@@ -1,11 +1,10 @@
 * trimdac: 6-bit binary-weighted offset-trim current DAC.
-* Bit k sinks 2^k Iu through a cascoded NMOS sink and steers it to folding node fp (bit = 1)
-* or fn (bit = 0): dI = I(fp) - I(fn) = (2c - 63) Iu. With gm ~ 0.84 mS a side, one code step
-* moves the input offset by 2 Iu / gm ~ 0.15 mV and the range is about +-63 Iu/gm ~ +-4.7 mV.
-*   trim0..trim5  static code pins (0 or vdd)    fp, fn  the OTA's folding nodes
-*   idac  0.5 uA reference (8 Iu)                idacc   0.25 uA for the cascode gate
+* Bit k sinks 2^k Iu, steered to folding node fp (bit 1) or fn (bit 0): dI = (2c - 63) Iu.
 .include wires.sp
 .subckt trimdac trim0 trim1 trim2 trim3 trim4 trim5 fp fn idac idacc vdd vss
+*   trim0..trim5  static code pins (0 or vdd)    fp, fn  the OTA's folding nodes
+*   idac  0.5 uA reference (8 Iu)                idacc   0.25 uA for the cascode gate
+* One code step moves the input offset by 2 Iu / gm, the range is +-63 Iu / gm.
 * reference: eight units (8u/4u, 8 fingers) at 0.5 uA, so Iu = 62.5 nA; cascoded like the
 * bits, with its gate taken from the cascode's drain, so that its Vds equals theirs
 XMR xr idac vss vss sg13_hv_nmos w=8u l=4u ng=8

@@ -1,8 +1,8 @@
 * Estimated wire loads, one subcircuit a block, until the block is drawn and extracted.
-* These are estimates, not extraction: Metal2/Metal3 over field oxide at ~0.08 fF/um
-* (area and fringe), lengths from a ~300 um x 330 um floor plan of the macro (architecture,
-* budgets: area ~0.1 mm^2). cparasitic is the kit's wire-load element; it follows the
-* corner's capacitance. A block drawn and extracted drops its subcircuit here.
+* Estimates, not extraction: Metal2/Metal3 at ~0.08 fF/um on a ~300 um x 330 um floor plan.
+
+* cparasitic is the kit's wire-load element; it follows the corner's capacitance. The drawn
+* cells' own wiring is in their extraction; the nets between blocks stay here.
 
 * ota: nets inside one ~60 x 80 um block, ~60 um each; outputs run to cmfb and logel (~120 um)
 .subckt wires_ota tail fp fn qp qn xp xn vss

@@ -172,6 +172,19 @@ def test_settle_that_does_not_settle_fails(tmp_path):
         standin_tester(tmp_path, top=top).measure(POINTS[:5])
 
 
+def test_settle_with_reading_still_moving_fails(tmp_path):
+    # cell 0 with e and the current settled but the reading still drifting (1 V/s): the read from
+    # power-up has not settled (a tester reads the reading, not e alone)
+    top = tmp_path / "top.sp"
+    text = TOP.read_text().replace("V = min(v(vdd,vss)/2.5, 1) * (1.5 + (v(vlog,vss)",
+                                   "V = min(v(vdd,vss)/2.5, 1) * (1.5 + (cell==0 ? time : 0) + "
+                                   "(v(vlog,vss)")
+    assert text != TOP.read_text()
+    top.write_text(text)
+    with pytest.raises(TesterError, match="its reading moved"):
+        standin_tester(tmp_path, top=top, read="transient").measure([POINTS[4]])
+
+
 def fake_ngspice(tmp_path, body):
     """An executable that stands for ngspice: called as NAME -b deck.sp -o deck.log."""
     exe = tmp_path / "fake_ngspice"

@@ -20,3 +20,7 @@ the outputs' common mode by only about 1/17. The common-mode loop then crosses n
 with 82-94 deg (benches/loop.sp, schematic, signoff sim at each corner). The price: Adm falls by
 about 1 dB (75.5 / 76.4 / 74.4 dB, benches/ota_ac.sp), as the shorter sinks have less output
 resistance.
+
+Later: a 75 kHz ring of xn after power-up (design review R8) came from the same sense network;
+its bypass caps became 0.7 pF and the sense node's cap 21 pF to vcmd (doc/notes/xn-ring.md). The
+margins above are those of this note's network, not of the present one.
