@@ -4,9 +4,10 @@
 * logel's two replica wells (n-well on nBuLay, on pip), each 16.90u x 13.64u of nBuLay as drawn by
 * layout/logel.py: their junction to the substrate, reversed by pip, leaks out of pip. The leakage
 * is the kit's ddnwpsub (diodes.lib, xd = 0): its area diode douter and its edge diode
-* douteredge0, with the kit's parameters but their series resistances (5e5 and 1e4 Ohm, which
-* drop nanovolts at these currents and gave ngspice an internal node that stopped its
-* operating points), typed in here because the kit's subcircuit also holds two
+* douteredge0, with the kit's saturation, recombination and temperature parameters; left out are
+* their series resistances (nanovolts at these currents; their inner node stopped ngspice's
+* operating points), breakdown (13.5 and 94.7 V, far from the 3.6 V here; the edge diode's sharp
+* knee stopped a transient) and high injection. Typed in here because the kit's subcircuit holds two
 * capacitance-only diodes that give spurious currents in ngspice's sweeps and transients
 * (doc/notes/ddnwpsub-sweeps.md). The capacitance those stand for, ~30 fF a well at 1.5 V
 * reverse (area 70 aF/um^2, edge 0.47 fF/um, corners 5.6 fF, at zero bias), is a wire-load
@@ -17,8 +18,7 @@ Doute vss pip dsubedge_lk area={pb} pj={pb}
 Doutb vss pip dsub_lk area={ab} pj=0
 Douteb vss pip dsubedge_lk area={pb} pj={pb}
 Xcw pip vss cparasitic c=60f
-.model dsub_lk d tnom=27 level=1 tlevc=0 tlev=2 is=4.052e-18 n=1.01 ik=1.023e-9 xti=2.112
-+ bv=94.7 nbv=6 tcv=-422.386e-6 isr=86e-18
-.model dsubedge_lk d tnom=27 level=1 tlevc=0 tlev=2 is=4.052e-18 n=1.01 jsw=17.26e-18
-+ ik=1.023e-9 xti=2.112 bv=13.54 tcv=-747.415e-6 isr=10e-18 nbv=0.5
+.model dsub_lk d tnom=27 level=1 tlevc=0 tlev=2 is=4.052e-18 n=1.01 xti=2.112 isr=86e-18
+.model dsubedge_lk d tnom=27 level=1 tlevc=0 tlev=2 is=4.052e-18 n=1.01 jsw=17.26e-18 xti=2.112
++ isr=10e-18
 .ends junctions_logel
