@@ -9,8 +9,8 @@
 #   make transient-trim   the trim search read with the tester's wait per point, beside the DC one
 #   make crossings  the shortest benches at the crossings outside CI (results recorded in doc/)
 PYTHON ?= python3
-# the machine's Python with the klayout module (the kit's PCells need KLayout's own)
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# a Python with the klayout module (.ci/run sees to it)
+LAYOUT_PYTHON ?= python3
 CELLS_DRAWN := ota_pair logel
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= conformity

@@ -120,8 +120,10 @@ and in doc/notes/.
      - A replica reversed by Vb against MP's drain reversed by Vw leaks 1.4 pA more at
        Vw 0.80 V, Vb 0.90 V.
      - high
-     - FN and FP sized so that Vb and Vw agree; Vb - Vw printed at every corner (it stays a
-       difference of an NMOS and a PMOS gate voltage: not one offset).
+     - Not fixed as asked: Vb and Vw stay the gate voltages of an NMOS and a PMOS follower,
+       sized to agree; Vb - Vw is printed at every corner (-2, -13, +14 mV at tt, ss, ff), and
+       the replica's width is trimmed to null the net at ff with that difference in it. One
+       offset for both remains open (signoff/pending).
      - benches/logel.sp (vbw_mv); benches/logel_leak.sp (vbw_mv)
    * - R3b
      - The replica's well (pip) cannot share MP's fingers, and its junction to the substrate
@@ -163,11 +165,18 @@ and in doc/notes/.
    * - R7
      - DR6's transient trim with the tester's wait per code is not run.
      - med
-     - Run once, compared with the DC search.
-     - doc/notes (where recorded); pending list otherwise
+     - The tester reads every point of the search and the fit as a transient with its wait
+       (gralp/tester.py, read="transient"); run once at tt beside the DC search: the same code
+       and fit. Running it found that the tester judged a point settled on e alone
+       (doc/notes/tester-settle-reading.md).
+     - make transient-trim (benches trim_dc, trim_transient); README, design-review runs
    * - R8
      - After a power-up ramp xn rings rail to rail at ~75-80 kHz, decaying with tau ~ 90 us;
        the supply row averages it away. A vcmd step excites it too (the protocol's steps at ff).
      - high
-     - See doc/notes/xn-ring.md.
-     - benches/startup.sp, benches/cmstep.sp (the project's own rows in signoff/gralp.toml)
+     - The sense network's bridged RC line made a notch (complex zeros near 75 kHz, Q ~ 19) on
+       which the common-mode loop parked xn's poles: bypass caps 0.7 pF, sense cap 21 pF to
+       vcmd (doc/notes/xn-ring.md). It also made the protocol row fail at ff (the ring after
+       each command step).
+     - benches/startup.sp, benches/cmstep.sp (the project's own rows startup_settle,
+       startup_ring, cm_overshoot, cm_settle in signoff/gralp.toml); protocol at ff

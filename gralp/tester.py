@@ -259,6 +259,18 @@ def dead_zone(p: Point) -> bool:
     return p.cell in (1, 2) and abs(p.vclamp) < DEAD_ZONE_V
 
 
+def _outside_fallback_groups(lines: list[str]) -> list[str]:
+    """The log's lines less those of the groups (from one group marker to the next) in which
+    ngspice fell back to a transient op: their errors belong to a group that is read again."""
+    sections = [[]]
+    for line in lines:
+        if _MARK.match(line):
+            sections.append([])
+        sections[-1].append(line)
+    return [line for section in sections if not any(_TRAN_OP.search(x) for x in section)
+            for line in section]
+
+
 class NgspiceTester(Tester):
     """Simulates the macro in ngspice, one deck a batch (of at most `chunk` points).
 
@@ -391,15 +403,15 @@ class NgspiceTester(Tester):
 
     def _run(self, points: list[Point]) -> list[Result]:
         """One batch. A group whose operating point ngspice reached only by its transient
-        fallback (no DC solution) is measured again, point by point, as a tester reads it: a
-        transient from power-up that must have settled (deck with settle)."""
+        fallback (no DC solution), or whose fallback itself failed, is measured again, point by
+        point, as a tester reads it: a transient that must have settled (deck with settle)."""
         if self.read == "transient":
             # every point read as a tester reads it, with its wait (design review DR6)
             text, log = self._ngspice(self.deck(points, settle=True), self.name + "_settle")
             if self._fallbacks(text, points, settle=True):
                 raise TesterError(log, "a transient from power-up fell back to a transient op")
             return self._parse(text, points, log, settle=True)
-        text, log = self._ngspice(self.deck(points), self.name)
+        text, log = self._ngspice(self.deck(points), self.name, forgive_fallbacks=True)
         failed = self._fallbacks(text, points)
         results = self._parse(text, points, log, skip=failed)
         if failed:
@@ -411,8 +423,10 @@ class NgspiceTester(Tester):
                 results[k] = r
         return results
 
-    def _ngspice(self, text: str, name: str) -> tuple[str, Path]:
-        """Run one deck; its log's text. Any error, a non-zero exit or a time-out raises."""
+    def _ngspice(self, text: str, name: str, forgive_fallbacks: bool = False) -> tuple[str, Path]:
+        """Run one deck; its log's text. Any error, a non-zero exit or a time-out raises; with
+        forgive_fallbacks, but for the errors in a group whose operating point fell back to a
+        transient op (that group is measured again)."""
         deck, log = self.workdir / f"{name}.sp", self.workdir / f"{name}.log"
         deck.write_text(text)
         log.unlink(missing_ok=True)
@@ -428,7 +442,10 @@ class NgspiceTester(Tester):
             proc.communicate()
             raise TesterError(deck, f"ngspice timed out after {self.timeout:g} s") from None
         text = log.read_text(errors="replace") if log.is_file() else ""
-        faults = [line.strip() for line in (text + "\n" + stdout + "\n" + stderr).splitlines()
+        lines = text.splitlines()
+        if forgive_fallbacks:
+            lines = _outside_fallback_groups(lines)
+        faults = [line.strip() for line in lines + (stdout + "\n" + stderr).splitlines()
                   if _FAULT.search(line)]
         if proc.returncode != 0:
             raise TesterError(log, f"ngspice exited with {proc.returncode}"

@@ -162,14 +162,16 @@ def test_op_by_transient_fallback_is_read_again(tmp_path):
 
 
 def test_settle_that_does_not_settle_fails(tmp_path):
-    # cell 2 with e drifting for ever: the op falls back, and the read from power-up has not
-    # settled by the end of its wait
+    # the current source (cell 0) with e drifting by 1 V/s in a transient: a node with no DC
+    # solution beside the macro (cell 0 only) makes the op fall back, and the read from
+    # power-up has not settled by the end of its wait
     top = tmp_path / "top.sp"
-    text = TOP.read_text().replace("+ standin_mm)", "+ standin_mm + (cell==2 ? v(drift) : 0))")
-    top.write_text(text + "Idr 0 drift 1u\nBdr drift 0 I = {cell==2 ? 0 : 1} * v(drift)\n"
+    text = TOP.read_text().replace("+ standin_mm)", "+ standin_mm + (cell==0 ? time : 0))")
+    assert text != TOP.read_text()
+    top.write_text(text + "Idr 0 drift 1u\nBdr drift 0 I = {cell==0 ? 0 : 1} * v(drift)\n"
                    "Cdr drift 0 1n\n")
-    with pytest.raises(TesterError, match="(?i)had not settled|transient op|error"):
-        standin_tester(tmp_path, top=top).measure(POINTS[:5])
+    with pytest.raises(TesterError, match="had not settled"):
+        standin_tester(tmp_path, top=top).measure(POINTS[4:5])
 
 
 def test_settle_with_reading_still_moving_fails(tmp_path):
@@ -197,6 +199,32 @@ def test_printed_error_with_zero_exit(tmp_path):
     exe = fake_ngspice(tmp_path, 'echo "Error: no such vector v(pip)" > "$4"; exit 0')
     with pytest.raises(TesterError, match="printed an error: Error: no such vector"):
         standin_tester(tmp_path, ngspice=exe).measure(POINTS[:1])
+
+
+def test_failed_fallback_group_is_read_again(tmp_path):
+    # the second group's operating point fell back to a transient op that itself failed (an
+    # error in that group only): that point is read again as a tester reads it, the first kept
+    body = ('case "$2" in\n'
+            '*settle*) printf "e_0 = 1e-4\\nr_0 = 0.5\\ni_0 = 1e-10\\nvdd_0 = 3\\neh_0 = 1e-4\\n'
+            'ih_0 = 1e-10\\nrh_0 = 0.5\\nplot_0 tran1\\n" > "$4";;\n'
+            '*) printf "grp_start_0\\ne_0 = 2e-4\\nr_0 = 0.6\\ni_0 = 1e-10\\nvdd_0 = 3\\n'
+            'plot_0 dc1\\ngrp_start_1\\nNote: Transient op started\\n'
+            'Error: Transient op failed, timestep too small\\nplot_1 dc2\\n" > "$4";;\n'
+            'esac')
+    exe = fake_ngspice(tmp_path, body)
+    results = standin_tester(tmp_path, ngspice=exe).measure(POINTS[:2])
+    assert [r.e for r in results] == [2e-4, 1e-4]
+    assert (tmp_path / "deck_settle.sp").is_file()
+
+
+def test_error_outside_a_fallback_group_fails(tmp_path):
+    # the same failed fallback, but an error in the other group too: that one is not forgiven
+    body = ('printf "grp_start_0\\nError: no such vector v(pip)\\ne_0 = 2e-4\\nr_0 = 0.6\\n'
+            'i_0 = 1e-10\\nvdd_0 = 3\\nplot_0 dc1\\ngrp_start_1\\nNote: Transient op started\\n'
+            'Error: Transient op failed, timestep too small\\nplot_1 dc2\\n" > "$4"')
+    exe = fake_ngspice(tmp_path, body)
+    with pytest.raises(TesterError, match="printed an error: Error: no such vector"):
+        standin_tester(tmp_path, ngspice=exe).measure(POINTS[:2])
 
 
 def test_missing_value(tmp_path):

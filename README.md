@@ -10,47 +10,57 @@ onto the negative output, and the reading is outp - outn, signed by the current'
 ships with its production trim procedure (gralp/, Python).
 
 ```
-                     +------------------------ logel ---------------------------+
+                     +------------------------ logel (drawn) -------------------+
                      | MN sg13_hv_nmos 210u/0.5u  d,g=pip s=xp b=bodyn           |
                      | MP sg13_hv_pmos 700u/0.5u  d,g=pip s=xp b=wellp           |
                      | Cf 1 pF cap_cmim (Metal5 plate on xp)                     |
                      | FN, FP: followers in those wells, bodyn = pip - Vb,       |
                      |         wellp = pip + Vw (0.5 uA each from bias)          |
+                     | MRa, MRb: replica of MP's drain junction, wells on pip    |
                      +-----------+---------------------------------+-----------+
                                  |                                 |
  cell --- pip -------------------+---(-) ota: folded cascode   xp -+--- Riso 100k --- outp -+
-                                      ota_pair 600u/0.5u PMOS      |                        2 pF
+                                      ota_pair 600u/0.5u (drawn)   |                        2 pF
  vcmd (bath + Vclamp) ---------------(+) 80 uA tail            xn -+--- Riso 100k --- outn -+
                                           |  fp, fn  ^ vcmfb        cmfb: 12 MOhm rppd sense,
- trim[5:0] --- trimdac: 63 x 62.5 nA -----+          +------------- PMOS pair vs vcmd, diode
- ibias 2 uA --- bias: vbp, vbpc, vbnc; follower and DAC reference currents
+ trim[5:0] --- trimdac: 63 x 62.5 nA -----+          +------------- 0.7 pF bridges, 21 pF to vcmd,
+ ibias 2 uA --- bias: vbp, vbpc, vbnc; follower and DAC reference currents   PMOS pair, diode
 ```
 
 The reading is 2 (Vlog + e - dcm): Vlog = s n_s VT ln(|I|/Is_s) with its own n and Is for each
 sign s of the current, e = pip - vcmd the pipette error, dcm the output common-mode error. The
 element's wells are held by followers at a fixed distance from pip, so every junction stays
-reversed and the law depends on xp - pip alone.
+reversed and the law depends on xp - pip alone. At 70 C MP's drain junction would put ~15 pA
+into pip; a replica of that junction, in wells of its own on pip and biased by bodyn, takes the
+same current out (doc/notes/logel-leakage-70c.md). vcmd drives gates and the CMFB's 21 pF sense
+cap, which the common-mode loop keeps at vcmd, so that it carries next to no current.
 
 ## Setting up and using a fresh machine
 
 Two commands, from a clone (the machine needs ngspice 45 with the IHP SG13G2 kit under
-$PDK_ROOT, and the sign-off tool `signoff`, as this project's machines have them):
+$PDK_ROOT, KLayout's Python module, and the sign-off tool `signoff`, as this project's machines
+have them):
 
     bash .ci/run      # installs what the checks use, then runs the tests: make test
     make trim         # the main job: the production trim procedure against the simulated macro
 
 `make trim` runs the trim procedure (code search, two-point fit per polarity) on the macro's
 transistors at the typical corner, prints the trim record and a few readings against the true
-currents. `make test` runs the Python tests, then `signoff run` on every configuration in
-signoff/, then prints signoff/pending. `make sim BENCH=noise CORNER=ss` runs one bench at one
-corner while designing.
+currents. `make test` runs the Python tests, draws the two drawn cells (`make layout`: klayout.db
+scripts in layout/, GDS into build/layout/), then `signoff run` on every configuration in
+signoff/ with its time, then prints signoff/pending. `make sim BENCH=noise CORNER=ss` runs one
+bench at one corner while designing; `make review`, `make transient-trim` and `make crossings`
+repeat the design-review runs below.
 
 ## Sign-off
 
 The project needs the sign-off tool `signoff` (installed on the project's machines; the project
 neither writes nor wraps its checks). Its last line is its verdict, and only **SIGNOFF PASS** is
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the one
-list of what is not met or not built yet; CI prints it.
+list of what is not met or not built yet; CI prints it. Three configurations: gralp.toml (every
+locked row, the project's own rows, and the circuit fault), ota_pair.toml and logel.toml (the
+drawn cells, kind analog: DRC, LVS and a row on the block alone; the layout fault is in
+ota_pair.toml).
 
 ## Results
 
@@ -118,12 +128,16 @@ after the fix.
 ## Files
 
 - netlist/: one block a file (ota_pair, ota, cmfb, logel, trimdac, bias), the top gralp.sp,
-  and wires.sp, the estimated wire loads.
+  wires.sp (the estimated wire loads between blocks) and junctions.sp (the replica wells'
+  junction to the substrate, beside logel).
+- layout/: ota_pair.py and logel.py, one klayout.db script a drawn cell (GDS into build/layout/,
+  never committed; `--png` draws the pictures below).
 - benches/: plain ngspice decks, one a row or design-review run; fixture.inc is the part every
   whole-macro bench shares (supply, bath, command, reference, trim pins, load, cell models).
 - gralp/: the trim procedure (trim, fit, record, readout, tester) and the benches' measurement
   steps (offset, function, conformity, protocol, benchio).
-- signoff/: gralp.toml (the configuration), gralp.limits.toml (the locked rows, copied
-  unchanged), pending.
+- signoff/: gralp.toml, ota_pair.toml, logel.toml (the configurations), gralp.limits.toml (the
+  locked rows, copied unchanged), pending. review/crossings.toml: the crossings' corners.
 - tests/: Python tests; tests/cases/ (inputs written here); tests/faults/ (planted faults).
-- doc/design_review.rst: the design review's table; doc/notes/: design failures, cause and fix.
+- doc/design_review.rst: the design review's table; doc/notes/: design failures, cause and fix;
+  doc/crossings.md: the crossings run; doc/*.png: the drawn cells.
