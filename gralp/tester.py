@@ -220,6 +220,7 @@ WAIT_S = 3.0          # s, the tester's wait at a dead-zone point
 # from power-up the current source's reading must cross the dead zone on Cf, ~1 pF x 1 V / I,
 # 10 ms at 100 pA
 SETTLE_S = {0: 30e-3, 1: 3e-3, 2: 15e-3}
+FALLBACK_S = 100e-6   # s, the transient op of a DC batch (its result is never taken)
 SETTLE_FROM_V = 0.02  # V, the Vclamp of the operating point from which a cell-model read starts
 SETTLED_V = 100e-6    # V, the most that e may still move over the second half of the wait
 SETTLED_R_V = 0.5e-3  # V, and the reading: 1 % of the current at n VT = 26 mV
@@ -231,7 +232,8 @@ def sweep_groups(points: Sequence[Point]) -> list[tuple[int, list[Point]]]:
     the same side of Vclamp 0 (with a cell model, a sweep across it would cross the dead zone).
 
     Each group is one DC sweep of the command source, from LEAD steps below its lowest Vclamp to
-    its highest, so that every reported point is solved by Newton from its neighbour's solution
+    its highest (a dead-zone point: from SETTLE_FROM_V, on the element MP's side, down to it),
+    so that every reported point is solved by Newton from its neighbour's solution
     (near I = 0, the dead zone, and on the element MN's side at ss, an operating point solved from
     rest is ill-conditioned). The lead-in points are never reported; a group in which ngspice
     needed its transient fallback anywhere is read again (NgspiceTester._run).
@@ -326,6 +328,10 @@ class NgspiceTester(Tester):
                  f'.include "{self.fixture}"']
         if self.override:
             lines += [f".temp {self.temp!r}", f".param vdd={self.vdd!r}"]
+        if not settle:
+            # a group whose operating point falls back to a transient op is read again, so its
+            # fallback need not settle: a short one (the rows' own is 5 ms, which costs ~30 s)
+            lines += [f".option optran=0 0 1 1u {FALLBACK_S!r} 0"]
         lines += [".control", "set numdgt=10", "set num_threads=1"]
         groups = [(k, [p]) for k, p in enumerate(points)] if settle else sweep_groups(points)
         for first, group in groups:
@@ -372,19 +378,27 @@ class NgspiceTester(Tester):
                           f"echo plot_{k} $curplot"]
                 continue
             lo, hi = min(q.vclamp for q in group), max(q.vclamp for q in group)
+            if dead_zone(p):
+                # down into the dead zone from the element MP's side, where Newton converges
+                start = round((SETTLE_FROM_V - p.vclamp) / SWEEP_STEP)
+                sweep = (f"dc vcmd {VBATH + SETTLE_FROM_V!r} {VBATH + p.vclamp!r} "
+                         f"{-SWEEP_STEP!r}")
+            else:
+                start = LEAD
+                sweep = f"dc vcmd {VBATH + lo - LEAD * SWEEP_STEP!r} {VBATH + hi!r} {SWEEP_STEP!r}"
             lines += [f"alterparam vclamp={lo!r}",
                       f"alterparam code={p.code}",
                       f"alterparam cell={p.cell}",
                       f"alterparam iin={p.iin!r}",
                       "reset",
-                      f"dc vcmd {VBATH + lo - LEAD * SWEEP_STEP!r} {VBATH + hi!r} {SWEEP_STEP!r}",
+                      sweep,
                       "let ev = v(pip)-v(vcmd)",
                       "let rv = v(outp)-v(outn)",
                       "let iv = i(vipip)",
                       "let vv = v(vdd)"]
             for j, q in enumerate(group):
                 k = first + j
-                at = f"[{LEAD + round((q.vclamp - lo) / SWEEP_STEP)}]"
+                at = f"[{start + round((q.vclamp - lo) / SWEEP_STEP)}]"
                 lines += [f"let e_{k} = ev{at}",
                           f"let r_{k} = rv{at}",
                           f"let i_{k} = iv{at}",

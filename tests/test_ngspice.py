@@ -367,3 +367,22 @@ def test_transient_read_mode(tmp_path):
 def test_read_mode_garbled(tmp_path):
     with pytest.raises(ValueError, match="read is 'dc' or 'transient'"):
         standin_tester(tmp_path, read="transients")
+
+
+def test_dead_zone_point_swept_down_from_the_mp_side(tmp_path):
+    # a cell-model point at Vclamp 0 is reached from +20 mV down, and read at its own Vclamp: its
+    # current is what the 1 GOhm carries at e (a few pA), not the 20 pA of the sweep's start
+    tester = standin_tester(tmp_path)
+    deck = tester.deck([POINTS[2]])
+    assert "dc vcmd 1.52 1.5 -0.001" in deck
+    assert "ev[20]" in deck
+    (r,) = tester.measure([POINTS[2]])
+    assert abs(r.i_true) < 5e-12
+
+
+def test_short_fallback_in_dc_decks_only(tmp_path):
+    # the DC batch's transient op is short (its groups are read again); a tester's read keeps
+    # the configuration's own
+    tester = standin_tester(tmp_path)
+    assert ".option optran=0 0 1 1u 0.0001 0" in tester.deck(POINTS[:3])
+    assert "optran" not in tester.deck(POINTS[:3], settle=True)
