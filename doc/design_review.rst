@@ -147,11 +147,14 @@ and in doc/notes/.
      - Points that are not the circuit's own: pm_10p -180 deg at ss, offset samples at ss not
        measured, -1 pA prints 1000 %.
      - high
-     - A transient from power-up at ss at -10 pA and -1 pA shows the state once
-       (benches/powerup_state.sp); the loop bench searches the MN side's points instead of a
-       sweep whose first point fails from rest; the conformity bench reaches 1 pA in the same
-       sweep as its other points.
-     - benches/powerup_state.sp (make review); benches/loop.sp (op_bad); benches/conformity.sp
+     - A transient from power-up at ss at -10 pA and -1 pA reaches the right state and stays
+       (benches/powerup_state.sp): no second equilibrium there. The loop bench searches every
+       point (xp held where its hold carries nothing) instead of a DC sweep that landed on
+       false states; the tester reads again a group whose transient-op fallback failed, and
+       sweeps a dead-zone point down from the MP side. Not mended: the conformity sweep still
+       lands on a false state at +-1 pA (the stretch row, a listed miss).
+     - benches/powerup_state.sp (make review); benches/loop.sp (op_bad); offset bench at ss
+       (30 samples); tests/test_ngspice.py (failed fallback, dead-zone sweep)
    * - R5
      - cmfb_pm is the thinnest margin, 53-56 deg against 45, on schematic wiring.
      - med

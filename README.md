@@ -64,66 +64,109 @@ ota_pair.toml).
 
 ## Results
 
-Every figure below is from the schematic (hand-written netlists with the kit's devices,
-estimated wire loads in netlist/wires.sp), simulated in ngspice 45 with the kit's models. None
-is from an extracted layout (no block is drawn yet) or from the model (not built yet). The run
-that made them is named in the last column.
-
-Run: `signoff run signoff/gralp.toml` from `.ci/run` in a clean clone of commit bb2565d
-(2026-12-20), schematic at every corner; offset over 30 fixed-seed mismatch samples a corner.
+Run: `.ci/run` in a clean clone of commit 00b7c4f (2026-12-21), 8 cores; `signoff run
+signoff/gralp.toml` took 3328 s for its rows (the whole .ci/run about 65 min; the specification
+aims at 30). Every figure of the macro is from the schematic with the input pair's extracted
+layout (ota_pair, drawn; its extraction is what every row simulates); logel is its schematic
+(signoff/pending, tool:); the other blocks are schematics with estimated wire loads
+(netlist/wires.sp). Nothing is from the model (not built yet). Offset over 30 fixed-seed
+mismatch samples a corner, all 90 measured.
 
 | row | limit | tt (3.3 V, 27 C) | ss (3.0 V, 0 C) | ff (3.6 V, 70 C) | status |
 |---|---|---|---|---|---|
-| conformity, % | <= 5 | 1.07 | 0.36 | 1000 (failing figure) | pending: ff leakage |
+| conformity, % | <= 5 | 1.08 | 1.21 | 0.64 | met |
 | conformity_1p (stretch), % | <= 10 | 1000 (failing figure) | - | - | missed, printed |
-| offset (trimmed, +-100 nA included), mV | <= 1.0 | 0.38 (30 of 30) | 0.49 (28 of 30) | 0.61 (30 of 30) | pending: 2 ss samples not measured |
-| offset_untrimmed (printed), sigma, mV | - | 1.05 | 0.92 (28) | 1.18 | printed |
-| noise, pA rms | <= 2 | 0.76 | 0.77 | 0.79 | met |
+| offset (trimmed, +-100 nA included), worst of 30, mV | <= 1.0 | 0.37 | 0.43 | 0.51 | met |
+| offset_untrimmed (printed), sigma, mV | - | 0.67 | 0.65 | 0.69 | printed |
+| noise, pA rms | <= 2 | 0.92 | 116.7 (unsettled point) | 0.89 | pending at ss |
 | settle, us | <= 300 | 108 | 141 | 72 | met |
-| pm_10p, deg | >= 45 | 87.7 | -180 (failing figure) | 94.0 | pending: ss operating point |
-| pm_100n, deg | >= 45 | 86.4 | 82.4 | 92.5 | met |
-| cmfb_pm, deg | >= 45 | 54.3 | 53.3 | 55.9 | met |
+| pm_10p, deg | >= 45 | 88.9 | 85.5 | 94.5 | met |
+| pm_100n, deg | >= 45 | 85.6 | 82.4 | 90.8 | met |
+| cmfb_pm, deg | >= 45 | 62.4 | 62.6 | 62.7 | met |
 | supply, uA | <= 150 | 114.0 | - | - | met |
-| function, % | <= 5 | 1.06 | - | - | met |
-| protocol, % | <= 5 | 2.76 | 2.67 | 88.8 | pending: ff leakage |
+| function, % | <= 5 | 1.10 | - | - | met |
+| protocol, % | <= 5 | not measured (transient stopped) | 2.73 | 2.73 | pending at tt |
 | model, mV | <= 3 | - | - | - | pending: not built |
+| startup_settle (own), us | <= 100 | 59.3 | 58.3 | 49.9 | met |
+| startup_ring (own), mV | <= 0.5 | 9e-5 | 1e-4 | 5e-5 | met |
+| cm_overshoot (own), % | <= 150 | 106 | not measured (transient stopped) | 110 | pending at ss |
+| cm_settle (own), us | <= 100 | 44 | not measured | 39 | pending at ss |
 
-Margins a designer would watch: cmfb_pm is met by 8-11 deg; the offset at ff uses 61% of its
-limit, most of it the +-100 nA error (I/gm and 2 Vlog/Adm). Every failing figure above is
-explained in signoff/pending and doc/notes/. That run's verdict was SIGNOFF FAIL, as these rows
-were not yet listed; with them in signoff/pending, the next clean-clone run of .ci/run (commit
-bb309f4, the same circuits, benches and code) gave the same figures and SIGNOFF OPEN, with the
-planted fault caught (the function row read 35.5 % at tt with FP's body on vdd). Only SIGNOFF
-PASS is signed off.
+That run's verdict on signoff/gralp.toml was SIGNOFF FAIL: the noise row at ss, the protocol
+row at tt and the two common-mode rows at ss were not yet in signoff/pending, where they now
+stand with their reasons (the circuits, benches and code unchanged). Only SIGNOFF PASS is
+signed off. Margins a designer would watch: the offset at ff uses 51 % of its limit; cmfb_pm
+is 17 deg over its limit at every corner (it was 8-11 deg before the CMFB change); the
+conformity residual is worst at -10 pA (leakage and the fit's extrapolation).
+
+What changed since the first landing, and why (each with its note in doc/notes/): a replica of
+MP's drain junction cancels its leakage into pip at 70 C (conformity at ff 1000 % -> 0.64 %,
+protocol at ff 88.8 % -> 2.73 %); the CMFB sense network's bridged RC line no longer rings
+(xn's 75 kHz ring after power-up and after every command step); the loop bench searches its
+points instead of sweeping to them (pm_10p at ss -180 -> 85.5 deg); the tester reads again a
+group whose transient-op fallback failed (every offset sample measured).
+
+Drawn cells (signoff run of each configuration, same commit; extracted):
+
+| cell | DRC | LVS | row | tt | ss | ff | verdict |
+|---|---|---|---|---|---|---|---|
+| ota_pair (66.9 x 30.6 um) | 0 | match | gm of the weaker side, mS (>= 0.5) | 0.84 | 0.89 | 0.75 | SIGNOFF PASS |
+| | | | offset sigma, 30 samples, mV (<= 0.7) | 0.37 | - | - | |
+| | | | offset with no mismatch, mV (+-0.5) | 0 | 0 | 0 | |
+| logel (108.1 x 61.1 um) | 0 | match | net leakage into pip at I = 0, fA (+-200) | -416 | -201 | -1632 | SIGNOFF OPEN (tool:) |
+| | | | the same on the schematic (signoff sim --schematic) | -50 | -35 | -8 | |
+
+The extracted logel leaks too much because the extraction gives a diffusion net's whole area to
+one device and none to the rest, which the kit's model reads as "not given"
+(doc/notes/logel-extraction-junction-areas.md); the macro's rows use logel's schematic.
+
+![ota_pair](doc/ota_pair.png)
+![logel](doc/logel.png)
+
+Planted faults: FP's body on vdd (tests/faults/fp_well_on_vdd.patch, aimed at the function
+row, 35.5 % at tt in the first landing's run); one drain via of the input pair on the other
+side's bar (tests/faults/pair_drain_via.patch, a layout slip; the nominal offset row of
+signoff/ota_pair.toml reads -6.85 mV in a patched copy, signoff sim at tt, and `signoff run
+signoff/ota_pair.toml` reports it caught).
 
 ## Design-review runs
 
-These runs are not rows; `make review` repeats them (signoff sim at tt, ss and ff; schematic).
-Figures from the run made for this README:
+These runs are not rows; `make review`, `make transient-trim` and `make crossings` repeat them.
+Figures from the runs made for this README (signoff sim, schematic with the extracted input
+pair, 2026-12-21):
 
 | run | figure | tt | ss | ff |
 |---|---|---|---|---|
-| benches/ota_ac.sp (DR1, DR8) | Adm with the cmfb load, dB | 75.5 | 76.4 | 74.4 |
+| benches/ota_ac.sp (DR1, DR8) | Adm with the cmfb load, dB | 75.5 | 76.4 | 74.3 |
 | | gain to xp, dB | 69.5 | 70.4 | 68.3 |
 | | Gcm per output, mS | 0.44 | 0.46 | 0.41 |
 | | supply current of the OTA, cmfb, bias and DAC, uA | 114.0 | 112.9 | 115.2 |
-| benches/logel.sp (DR2, DR10) | IC at 100 nA, MN / MP | 0.77e-3 / 0.76e-3 | 0.89e-3 / 0.89e-3 | 0.68e-3 / 0.64e-3 |
+| benches/logel.sp (DR2, DR10, R3) | IC at 100 nA, MN / MP | 0.77e-3 / 0.76e-3 | 0.89e-3 / 0.89e-3 | 0.68e-3 / 0.64e-3 |
 | | tracking d(bodyn - pip)/dpip, d(wellp - pip)/dpip, % | -0.17 / -0.03 | -0.13 / -0.03 | -0.24 / -0.03 |
 | | bodyn at Vclamp -100 mV, wellp at +100 mV, V | 0.59 / 2.41 | 0.52 / 2.49 | 0.67 / 2.32 |
-| | leakage into pip at I = 0, fA | 80 | -23 | 14861 |
+| | net junction current into pip at I = 0 / +10 pA / -10 pA, fA | -50 / -50 / -50 | -35 / -35 / -35 | -9 / -9 / -9 |
+| | Vb - Vw, mV | -2.1 | -13.2 | +13.6 |
+| | residual at 10 pA of the cell current, + / -, % | 0.61 / -0.24 | 0.40 / -0.11 | 0.49 / -0.21 |
 | benches/loop_known.sp (DR4) | known-answer margin: measured - worked by hand, deg | +0.0045 | +0.0045 | +0.0045 |
 
-logel.sp drives the element alone with ideal sources and stands in for the follower currents
-(0.5 uA with 1 GOhm); ota_ac.sp breaks the clamp loop with a DC-only unity feedback. The
-known-answer loop is made of ideal elements (its expected margin, 39.83 deg at 1.910 MHz, is
-worked out in the deck's comments); the same probe text serves benches/loop.sp.
-
-Loop probe (DR4): both placements were run once, at tt, on the circuit before the common-mode
-loop was stabilised (doc/notes/cmfb-loop-unstable.md): with the probe at the OTA's outp pin
-(which also cuts the common-mode loop) the clamp loop read -18 to -19 deg at ~11.9 MHz; with the
-probe between xp and logel's xp pin, its first crossing read 93-96 deg near 5 MHz and the
-common-mode loop's resonance showed through at 12 MHz. The outp placement was not run again
-after the fix.
+- R4, benches/powerup_state.sp at ss (from rest, supply ramped in 10 us): at -10 pA the macro
+  settles to -9.97 pA, reading -0.712 V, e 0.031 mV; at -1 pA to -0.985 pA (the 1 GOhm takes
+  the rest), reading -0.603 V, e 0.015 mV; the reading moves 0.5 and 2.1 uV over the last 10 %
+  of the run. The state at -1 pA exists; the conformity sweep does not reach it (the stretch
+  row's 1000 %).
+- R7, make transient-trim at tt: the search with every point read after the tester's wait
+  gives code 32 and m = -0.081164 mV, the DC search code 32 and -0.081166 mV; the fits agree to
+  the fourth digit.
+- R6, make crossings: doc/crossings.md (every row holds at the five crossings; the offset bench
+  at ff 70 C 3.0 V was stopped after 2 samples).
+- logel.sp drives the element alone with ideal sources and stands in for the follower currents
+  (0.5 uA with 1 GOhm); ota_ac.sp breaks the clamp loop with a DC-only unity feedback. The
+  known-answer loop is made of ideal elements (its expected margin, 39.83 deg at 1.910 MHz, is
+  worked out in the deck's comments); the same probe text serves benches/loop.sp.
+- Loop probe (DR4): both placements were run once, at tt, on the circuit before the common-mode
+  loop was first stabilised (doc/notes/cmfb-loop-unstable.md): with the probe at the OTA's outp
+  pin the clamp loop read -18 to -19 deg at ~11.9 MHz; between xp and logel's xp pin its first
+  crossing read 93-96 deg near 5 MHz. The outp placement was not run again.
 
 ## Files
 

@@ -39,4 +39,4 @@ reading is what the budget guards; conformity there is 1.04 %), and Adm at ff_ho
 the conformity sweep at every corner, as at the rows' corners (README; the state itself exists:
 benches/powerup_state.sp).
 
-Offset at ff_hot_lv (30 samples): see the last section, where it is filled in from its run.
+Offset at ff_hot_lv (30 samples, R2): started and stopped to leave the machine to CI after 2 samples (trimmed_mv 0.30 and 0.39 mV); not run to its end (signoff/pending).

@@ -1,0 +1,23 @@
+# Three rows lose a corner to points the simulation does not reach
+
+Seen in the clean-clone .ci/run of commit 00b7c4f (schematic with the extracted input pair):
+- noise at ss: 116.7 pA rms on the -100 pA side (+100 pA: 1.00 pA). Its operating point (cell
+  model 1 at Vclamp -100 mV, the element MN's side) converged only by ngspice's transient
+  fallback, as signoff noted, so the .noise ran about an unsettled state. It read 0.77 pA on the
+  first landing's circuit and 1.01 pA after the CMFB change (the R8 runs).
+- protocol at tt: the power-up transient stopped at 12.5 ns ("timestep too small" at the bias
+  node vbp), so the row has no value there; ss and ff read 2.73 %.
+- cm_overshoot and cm_settle at ss: the power-up transient of benches/cmstep.sp stopped at 7 us
+  ("timestep too small" at a diode of the replica wells' substrate junction, netlist/junctions.sp);
+  tt and ff are met.
+
+Cause: not found in this step. All three are the simulator failing to reach the circuit's own
+state, not a figure of a reached state; the runs that did reach it meet the rows (noise 0.92 /
+0.89 pA, protocol 2.73 %, cm rows at tt and ff), and the start-up bench shows the macro starting
+at every corner and crossing. Likely suspects, not yet tried: the junction diodes carry no
+charge of their own, so a diode with a saturation current of 1e-16 A and no capacitance sits on
+pip while the supply ramps; the noise bench's operating point has no continuation from the
+conducting side, as the loop bench's search now has.
+
+Not fixed: listed in signoff/pending with their figures; the next step reaches these points
+(a settled transient as the operating point, the junctions' capacitance inside their diodes).
