@@ -65,7 +65,7 @@ ota_pair.toml).
 ## Results
 
 Run: `.ci/run` in a clean clone of commit 00b7c4f (2026-12-21), 8 cores; `signoff run
-signoff/gralp.toml` took 3328 s for its rows (the whole .ci/run about 65 min; the specification
+signoff/gralp.toml` took 3328 s for its rows (the whole .ci/run 67 min; the specification
 aims at 30). Every figure of the macro is from the schematic with the input pair's extracted
 layout (ota_pair, drawn; its extraction is what every row simulates); logel is its schematic
 (signoff/pending, tool:); the other blocks are schematics with estimated wire loads
@@ -124,7 +124,7 @@ one device and none to the rest, which the kit's model reads as "not given"
 ![logel](doc/logel.png)
 
 Planted faults: FP's body on vdd (tests/faults/fp_well_on_vdd.patch, aimed at the function
-row, 35.5 % at tt in the first landing's run); one drain via of the input pair on the other
+row; caught in the clean-clone run above, faults PASS); one drain via of the input pair on the other
 side's bar (tests/faults/pair_drain_via.patch, a layout slip; the nominal offset row of
 signoff/ota_pair.toml reads -6.85 mV in a patched copy, signoff sim at tt, and `signoff run
 signoff/ota_pair.toml` reports it caught).
