@@ -19,5 +19,9 @@ charge of their own, so a diode with a saturation current of 1e-16 A and no capa
 pip while the supply ramps; the noise bench's operating point has no continuation from the
 conducting side, as the loop bench's search now has.
 
+Tried once, for noise at ss: the bench's own transient-op fallback lengthened to 30 ms (from
+power-up the reading crosses the dead zone on Cf in ~10 ms at 100 pA) gave the same 116.75 pA
+(signoff sim, scratch change, not kept), so the state is not simply one left unsettled at 5 ms.
+
 Not fixed: listed in signoff/pending with their figures; the next step reaches these points
 (a settled transient as the operating point, the junctions' capacitance inside their diodes).
