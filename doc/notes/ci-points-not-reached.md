@@ -21,7 +21,9 @@ conducting side, as the loop bench's search now has.
 
 Tried once, for noise at ss: the bench's own transient-op fallback lengthened to 30 ms (from
 power-up the reading crosses the dead zone on Cf in ~10 ms at 100 pA) gave the same 116.75 pA
-(signoff sim, scratch change, not kept), so the state is not simply one left unsettled at 5 ms.
+(signoff sim, scratch change, not kept). Whether ngspice took the deck's .option over the
+configuration's was not checked, so this does not yet show that the state is other than an
+unsettled one.
 
 Not fixed: listed in signoff/pending with their figures; the next step reaches these points
 (a settled transient as the operating point, the junctions' capacitance inside their diodes).
