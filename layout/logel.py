@@ -8,7 +8,7 @@ os.environ.setdefault("KLAYOUT_PATH", KLAYOUT)
 sys.path += [os.path.join(KLAYOUT, "python"), os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python")]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
-from picture import png  # noqa: E402
+from output import write_cell  # noqa: E402
 
 # layers (GDS layer, datatype) of SG13G2
 ACTIV, GATPOLY, PSD, CONT, NWELL, NBULAY, TGO = (1, 0), (5, 0), (14, 0), (6, 0), (31, 0), (32, 0), (44, 0)
@@ -267,21 +267,7 @@ def build():
 
 
 if __name__ == "__main__":
-    args = sys.argv[1:]
-    picture = None
-    if "--png" in args:
-        i = args.index("--png")
-        picture = args[i + 1]
-        del args[i:i + 2]
-    out = args[0] if args else os.path.join("build", "layout", "logel.gds")
     layout, top, wells = build()
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False  # the same script writes the same bytes
-    layout.write(out, options)
-    print(f"wrote {out}: {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+    write_cell(layout, top, "logel")
     for name, (x1, y1, x2, y2) in zip(("MRa", "MRb"), wells):
         print(f"replica well {name}: nBuLay {x2 - x1:.2f} x {y2 - y1:.2f} um")
-    if picture:
-        png(out, picture, "layout/logel.py --png")
-        print(f"wrote {picture}")

@@ -1,5 +1,6 @@
-# picture: a PNG of a drawn cell in the kit's layer colours, for doc/; used by the cells' scripts.
+# output: a drawn cell's GDS and its PNG in the kit's layer colours; used by the cells' scripts.
 import os
+import sys
 import struct
 import zlib
 
@@ -23,3 +24,24 @@ def png(gds, path, generator, width=900):
     end = 8 + 8 + struct.unpack(">I", data[8:12])[0] + 4  # after the signature and IHDR
     with open(path, "wb") as f:
         f.write(data[:end] + chunk + data[end:])
+
+
+def write_cell(layout, top, name, argv=None):
+    """Write the GDS (argv's first word, default build/layout/NAME.gds; no time stamps, so the
+    same script writes the same bytes) and, with --png PATH, its picture."""
+    import klayout.db as db
+    args = list(sys.argv[1:] if argv is None else argv)
+    picture = None
+    if "--png" in args:
+        i = args.index("--png")
+        picture = args[i + 1]
+        del args[i:i + 2]
+    out = args[0] if args else os.path.join("build", "layout", f"{name}.gds")
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(out, options)
+    print(f"wrote {out}: {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+    if picture:
+        png(out, picture, f"layout/{name}.py --png")
+        print(f"wrote {picture}")
