@@ -59,3 +59,10 @@ The price:
 
 The common mode still overshoots a 10 us command edge by about 100 %, with no ring. The lines'
 own capacitance has to be charged through the outputs; with 1 pF bypass caps it is still 81 %.
+
+Waveform read after the fix, benches/protocol.sp at ff (schematic with the extracted input pair,
+signoff sim of commit e4bd286, reading and true current written out by a scratch copy of the deck):
+before it, the reading swung between -0.09 and +1.33 V at ~83 kHz for more than a millisecond
+after each command step; now it crosses from -0.43 V to +0.62 V within 40 us of the +100 mV step
+and has no turning point from 0.2 ms to 1.2 ms after either step (the current decays with the
+cell's own tau), and the row reads 2.73 %.
