@@ -225,6 +225,10 @@ SETTLE_FROM_V = 0.02  # V, the Vclamp of the operating point from which a cell-m
 SETTLED_V = 100e-6    # V, the most that e may still move over the second half of the wait
 SETTLED_R_V = 0.5e-3  # V, and the reading: 1 % of the current at n VT = 26 mV
 SETTLED_I_REL, SETTLED_I_A = 1e-2, 1e-13   # and the current, relative plus absolute
+NODESET_SPAN_V = 0.25  # V, the farthest Vclamp from which a solved state seeds a sweep's start
+NODESET_DECADES = 1.0  # and the farthest current through the element, in decades
+BRIDGE_DECADES = 3.0   # a current source's point farther than that from every state: a DC sweep
+BRIDGE_STEPS = 50      # of the source from the nearest state's current, in this many steps
 
 
 def sweep_groups(points: Sequence[Point]) -> list[tuple[int, list[Point]]]:
@@ -261,6 +265,77 @@ def dead_zone(p: Point) -> bool:
     return p.cell in (1, 2) and abs(p.vclamp) < DEAD_ZONE_V
 
 
+def element_current(p: Point) -> float:
+    """The current through the feedback element at a point, nominally (A; 0 in the dead zone):
+    the source's on cell 0, Vclamp over the cell model's resistance to the bath otherwise."""
+    if dead_zone(p):
+        return 0.0
+    if p.cell == 0:
+        return p.iin
+    return p.vclamp / (1e9 if p.cell == 1 else 125e6)
+
+
+def mn_side(p: Point) -> bool:
+    """A cell-model point on the element MN's side (Vclamp below the dead zone)."""
+    return p.cell in (1, 2) and not dead_zone(p) and p.vclamp < 0
+
+
+def kind(p: Point) -> tuple:
+    """What a solved state must share with a point to seed its sweep: cell, current, and the side
+    of Vclamp 0 (or the dead zone)."""
+    return (p.cell, p.iin, "dead zone" if dead_zone(p) else p.vclamp > 0)
+
+
+def sweep_start(group: Sequence[Point]) -> float:
+    """The Vclamp at which a group's sweep starts (its operating point)."""
+    if dead_zone(group[0]):
+        return SETTLE_FROM_V
+    return min(q.vclamp for q in group) - LEAD * SWEEP_STEP
+
+
+_IC = re.compile(r"^\.ic\s+(v\([^)\s]+\))\s*=\s*(\S+)\s*$")
+# nodes that the trim code sets (the pins, their rails, the DAC's switches): a state of another
+# code must not hold them, or the op starts from the other code's DAC and needs gmin stepping
+_CODE_NODES = re.compile(r"^v\((trim\d|t\ds|xdut\.xcore\.xdac\.[^)]*)\)$")
+
+
+def nodeset_lines(path: Path, skip_code: bool = False) -> list[str]:
+    """ngspice's wrnodev file (lines ".ic v(node) = value") as .nodeset lines, less the nodes
+    that the trim code sets with skip_code; a line of another form, or a value that is no
+    number, raises."""
+    out = []
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        m = _IC.match(line)
+        if m is None:
+            raise TesterError(path, f"not a node state line: {line!r}")
+        float(m.group(2))
+        if not (skip_code and _CODE_NODES.match(m.group(1))):
+            out.append(f".nodeset {m.group(1)}={m.group(2)}")
+    if not out:
+        raise TesterError(path, "holds no node state")
+    return out
+
+
+@dataclass(frozen=True)
+class State:
+    """A solved DC state, written by ngspice at the end of a group's sweep."""
+
+    cell: int
+    iin: float
+    vclamp: float
+    temp: float | None
+    vdd: float | None
+    path: Path
+
+
+# the solved states of each work folder: testers that share one (the offset bench's trim and
+# corner testers) share them
+_STATES: dict[Path, list[State]] = {}
+_WRITTEN: dict[Path, int] = {}
+
+
 def _outside_fallback_groups(lines: list[str]) -> list[str]:
     """The log's lines less those of the groups (from one group marker to the next) in which
     ngspice fell back to a transient op: their errors belong to a group that is read again."""
@@ -279,7 +354,11 @@ class NgspiceTester(Tester):
     The deck includes the corner header (models, .temp, .param vdd, .option seed), the leaf
     cells netlist, the top subcircuit (netlist/gralp.sp) and the bench fixture
     (benches/fixture.inc), then for each group of points (sweep_groups) sets code, cell and iin
-    with alterparam, resets and sweeps the command source over the group's Vclamps. With
+    with alterparam, resets and sweeps the command source over the group's Vclamps. Consecutive
+    groups of one kind run in one deck, whose sweeps start from the solved state (.nodeset, less
+    the trim code's nodes) nearest in element current and Vclamp that an earlier deck of this
+    work folder wrote (ngspice's wrnodev at the end of each sweep): from rest, each operating
+    point took ngspice's gmin stepping, ~2000 Newton iterations and 4 s. With
     override, `.temp` and `.param vdd` follow the includes, so the same mismatch sample runs at
     other conditions than the corner. Where temp and vdd are
     given, the run is checked to have been made at them (ngspice's TEMP and v(vdd)).
@@ -311,7 +390,20 @@ class NgspiceTester(Tester):
             raise ValueError(f"read is 'dc' or 'transient', not {read!r}")
         self.read = read
 
-    def deck(self, points: Sequence[Point], settle: bool = False) -> str:
+    def preamble(self, title: str = "gralp tester batch") -> list[str]:
+        """A deck's title and includes (header, leaf cells, top, fixture), then the override."""
+        lines = [f"* {title}",
+                 f'.include "{self.header}"',
+                 f'.include "{self.netlist}"',
+                 f'.include "{self.top}"',
+                 f'.include "{self.fixture}"']
+        if self.override:
+            lines += [f".temp {self.temp!r}", f".param vdd={self.vdd!r}"]
+        return lines
+
+    def deck(self, points: Sequence[Point], settle: bool = False,
+             nodeset: Sequence[str] = (), states: dict | None = None,
+             at_point: bool = False) -> str:
         """The ngspice deck of one batch: one DC sweep a group.
 
         A group of points is a sweep of the command source (sweep_groups); a dead-zone point is
@@ -319,19 +411,17 @@ class NgspiceTester(Tester):
         transient from power-up to its wait (WAIT_S for a dead-zone point, SETTLE_S by cell
         otherwise), whose last point is taken; e, the reading and the current at half the wait are
         kept too, and a point whose e moved by more than SETTLED_V (its reading by SETTLED_R_V,
-        its current by 1%) over the second half fails.
+        its current by 1%) over the second half fails. nodeset: .nodeset lines, the start of
+        every sweep's operating point; states: group's first index -> file to which ngspice
+        writes the state at the end of that group's sweep; at_point: a dead-zone point is solved
+        at its own Vclamp (from a dead-zone state in nodeset), not swept down to.
         """
-        lines = ["* gralp tester batch",
-                 f'.include "{self.header}"',
-                 f'.include "{self.netlist}"',
-                 f'.include "{self.top}"',
-                 f'.include "{self.fixture}"']
-        if self.override:
-            lines += [f".temp {self.temp!r}", f".param vdd={self.vdd!r}"]
+        lines = self.preamble()
         if not settle:
             # a group whose operating point falls back to a transient op is read again, so its
             # fallback need not settle: a short one (the rows' own is 5 ms, which costs ~30 s)
             lines += [f".option optran=0 0 1 1u {FALLBACK_S!r} 0"]
+        lines += list(nodeset)
         lines += [".control", "set numdgt=10", "set num_threads=1"]
         groups = [(k, [p]) for k, p in enumerate(points)] if settle else sweep_groups(points)
         for first, group in groups:
@@ -376,9 +466,16 @@ class NgspiceTester(Tester):
                           f"let vdd_{k} = vv[nl]",
                           f"print e_{k} r_{k} i_{k} vdd_{k}",
                           f"echo plot_{k} $curplot"]
+                if states and k in states:
+                    lines += [f"wrnodev {states[k]}"]
                 continue
             lo, hi = min(q.vclamp for q in group), max(q.vclamp for q in group)
-            if dead_zone(p):
+            if dead_zone(p) and at_point:
+                # one step down onto it (a one-point sweep gives scalars, not vectors)
+                start = 1
+                sweep = (f"dc vcmd {VBATH + p.vclamp + SWEEP_STEP!r} {VBATH + p.vclamp!r} "
+                         f"{-SWEEP_STEP!r}")
+            elif dead_zone(p):
                 # down into the dead zone from the element MP's side, where Newton converges
                 start = round((SETTLE_FROM_V - p.vclamp) / SWEEP_STEP)
                 sweep = (f"dc vcmd {VBATH + SETTLE_FROM_V!r} {VBATH + p.vclamp!r} "
@@ -405,6 +502,8 @@ class NgspiceTester(Tester):
                           f"let vdd_{k} = vv{at}",
                           f"print e_{k} r_{k} i_{k} vdd_{k}",
                           f"echo plot_{k} $curplot"]
+            if states and first in states:
+                lines += [f"wrnodev {states[first]}"]
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
@@ -425,17 +524,161 @@ class NgspiceTester(Tester):
             if self._fallbacks(text, points, settle=True):
                 raise TesterError(log, "a transient from power-up fell back to a transient op")
             return self._parse(text, points, log, settle=True)
-        text, log = self._ngspice(self.deck(points), self.name, forgive_fallbacks=True)
-        failed = self._fallbacks(text, points)
-        results = self._parse(text, points, log, skip=failed)
-        if failed:
-            again = [points[k] for k in failed]
-            text, log = self._ngspice(self.deck(again, settle=True), self.name + "_settle")
-            if self._fallbacks(text, again, settle=True):
-                raise TesterError(log, "a transient from power-up fell back to a transient op")
-            for k, r in zip(failed, self._parse(text, again, log, settle=True)):
-                results[k] = r
+        # one deck a run of groups of one kind, whose sweeps start from the nearest solved state
+        # of that kind (an operating point from rest needs ngspice's gmin stepping, ~2000
+        # Newton iterations; from a neighbour's state, tens). A run whose groups fell back is
+        # read again at once, so that its settled ends seed the runs after it.
+        results: list[Result | None] = [None] * len(points)
+        for index in self._runs_of_a_kind(points):
+            sub = [points[k] for k in index]
+            dz_seed = self._seed_dead_zone(sub)
+            seed = dz_seed or self._seed(sub) or self._bridge(sub)
+            if seed is None and mn_side(sub[0]):
+                # from rest, the element MN's side failed at ss after ~100 s of gmin and source
+                # stepping and a transient op: read as a tester reads it, ~8 s
+                lost = list(range(len(sub)))
+            else:
+                states = {first: self._state_path() for first, _ in sweep_groups(sub)}
+                text, log = self._ngspice(self.deck(sub, nodeset=nodeset_lines(seed.path, True)
+                                                    if seed else (), states=states,
+                                                    at_point=dz_seed is not None),
+                                          self.name, forgive_fallbacks=True)
+                lost = self._fallbacks(text, sub)
+                for k, r in zip(index, self._parse(text, sub, log, skip=lost)):
+                    results[k] = r
+                self._keep(sub, lost, states)
+            if lost:
+                again = [sub[j] for j in lost]
+                # the settled end of each read is kept as a state too
+                states = {k: self._state_path() for k in range(len(again))}
+                text, log = self._ngspice(self.deck(again, settle=True, states=states),
+                                          self.name + "_settle")
+                if self._fallbacks(text, again, settle=True):
+                    raise TesterError(log, "a transient from power-up fell back to a transient op")
+                for j, r in zip(lost, self._parse(text, again, log, settle=True)):
+                    results[index[j]] = r
+                self._keep([(k, [p]) for k, p in enumerate(again)], [], states)
         return results
+
+    @staticmethod
+    def _runs_of_a_kind(points: list[Point]) -> list[list[int]]:
+        """The points' indices, in runs of consecutive sweep groups of one kind."""
+        runs: list[list[int]] = []
+        last = None
+        for first, group in sweep_groups(points):
+            if not runs or kind(group[0]) != last:
+                runs.append([])
+            runs[-1] += range(first, first + len(group))
+            last = kind(group[0])
+        return runs
+
+    def _state_path(self) -> Path:
+        n = _WRITTEN[self.workdir] = _WRITTEN.get(self.workdir, 0) + 1
+        folder = self.workdir / "states"
+        folder.mkdir(exist_ok=True)
+        path = folder / f"{self.name}_{n}.ic"
+        path.unlink(missing_ok=True)
+        return path
+
+    def _seed(self, sub: list[Point]) -> State | None:
+        """The solved state nearest to the first group's start: the element's current of the
+        same sign (or both in the dead zone) within NODESET_DECADES, Vclamp within
+        NODESET_SPAN_V; at this tester's conditions before others, then the nearest current,
+        the nearest Vclamp, the last."""
+        first = sweep_groups(sub)[0][1]
+        v0, p = sweep_start(first), first[0]
+        i0 = element_current(Point(v0, p.code, p.cell, p.iin))
+        near = []
+        for n, s in enumerate(_STATES.get(self.workdir, [])):
+            i1 = element_current(Point(s.vclamp, p.code, s.cell, s.iin))
+            if (i0 == 0) != (i1 == 0) or i0 * i1 < 0 or abs(s.vclamp - v0) > NODESET_SPAN_V:
+                continue
+            decades = abs(math.log10(i1 / i0)) if i0 else 0.0
+            if decades > NODESET_DECADES:
+                continue
+            near.append(((s.temp, s.vdd) != (self.temp, self.vdd), decades,
+                         abs(s.vclamp - v0), -n, s))
+        return min(near, key=lambda x: x[:4])[4] if near else None
+
+    def _seed_dead_zone(self, sub: list[Point]) -> State | None:
+        """For a dead-zone point: a solved dead-zone state of its cell model within DEAD_ZONE_V
+        (this tester's conditions first, then the nearest Vclamp, the last), from which it is
+        solved at its own Vclamp; None where there is none. (A sweep from +20 mV failed at ff
+        at 70 C even from a state there.)"""
+        p = sub[0]
+        if not dead_zone(p):
+            return None
+        near = [((s.temp, s.vdd) != (self.temp, self.vdd), abs(s.vclamp - p.vclamp), -n, s)
+                for n, s in enumerate(_STATES.get(self.workdir, []))
+                if s.cell == p.cell and dead_zone(Point(s.vclamp, p.code, s.cell))
+                and abs(s.vclamp - p.vclamp) <= DEAD_ZONE_V]
+        return min(near, key=lambda x: x[:3])[3] if near else None
+
+    def _bridge(self, sub: list[Point]) -> State | None:
+        """For a point with no state near enough: a DC sweep from the nearest state to the
+        group's start that writes its end state; None where there is no such state or the sweep
+        fell back. A current source's point sweeps the source, at the group's start, from the
+        current of the nearest state of the same sign (within BRIDGE_DECADES) in BRIDGE_STEPS
+        steps; a cell model's point sweeps the command from the Vclamp of the nearest state of
+        its cell model (across the dead zone, if need be) in steps of SWEEP_STEP. This tester's
+        conditions come first."""
+        first = sweep_groups(sub)[0][1]
+        v0, p = sweep_start(first), first[0]
+        near = []
+        for n, s in enumerate(_STATES.get(self.workdir, [])):
+            other = (s.temp, s.vdd) != (self.temp, self.vdd)
+            if p.cell == 0 and p.iin != 0:
+                i1 = element_current(Point(s.vclamp, p.code, s.cell, s.iin))
+                if i1 * p.iin <= 0 or abs(s.vclamp - v0) > NODESET_SPAN_V:
+                    continue
+                decades = abs(math.log10(i1 / p.iin))
+                if decades <= BRIDGE_DECADES:
+                    near.append((other, decades, -n, s, i1))
+        if not near:
+            return None
+        *_, seed, i1 = min(near, key=lambda x: x[:3])
+        vc, cell, iin = v0, 0, i1
+        sweep = f"dc iin {i1!r} {p.iin!r} {(p.iin - i1) / BRIDGE_STEPS!r}"
+        path = self._state_path()
+        lines = self.preamble("gralp tester: a bridge to a new point")
+        lines += [f".option optran=0 0 1 1u {FALLBACK_S!r} 0"]
+        lines += nodeset_lines(seed.path, True)
+        lines += [".control", "set num_threads=1",
+                  f"alterparam vclamp={vc!r}", f"alterparam code={p.code}",
+                  f"alterparam cell={cell}", f"alterparam iin={iin!r}", "reset",
+                  "echo grp_start_0", sweep, f"wrnodev {path}", ".endc", ".end", ""]
+        text, _ = self._ngspice("\n".join(lines), self.name + "_bridge", forgive_fallbacks=True)
+        if _TRAN_OP.search(text) or not path.is_file():
+            return None
+        try:
+            nodeset_lines(path)
+        except (TesterError, ValueError, OSError):
+            return None
+        state = State(p.cell, p.iin, v0, self.temp, self.vdd, path)
+        _STATES.setdefault(self.workdir, []).append(state)
+        return state
+
+    def _keep(self, groups, lost: list[int], states: dict) -> None:
+        """Keep the states that ngspice wrote at the end of the groups (first index, points;
+        or a list of points, grouped here) that did not fall back."""
+        if groups and isinstance(groups[0], Point):
+            groups = sweep_groups(groups)
+        for first, group in groups:
+            path = states[first]
+            if first in lost or not path.is_file():
+                continue
+            try:
+                nodeset_lines(path)
+            except (TesterError, ValueError, OSError):
+                continue
+            end = group[0].vclamp if dead_zone(group[0]) else max(q.vclamp for q in group)
+            _STATES.setdefault(self.workdir, []).append(
+                State(group[0].cell, group[0].iin, end, self.temp, self.vdd, path))
+
+    def run(self, text: str, name: str) -> str:
+        """Run a deck of another bench's own in this tester's work folder; its log's text (any
+        error, a non-zero exit or a time-out raises)."""
+        return self._ngspice(text, name)[0]
 
     def _ngspice(self, text: str, name: str, forgive_fallbacks: bool = False) -> tuple[str, Path]:
         """Run one deck; its log's text. Any error, a non-zero exit or a time-out raises; with
@@ -457,11 +700,16 @@ class NgspiceTester(Tester):
             raise TesterError(deck, f"ngspice timed out after {self.timeout:g} s") from None
         text = log.read_text(errors="replace") if log.is_file() else ""
         lines = text.splitlines()
+        fell_back = False
         if forgive_fallbacks:
-            lines = _outside_fallback_groups(lines)
+            kept = _outside_fallback_groups(lines)
+            fell_back = len(kept) < len(lines)
+            lines = kept
         faults = [line.strip() for line in lines + (stdout + "\n" + stderr).splitlines()
                   if _FAULT.search(line)]
-        if proc.returncode != 0:
+        # ngspice exits with 1 when its last analysis failed: where that was a fallback group's
+        # (its group is read again) and nothing failed outside such groups, the run stands
+        if proc.returncode != 0 and not (fell_back and proc.returncode == 1 and not faults):
             raise TesterError(log, f"ngspice exited with {proc.returncode}"
                               + (": " + " | ".join(faults[:5]) if faults else ""))
         if faults:

@@ -12,7 +12,7 @@ import pytest
 
 from gralp.readout import current
 from gralp.record import load_record
-from gralp.tester import NgspiceTester, Point, TesterError
+from gralp.tester import NgspiceTester, Point, TesterError, nodeset_lines
 from gralp.trim import trim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -85,8 +85,9 @@ def test_override_of_temperature_and_supply(tmp_path):
 
 def test_override_keeps_the_mismatch_sample(tmp_path):
     # the cold header overridden to 27 C and 3.3 V gives the 27 C header's results exactly
-    at27 = NgspiceTester(HEADER_27, NETLIST, tmp_path, top=TOP, temp=27.0, vdd=3.3)
-    cold = standin_tester(tmp_path, temp=27.0, vdd=3.3, override=True)
+    # (two work folders: testers that share one share their solved states)
+    at27 = NgspiceTester(HEADER_27, NETLIST, tmp_path / "a", top=TOP, temp=27.0, vdd=3.3)
+    cold = standin_tester(tmp_path / "b", temp=27.0, vdd=3.3, override=True)
     a, b = at27.measure(POINTS), cold.measure(POINTS)
     assert a == b
     draw = a[0].e - standin_e(POINTS[0].code, 27.0, 3.3)
@@ -204,17 +205,39 @@ def test_printed_error_with_zero_exit(tmp_path):
 def test_failed_fallback_group_is_read_again(tmp_path):
     # the second group's operating point fell back to a transient op that itself failed (an
     # error in that group only): that point is read again as a tester reads it, the first kept
+    # (the two points are of two kinds, so each is a deck of its own: the fake reads which)
     body = ('case "$2" in\n'
             '*settle*) printf "e_0 = 1e-4\\nr_0 = 0.5\\ni_0 = 1e-10\\nvdd_0 = 3\\neh_0 = 1e-4\\n'
             'ih_0 = 1e-10\\nrh_0 = 0.5\\nplot_0 tran1\\n" > "$4";;\n'
-            '*) printf "grp_start_0\\ne_0 = 2e-4\\nr_0 = 0.6\\ni_0 = 1e-10\\nvdd_0 = 3\\n'
-            'plot_0 dc1\\ngrp_start_1\\nNote: Transient op started\\n'
-            'Error: Transient op failed, timestep too small\\nplot_1 dc2\\n" > "$4";;\n'
+            '*) if grep -q "alterparam vclamp=-0.1" "$2"; then\n'
+            'printf "grp_start_0\\nNote: Transient op started\\n'
+            'Error: Transient op failed, timestep too small\\nplot_0 dc2\\n" > "$4"\n'
+            'else printf "grp_start_0\\ne_0 = 2e-4\\nr_0 = 0.6\\ni_0 = 1e-10\\nvdd_0 = 3\\n'
+            'plot_0 dc1\\n" > "$4"; fi;;\n'
             'esac')
     exe = fake_ngspice(tmp_path, body)
     results = standin_tester(tmp_path, ngspice=exe).measure(POINTS[:2])
     assert [r.e for r in results] == [2e-4, 1e-4]
     assert (tmp_path / "deck_settle.sp").is_file()
+
+
+def test_failed_fallback_with_exit_status_1_is_read_again(tmp_path):
+    # ngspice exits with 1 when the deck's last analysis (here the only group's fallback) failed:
+    # the group is read again as a tester reads it
+    body = ('case "$2" in\n'
+            '*settle*) printf "e_0 = 1e-4\\nr_0 = 0.5\\ni_0 = 1e-10\\nvdd_0 = 3\\neh_0 = 1e-4\\n'
+            'ih_0 = 1e-10\\nrh_0 = 0.5\\nplot_0 tran1\\n" > "$4";;\n'
+            '*) printf "grp_start_0\\nNote: Transient op started\\n'
+            'Error: Transient op failed, timestep too small\\ndc simulation(s) aborted\\n" > "$4";'
+            ' exit 1;;\n'
+            'esac')
+    exe = fake_ngspice(tmp_path, body)
+    (r,) = standin_tester(tmp_path, ngspice=exe).measure(POINTS[:1])
+    assert r.e == 1e-4
+    # exit status 1 with no fallback is a failure
+    exe = fake_ngspice(tmp_path, 'printf "grp_start_0\\ndc simulation(s) aborted\\n" > "$4"; exit 1')
+    with pytest.raises(TesterError, match="exited with 1"):
+        standin_tester(tmp_path, ngspice=exe).measure(POINTS[:1])
 
 
 def test_error_outside_a_fallback_group_fails(tmp_path):
@@ -244,8 +267,9 @@ def test_value_not_a_number(tmp_path):
 def test_same_op_for_two_points(tmp_path):
     exe = fake_ngspice(tmp_path, 'printf "e_0 = 1\\nr_0 = 1\\ni_0 = 1\\nvdd_0 = 3\\nplot_0 op1\\n'
                                  'e_1 = 1\\nr_1 = 1\\ni_1 = 1\\nvdd_1 = 3\\nplot_1 op1\\n" > "$4"')
+    # two groups of one kind (two codes), so one deck
     with pytest.raises(TesterError, match="did not each run their own analysis"):
-        standin_tester(tmp_path, ngspice=exe).measure(POINTS[:2])
+        standin_tester(tmp_path, ngspice=exe).measure([Point(0.1, 39, 1), Point(0.1, 38, 1)])
 
 
 def test_timeout(tmp_path):
@@ -386,3 +410,64 @@ def test_short_fallback_in_dc_decks_only(tmp_path):
     tester = standin_tester(tmp_path)
     assert ".option optran=0 0 1 1u 0.0001 0" in tester.deck(POINTS[:3])
     assert "optran" not in tester.deck(POINTS[:3], settle=True)
+
+
+def test_state_seeds_the_next_sweep_of_its_kind(tmp_path):
+    # the first deck solves from rest and writes its state; a later point of the same kind (cell,
+    # current, side) starts from it, one of another kind does not; the results are the same
+    tester = standin_tester(tmp_path)
+    first = tester.measure([Point(0.1, 39, 1)])
+    assert ".nodeset" not in (tmp_path / "deck.sp").read_text()
+    assert "wrnodev" in (tmp_path / "deck.sp").read_text()
+    again = tester.measure([Point(0.09, 20, 1)])
+    assert ".nodeset v(pip)=" in (tmp_path / "deck.sp").read_text()
+    # the element MN's side with no state of its own: read as a tester reads it, whose settled
+    # end then seeds the next point there
+    (tmp_path / "deck.sp").unlink()
+    mn = tester.measure([Point(-0.1, 39, 1)])
+    assert not (tmp_path / "deck.sp").exists()
+    assert "wrnodev" in (tmp_path / "deck_settle.sp").read_text()
+    mn2 = tester.measure([Point(-0.1, 40, 1)])
+    assert ".nodeset v(pip)=" in (tmp_path / "deck.sp").read_text()
+    assert mn[0].e - mn2[0].e == pytest.approx(STEP, abs=MM)
+    fresh = standin_tester(tmp_path / "fresh").measure([Point(0.09, 20, 1)])
+    assert again[0].e == pytest.approx(fresh[0].e, abs=MM)
+    assert first[0].e == pytest.approx(standin_e(39, 0.0, 3.0), abs=MM)
+
+
+def test_nodeset_lines(tmp_path):
+    good = tmp_path / "good.ic"
+    good.write_text("* Intermediate Transient Solution\n.ic v(pip) = 1.40013\n"
+                    ".ic v(xdut.xcore.vbp) = 2.25553\n")
+    assert nodeset_lines(good) == [".nodeset v(pip)=1.40013", ".nodeset v(xdut.xcore.vbp)=2.25553"]
+    bad = tmp_path / "bad.ic"
+    bad.write_text(".ic v(pip) = 1.4\nnot a state\n")
+    with pytest.raises(TesterError, match="not a node state line"):
+        nodeset_lines(bad)
+    empty = tmp_path / "empty.ic"
+    empty.write_text("* nothing\n")
+    with pytest.raises(TesterError, match="holds no node state"):
+        nodeset_lines(empty)
+
+
+def test_seed_is_the_nearest_state_of_the_same_sign(tmp_path):
+    # states of both signs and several currents: a point takes the one nearest in current on its
+    # own side, whatever order they were solved in; a dead-zone start takes none of them
+    from gralp.tester import _STATES, State, element_current
+    assert element_current(Point(0.1, 32, 1)) == pytest.approx(1e-10)
+    assert element_current(Point(-0.1, 32, 2)) == pytest.approx(-0.8e-9)
+    assert element_current(Point(0.0, 32, 0, -1e-8)) == -1e-8
+    assert element_current(Point(0.0, 32, 1)) == 0.0
+    tester = standin_tester(tmp_path)
+    far = State(0, 1e-8, 0.0, tester.temp, tester.vdd, tmp_path / "far.ic")
+    near = State(1, 0.0, 0.1, tester.temp, tester.vdd, tmp_path / "near.ic")
+    other = State(1, 0.0, -0.1, tester.temp, tester.vdd, tmp_path / "other.ic")
+    for order in ([far, near, other], [other, near, far]):
+        _STATES[tester.workdir] = list(order)
+        # cell 0 at +150 pA, Vclamp 0 (sweep from -10 mV): the +100 pA state of cell model 1
+        assert tester._seed([Point(0.0, 40, 0, 1.5e-10)]) is near
+        assert tester._seed([Point(0.0, 40, 0, -1.5e-10)]) is other
+        assert tester._seed([Point(0.0, 40, 0, 3e-9)]) is far
+        # 200 nA: more than a decade from every state
+        assert tester._seed([Point(0.0, 40, 0, 2e-7)]) is None
+    _STATES.pop(tester.workdir)

@@ -25,5 +25,21 @@ power-up the reading crosses the dead zone on Cf in ~10 ms at 100 pA) gave the s
 configuration's was not checked, so this does not yet show that the state is other than an
 unsettled one.
 
-Not fixed: listed in signoff/pending with their figures; the next step reaches these points
-(a settled transient as the operating point, the junctions' capacitance inside their diodes).
+Fixed in the next step (each run with signoff sim at tt, ss and ff on the schematic):
+- Transients: the replica wells' junction diodes now carry the kit's junction capacitance
+  (netlist/junctions.sp: the sidewall term as the kit has it, the area term matched at 1.5 V
+  reverse with the leakage diode's own vj and m; the corners stay a 4 fF wire load). A scratch
+  copy of the stopped cmstep run at ss passed its 7 us with the capacitance, and also with the
+  recombination term (isr) left out, and stopped with neither; the recombination term is the
+  kit's and stays. With the change, cmstep at ss reads 101 % and 49 us, and protocol at tt
+  2.75 % (its stop at vbp at 12.5 ns is gone too; not looked into further).
+- Noise: ngspice's op from rest on the element MN's side at ss is not reliable, and whether it
+  converges depended on what ran before it in the same process (after a .noise, an op at
+  -100 mV fell back to the transient op, which ended with pip 0.63 V off vcmd and 175 nA; the
+  same op first in a process converged by gmin stepping to e = 51 uV, -99.95 pA). An op from
+  the end of a DC sweep in the same process did no better (the op starts from rest again). The
+  bench is now gralp/noise.py: a DC sweep from Vclamp +20 mV to the point writes the state
+  (ngspice's wrnodev), and the .noise run starts its op from it (.nodeset) and checks it (pip
+  within 2 mV, the current within 2 %); a side that fails the check fails the bench. ss now
+  reaches the state that the first-in-process op found (e = 51 uV, -99.95 pA) and reads
+  1.18 pA rms (tt 1.07, ff 1.02; over the whole band, doc/notes/noise-band.md).

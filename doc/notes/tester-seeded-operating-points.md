@@ -1,0 +1,28 @@
+# Every tester point paid for an operating point from rest
+
+Seen in the clean-clone .ci/run of commit 00b7c4f: the offset bench's 90 samples took 55 of the
+run's 67 minutes of rows, 150-700 s a sample. Each point's DC sweep began with an operating point
+from rest, which took ngspice's dynamic gmin stepping (~2000 Newton iterations, ~4 s at tt; a
+deck of one sample, 13 points, ran 56 s) for a sweep of 11 points that took well under a second.
+At ss and ff some from-rest points failed altogether and were read again with the tester's wait
+(the element MN's side at ss after ~100 s of gmin and source stepping and a transient op; the dead
+zone at 70 C).
+
+Fix (gralp/tester.py): ngspice writes each sweep's end state (wrnodev), and a later sweep starts
+from the nearest state of the same work folder as .nodeset: the element's current of the same
+sign within a decade, Vclamp within 0.25 V, this tester's temperature and supply first; less the
+nodes that the trim code sets (with them held at another code's values the op fell back to gmin
+stepping). A current-source point farther than a decade from every state is reached by a DC
+sweep of the source from the nearest one (a bridge); a cell model's point on the MN side with no
+state is read at once as a tester reads it (~8 s), and that read's settled end is kept as a
+state; a dead-zone point starts from a dead-zone state of its cell model where there is one.
+From a state the operating point takes ~13 iterations.
+
+Runs (signoff sim of the offset bench, schematic with the extracted input pair; and the bench
+under a timer in a scratch folder for sample 1):
+- tt sample 1: 158 s -> 61 s; ss sample 1: 266 s -> 97 s. Same code and, to 1 nV, the same
+  figures (trimmed 0.316825 mV at tt; 0.355182 mV at ss).
+- ff sample 2: 330 s: its dead-zone points still fall back at 70 C, from a state too, and their
+  reads with the tester's 3 s wait take 11-207 s each. Not solved.
+- function bench at tt: 582 s -> 309 s; 1.118 % (1.10 % before: its worst point, -10 pA at
+  +100 mV, is now a DC solution from a state where it was a settled transient read).
