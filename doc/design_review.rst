@@ -85,7 +85,7 @@ and in doc/notes/.
      - CMFB and sense-resistor noise on xn enters the reading (~0.3 pA at 100 pA).
      - low
      - In the noise split (total ~0.65 pA).
-     - benches/noise.sp (.noise holds every device)
+     - gralp/noise.py (.noise holds every device; from a checked state, over 1 Hz - 5 kHz)
    * - DR10
      - A two-point fit at 100 pA and 10 nA leaves ~0.53 sqrt(IC) at 100 nA: IC 0.02 gives 7.8 %.
      - high
@@ -151,10 +151,15 @@ and in doc/notes/.
        (benches/powerup_state.sp): no second equilibrium there. The loop bench searches every
        point (xp held where its hold carries nothing) instead of a DC sweep that landed on
        false states; the tester reads again a group whose transient-op fallback failed, and
-       sweeps a dead-zone point down from the MP side. Not mended: the conformity sweep still
-       lands on a false state at +-1 pA (the stretch row, a listed miss).
+       sweeps a dead-zone point down from the MP side. The tester starts each sweep from a
+       solved state of its own work folder (doc/notes/tester-seeded-operating-points.md); the
+       noise bench starts its .noise from the end of a sweep from the MP side and checks the
+       point (an op from rest at -100 mV at ss ended on a false state, 0.63 V off vcmd). Not
+       mended: the conformity sweep still lands on a false state at +-1 pA (the stretch row, a
+       listed miss).
      - benches/powerup_state.sp (make review); benches/loop.sp (op_bad); offset bench at ss
-       (30 samples); tests/test_ngspice.py (failed fallback, dead-zone sweep)
+       (30 samples); gralp/noise.py (op_e, op_i); tests/test_ngspice.py (failed fallback,
+       dead-zone sweep, seeds), tests/test_noise.py
    * - R5
      - cmfb_pm is the thinnest margin, 53-56 deg against 45, on schematic wiring.
      - med

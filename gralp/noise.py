@@ -63,9 +63,8 @@ def band_sweep(lo: float = BAND_HZ[0], hi: float = BAND_HZ[1], n: int = PER_DECA
 def state_deck(tester: NgspiceTester, vclamp: float, state) -> str:
     step = 0.001 if vclamp > START_V else -0.001
     return "\n".join(tester.preamble("gralp noise bench: the operating point's state") + [
+        f".param cell=1 code=32 cpip=5p vclamp={START_V!r}",
         ".control", "set num_threads=1",
-        "alterparam cell=1", "alterparam code=32", "alterparam cpip=5p",
-        f"alterparam vclamp={START_V!r}", "reset",
         f"dc vcmd {VBATH + START_V!r} {VBATH + vclamp!r} {step!r}",
         f"wrnodev {state}", ".endc", ".end", ""])
 
@@ -73,9 +72,8 @@ def state_deck(tester: NgspiceTester, vclamp: float, state) -> str:
 def noise_deck(tester: NgspiceTester, vclamp: float, nodeset: list[str]) -> str:
     return "\n".join(tester.preamble("gralp noise bench: .noise") + nodeset + [
         "Inz pcell vcmd dc 0 ac 1",
+        f".param cell=1 code=32 cpip=5p vclamp={vclamp!r}",
         ".control", "set num_threads=1", "set numdgt=10",
-        "alterparam cell=1", "alterparam code=32", "alterparam cpip=5p",
-        f"alterparam vclamp={vclamp!r}", "reset",
         "op",
         "let op_e_v = v(pip) - v(vcmd)",
         "let op_i_a = i(vipip)",

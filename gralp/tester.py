@@ -424,6 +424,7 @@ class NgspiceTester(Tester):
         lines += list(nodeset)
         lines += [".control", "set numdgt=10", "set num_threads=1"]
         groups = [(k, [p]) for k, p in enumerate(points)] if settle else sweep_groups(points)
+        params: list[str] = []
         for first, group in groups:
             p = group[0]
             lines += [f"echo grp_start_{first}"]
@@ -483,12 +484,17 @@ class NgspiceTester(Tester):
             else:
                 start = LEAD
                 sweep = f"dc vcmd {VBATH + lo - LEAD * SWEEP_STEP!r} {VBATH + hi!r} {SWEEP_STEP!r}"
-            lines += [f"alterparam vclamp={lo!r}",
-                      f"alterparam code={p.code}",
-                      f"alterparam cell={p.cell}",
-                      f"alterparam iin={p.iin!r}",
-                      "reset",
-                      sweep,
+            if first == groups[0][0]:
+                # the deck's first group: its parameters are in the deck's text (below), so
+                # no reset, which costs as much as loading the deck (~0.7 s)
+                params = [f".param vclamp={lo!r} code={p.code} cell={p.cell} iin={p.iin!r}"]
+            else:
+                lines += [f"alterparam vclamp={lo!r}",
+                          f"alterparam code={p.code}",
+                          f"alterparam cell={p.cell}",
+                          f"alterparam iin={p.iin!r}",
+                          "reset"]
+            lines += [sweep,
                       "let ev = v(pip)-v(vcmd)",
                       "let rv = v(outp)-v(outn)",
                       "let iv = i(vipip)",
@@ -505,6 +511,9 @@ class NgspiceTester(Tester):
             if states and first in states:
                 lines += [f"wrnodev {states[first]}"]
         lines += [".endc", ".end", ""]
+        if params:
+            at = lines.index(".control")
+            lines[at:at] = params
         return "\n".join(lines)
 
     def measure(self, points: Sequence[Point]) -> list[Result]:
@@ -643,9 +652,8 @@ class NgspiceTester(Tester):
         lines = self.preamble("gralp tester: a bridge to a new point")
         lines += [f".option optran=0 0 1 1u {FALLBACK_S!r} 0"]
         lines += nodeset_lines(seed.path, True)
-        lines += [".control", "set num_threads=1",
-                  f"alterparam vclamp={vc!r}", f"alterparam code={p.code}",
-                  f"alterparam cell={cell}", f"alterparam iin={iin!r}", "reset",
+        lines += [f".param vclamp={vc!r} code={p.code} cell={cell} iin={iin!r}",
+                  ".control", "set num_threads=1",
                   "echo grp_start_0", sweep, f"wrnodev {path}", ".endc", ".end", ""]
         text, _ = self._ngspice("\n".join(lines), self.name + "_bridge", forgive_fallbacks=True)
         if _TRAN_OP.search(text) or not path.is_file():

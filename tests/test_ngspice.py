@@ -471,3 +471,15 @@ def test_seed_is_the_nearest_state_of_the_same_sign(tmp_path):
         # 200 nA: more than a decade from every state
         assert tester._seed([Point(0.0, 40, 0, 2e-7)]) is None
     _STATES.pop(tester.workdir)
+
+
+def test_first_group_needs_no_reset(tmp_path):
+    # a deck's first group takes its parameters from the deck's text (a reset costs as much as
+    # loading the deck); a second group of the deck is set with alterparam and a reset
+    tester = standin_tester(tmp_path)
+    one = tester.deck([Point(0.1, 39, 1)])
+    assert ".param vclamp=0.1 code=39 cell=1 iin=0.0" in one
+    assert "reset" not in one.split(".control")[1]
+    two = tester.deck([Point(0.1, 39, 1), Point(0.1, 38, 1)])
+    assert two.split(".control")[1].count("reset") == 1
+    assert "alterparam code=38" in two

@@ -64,13 +64,14 @@ ota_pair.toml).
 
 ## Results
 
-Run: `.ci/run` in a clean clone of commit 00b7c4f (2026-12-21), 8 cores; `signoff run
-signoff/gralp.toml` took 3328 s for its rows (the whole .ci/run 67 min; the specification
-aims at 30). Every figure of the macro is from the schematic with the input pair's extracted
-layout (ota_pair, drawn; its extraction is what every row simulates); logel is its schematic
-(signoff/pending, tool:); the other blocks are schematics with estimated wire loads
-(netlist/wires.sp). Nothing is from the model (not built yet). Offset over 30 fixed-seed
-mismatch samples a corner, all 90 measured.
+Run: `.ci/run` in a clean clone of commit c8d6049 (2026-12-21) with an empty HOME, 8 cores: exit
+0 in 38 min; `signoff run signoff/gralp.toml` took 2236 s (rows 2028 s, of which the offset
+bench's 90 samples ~1560 s; the circuit fault 207 s), logel.toml 9 s, ota_pair.toml 16 s. The
+specification aims at 30 minutes (signoff/pending, ci_time). Every figure of the macro is from
+the schematic with the input pair's extracted layout (ota_pair, drawn; its extraction is what
+every row simulates); logel is its schematic (signoff/pending, tool:); the other blocks are
+schematics with estimated wire loads (netlist/wires.sp). Nothing is from the model (not built
+yet). Offset over 30 fixed-seed mismatch samples a corner, all 90 measured.
 
 | row | limit | tt (3.3 V, 27 C) | ss (3.0 V, 0 C) | ff (3.6 V, 70 C) | status |
 |---|---|---|---|---|---|
@@ -78,33 +79,40 @@ mismatch samples a corner, all 90 measured.
 | conformity_1p (stretch), % | <= 10 | 1000 (failing figure) | - | - | missed, printed |
 | offset (trimmed, +-100 nA included), worst of 30, mV | <= 1.0 | 0.37 | 0.43 | 0.51 | met |
 | offset_untrimmed (printed), sigma, mV | - | 0.67 | 0.65 | 0.69 | printed |
-| noise, pA rms | <= 2 | 0.92 | 116.7 (unsettled point) | 0.89 | pending at ss |
+| noise, pA rms (1 Hz - 5 kHz) | <= 2 | 1.07 | 1.18 | 1.02 | met |
 | settle, us | <= 300 | 108 | 141 | 72 | met |
 | pm_10p, deg | >= 45 | 88.9 | 85.5 | 94.5 | met |
 | pm_100n, deg | >= 45 | 85.6 | 82.4 | 90.8 | met |
 | cmfb_pm, deg | >= 45 | 62.4 | 62.6 | 62.7 | met |
 | supply, uA | <= 150 | 114.0 | - | - | met |
-| function, % | <= 5 | 1.10 | - | - | met |
-| protocol, % | <= 5 | not measured (transient stopped) | 2.73 | 2.73 | pending at tt |
+| function, % | <= 5 | 1.12 | - | - | met |
+| protocol, % | <= 5 | 2.75 | 2.73 | 2.73 | met |
 | model, mV | <= 3 | - | - | - | pending: not built |
-| startup_settle (own), us | <= 100 | 59.3 | 58.3 | 49.9 | met |
-| startup_ring (own), mV | <= 0.5 | 9e-5 | 1e-4 | 5e-5 | met |
-| cm_overshoot (own), % | <= 150 | 106 | not measured (transient stopped) | 110 | pending at ss |
-| cm_settle (own), us | <= 100 | 44 | not measured | 39 | pending at ss |
+| startup_settle (own), us | <= 100 | 59.3 | 58.3 | 49.8 | met |
+| startup_ring (own), mV | <= 0.5 | 8e-5 | 1e-4 | 7e-5 | met |
+| cm_overshoot (own), % | <= 150 | 106 | 101 | 110 | met |
+| cm_settle (own), us | <= 100 | 44 | 49 | 39 | met |
 
-That run's verdict on signoff/gralp.toml was SIGNOFF FAIL: the noise row at ss, the protocol
-row at tt and the two common-mode rows at ss were not yet in signoff/pending, where they now
-stand with their reasons (the circuits, benches and code unchanged). Only SIGNOFF PASS is
-signed off. Margins a designer would watch: the offset at ff uses 51 % of its limit; cmfb_pm
-is 17 deg over its limit at every corner (it was 8-11 deg before the CMFB change); the
-conformity residual is worst at -10 pA (leakage and the fit's extrapolation).
+That run's verdict on signoff/gralp.toml is SIGNOFF OPEN: the model row is the one item that
+failed (not built), and it stands in signoff/pending; the fault (FP's body on vdd) was caught.
+Only SIGNOFF PASS is signed off. signoff noted that in the conformity and loop benches an
+operating point converged only by ngspice's transient fallback (the loop bench checks each of
+its points and reads -180 deg for one that fails; the conformity bench's points are the sweep's
+after its first). Margins a designer would watch: the offset at ff uses 51 % of its limit;
+cmfb_pm is 17 deg over its limit at every corner; the noise at ss uses 59 % (it read 14-18 %
+low before the band was mended, doc/notes/noise-band.md); the conformity residual is worst at
+-10 pA (leakage and the fit's extrapolation).
 
-What changed since the first landing, and why (each with its note in doc/notes/): a replica of
+What changed in the last two steps, and why (each with its note in doc/notes/): a replica of
 MP's drain junction cancels its leakage into pip at 70 C (conformity at ff 1000 % -> 0.64 %,
 protocol at ff 88.8 % -> 2.73 %); the CMFB sense network's bridged RC line no longer rings
 (xn's 75 kHz ring after power-up and after every command step); the loop bench searches its
 points instead of sweeping to them (pm_10p at ss -180 -> 85.5 deg); the tester reads again a
-group whose transient-op fallback failed (every offset sample measured).
+group whose transient-op fallback failed (every offset sample measured) and starts each sweep
+from a solved state (the offset bench 1.7x faster on a loaded machine); the replica wells'
+junction diodes carry the kit's capacitance (power-up transients at ss and tt had stopped);
+the noise bench starts from a checked state and integrates to 5 kHz (an op from rest at
+-100 mV at ss ended on a false state: 116.7 pA; the old grid ended at 4.47 kHz).
 
 Drawn cells (signoff run of each configuration, same commit; extracted):
 

@@ -39,4 +39,9 @@ reading is what the budget guards; conformity there is 1.04 %), and Adm at ff_ho
 the conformity sweep at every corner, as at the rows' corners (README; the state itself exists:
 benches/powerup_state.sp).
 
-Offset at ff_hot_lv (30 samples, R2): started and stopped to leave the machine to CI after 2 samples (trimmed_mv 0.30 and 0.39 mV); not run to its end (signoff/pending).
+Offset at ff_hot_lv (30 samples, R2): `signoff sim review/crossings.toml offset --corner ff_hot_lv
+-j 8` on the circuit of commit c8d6049 with the tester's solved-state seeds (the circuit of the
+table above but for the replica wells' junction capacitance, which no DC figure sees), 16 min on
+8 cores. Every sample measured: trimmed offset worst 0.516 mV (sample 7; limit 1.0), range
+0.281-0.516 mV; codes 23-40; untrimmed sigma 0.694 mV. The earlier start (commit 22f8802) had
+stopped after 2 samples (0.30, 0.39 mV).

@@ -26,3 +26,24 @@ under a timer in a scratch folder for sample 1):
   reads with the tester's 3 s wait take 11-207 s each. Not solved.
 - function bench at tt: 582 s -> 309 s; 1.118 % (1.10 % before: its worst point, -10 pA at
   +100 mV, is now a DC solution from a state where it was a settled transient read).
+
+Clean-clone .ci/run of commit c8d6049 (8 cores, loaded): 38 min (67 before); the offset samples
+took 102 / 128 / 186 s on average at tt / ss / ff (max 133 / 222 / 432 s), ~12500 core-seconds
+against ~21400; the rows ran 2028 s, the last ~350 s of them the loop, supply and function
+benches on a few cores after the offset bench.
+
+Further attempts on the time, each run once and recorded here:
+- The deck's first group takes its parameters from the deck's text instead of alterparam and a
+  reset (10 resets of this circuit took 7.7 s): a seeded deck still takes ~1.4 s unloaded
+  (0.45 s to load, 0.4 s of analysis, the rest in setting the circuit up), so a sample at tt took
+  65 s against 61 s. Kept (no reset in the common case; same figures), no gain measured.
+- The loop bench with a 100 us transient-op fallback (its search never takes an unsettled
+  fallback): loop at ff 301 s unloaded with the same figures; the time is in its 39 ops from
+  rest (11 true-gmin and 20 source-stepping attempts) and 14 AC runs, which a deck cannot seed.
+  Not kept.
+- The supply bench's -100 nA transient with trtol 50: 168 s against 176 s, same figure. Not kept.
+
+What is left, as analysed: ngspice's start and circuit set-up, ~1 s of each of the ~37 decks of a
+sample; the dead-zone points at ff, whose operating points fail at 70 C even from a dead-zone
+state and whose reads with the tester's 3 s wait take 11-207 s; and the loop bench's ops, which
+would need the tester's seeds (a bench of its own in Python) to start anywhere but from rest.
