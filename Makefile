@@ -8,6 +8,7 @@
 #                   -10 pA and -1 pA at ss; signoff run runs only the rows
 #   make transient-trim   the trim search read with the tester's wait per point, beside the DC one
 #   make crossings  the shortest benches at the crossings outside CI (results recorded in doc/)
+#   make plots      the datasheet's plots (doc/plots.py) from a sign-off run's folder (RUN=...)
 PYTHON ?= python3
 # a Python with the klayout module (.ci/run sees to it)
 LAYOUT_PYTHON ?= python3
@@ -16,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= conformity
 CORNER ?= tt
 
-.PHONY: test pytest layout signoff trim sim review transient-trim crossings clean
+.PHONY: test pytest layout signoff trim sim review transient-trim crossings plots clean
 
 test: pytest signoff
 
@@ -58,6 +59,11 @@ CROSSINGS := ss_hot ff_cold_lv ff_hot_lv ss_cold_passives_bcs ff_hot_passives_wc
 crossings: layout
 	for c in $(CROSSINGS); do signoff sim review/crossings.toml logel ota_ac loop startup conformity --corner $$c -j 4 --out build/crossings/$$c || exit $$?; done
 	signoff sim review/crossings.toml offset --corner ff_hot_lv -j 4 --out build/crossings/ff_hot_lv-offset
+
+# from the last signoff run of gralp.toml by default; the script needs matplotlib
+RUN ?= build/signoff/gralp/spec
+plots:
+	$(PYTHON) doc/plots.py $(RUN)
 
 clean:
 	rm -rf build

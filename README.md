@@ -7,7 +7,8 @@ resistor is needed. The OTA holds the pipette node at the command Vclamp; the ce
 through the element between the pipette node and the OTA's positive output, so that output sits
 at Vclamp plus a voltage that is the logarithm of the current; common-mode feedback mirrors it
 onto the negative output, and the reading is outp - outn, signed by the current's polarity. It
-ships with its production trim procedure (gralp/, Python).
+ships with its production trim procedure and a model of its output and noise (gralp/, Python).
+The datasheet is doc/datasheet.md.
 
 ```
                      +------------------------ logel (drawn) -------------------+
@@ -64,14 +65,16 @@ ota_pair.toml).
 
 ## Results
 
-Run: `.ci/run` in a clean clone of commit c8d6049 (2026-12-21) with an empty HOME, 8 cores: exit
-0 in 38 min; `signoff run signoff/gralp.toml` took 2236 s (rows 2028 s, of which the offset
-bench's 90 samples ~1560 s; the circuit fault 207 s), logel.toml 9 s, ota_pair.toml 16 s. The
-specification aims at 30 minutes (signoff/pending, ci_time). Every figure of the macro is from
-the schematic with the input pair's extracted layout (ota_pair, drawn; its extraction is what
-every row simulates); logel is its schematic (signoff/pending, tool:); the other blocks are
-schematics with estimated wire loads (netlist/wires.sp). Nothing is from the model (not built
-yet). Offset over 30 fixed-seed mismatch samples a corner, all 90 measured.
+Run: `.ci/run` in a clean clone of commit 308e455 (2026-12-21) with an empty HOME, 8 cores: exit
+0 in 26.5 min (pytest 135 passed); `signoff run signoff/gralp.toml` took 1538 s (rows 1385 s,
+the offset bench's samples 66 / 76 / 145 s on average at tt / ss / ff; the two circuit faults
+153 s) and reads SIGNOFF PASS; logel.toml 11 s, SIGNOFF OPEN (tool:, below); ota_pair.toml 19 s,
+SIGNOFF PASS. Every figure of the macro is from the schematic with the input pair's extracted
+layout (ota_pair, drawn; its extraction is what every row simulates); logel is its schematic
+(signoff/pending, tool:); the other blocks are schematics with estimated wire loads
+(netlist/wires.sp). The model row compares the model (gralp/model.py, parameters from the
+bench's own runs at the corner) with that schematic. Offset over 30 fixed-seed mismatch samples
+a corner, all 90 measured.
 
 | row | limit | tt (3.3 V, 27 C) | ss (3.0 V, 0 C) | ff (3.6 V, 70 C) | status |
 |---|---|---|---|---|---|
@@ -87,18 +90,17 @@ yet). Offset over 30 fixed-seed mismatch samples a corner, all 90 measured.
 | supply, uA | <= 150 | 114.0 | - | - | met |
 | function, % | <= 5 | 1.12 | - | - | met |
 | protocol, % | <= 5 | 2.75 | 2.73 | 2.73 | met |
-| model, mV | <= 3 | - | - | - | pending: not built |
+| model (model against schematic), mV | <= 3 | 0.59 | 0.90 | 0.92 | met |
 | startup_settle (own), us | <= 100 | 59.3 | 58.3 | 49.8 | met |
 | startup_ring (own), mV | <= 0.5 | 8e-5 | 1e-4 | 7e-5 | met |
 | cm_overshoot (own), % | <= 150 | 106 | 101 | 110 | met |
 | cm_settle (own), us | <= 100 | 44 | 49 | 39 | met |
 
-That run's verdict on signoff/gralp.toml is SIGNOFF OPEN: the model row is the one item that
-failed (not built), and it stands in signoff/pending; the fault (FP's body on vdd) was caught.
-Only SIGNOFF PASS is signed off. signoff noted that in the conformity and loop benches an
-operating point converged only by ngspice's transient fallback (the loop bench checks each of
-its points and reads -180 deg for one that fails; the conformity bench's points are the sweep's
-after its first). Margins a designer would watch: the offset at ff uses 51 % of its limit;
+That run's verdict on signoff/gralp.toml is SIGNOFF PASS: every row met at tt, ss and ff and
+both circuit faults caught. signoff noted that in the conformity and loop benches an operating
+point converged only by ngspice's transient fallback (the loop bench checks each of its points
+and reads -180 deg for one that fails; the conformity bench's points are the sweep's after its
+first). Margins a designer would watch: the offset at ff uses 51 % of its limit;
 cmfb_pm is 17 deg over its limit at every corner; the noise at ss uses 59 % (it read 14-18 %
 low before the band was mended, doc/notes/noise-band.md); the conformity residual is worst at
 -10 pA (leakage and the fit's extrapolation).
@@ -109,7 +111,7 @@ protocol at ff 88.8 % -> 2.73 %); the CMFB sense network's bridged RC line no lo
 (xn's 75 kHz ring after power-up and after every command step); the loop bench searches its
 points instead of sweeping to them (pm_10p at ss -180 -> 85.5 deg); the tester reads again a
 group whose transient-op fallback failed (every offset sample measured) and starts each sweep
-from a solved state (the offset bench 1.7x faster on a loaded machine); the replica wells'
+from a solved state (the offset bench's samples 2-2.5x faster, the whole run 67 -> 26.5 min); the replica wells'
 junction diodes carry the kit's capacitance (power-up transients at ss and tt had stopped);
 the noise bench starts from a checked state and integrates to 5 kHz (an op from rest at
 -100 mV at ss ended on a false state: 116.7 pA; the old grid ended at 4.47 kHz).
@@ -132,7 +134,9 @@ one device and none to the rest, which the kit's model reads as "not given"
 ![logel](doc/logel.png)
 
 Planted faults: FP's body on vdd (tests/faults/fp_well_on_vdd.patch, aimed at the function
-row; caught in the clean-clone run above, faults PASS); one drain via of the input pair on the other
+row; caught in the clean-clone run above, faults PASS); the bias block's follower sink FN at L
+1.6u instead of 16u (tests/faults/fn_sink_short.patch, aimed at the model row: the element MN's
+body moves in the macro but not in the model; 83 mV at tt in a patched copy, signoff sim); one drain via of the input pair on the other
 side's bar (tests/faults/pair_drain_via.patch, a layout slip; the nominal offset row of
 signoff/ota_pair.toml reads -6.85 mV in a patched copy, signoff sim at tt, and `signoff run
 signoff/ota_pair.toml` reports it caught).
@@ -185,10 +189,11 @@ pair, 2026-12-21):
   never committed; `--png` draws the pictures below).
 - benches/: plain ngspice decks, one a row or design-review run; fixture.inc is the part every
   whole-macro bench shares (supply, bath, command, reference, trim pins, load, cell models).
-- gralp/: the trim procedure (trim, fit, record, readout, tester) and the benches' measurement
-  steps (offset, function, conformity, protocol, benchio).
+- gralp/: the trim procedure (trim, fit, record, readout, tester), the model (model) and the
+  benches' measurement steps (offset, function, conformity, protocol, noise, modelbench, benchio).
 - signoff/: gralp.toml, ota_pair.toml, logel.toml (the configurations), gralp.limits.toml (the
   locked rows, copied unchanged), pending. review/crossings.toml: the crossings' corners.
 - tests/: Python tests; tests/cases/ (inputs written here); tests/faults/ (planted faults).
 - doc/design_review.rst: the design review's table; doc/notes/: design failures, cause and fix;
-  doc/crossings.md: the crossings run; doc/*.png: the drawn cells.
+  doc/crossings.md: the crossings run; doc/datasheet.md with its plots (doc/plots.py, make
+  plots) and the drawn cells' pictures.

@@ -47,3 +47,9 @@ What is left, as analysed: ngspice's start and circuit set-up, ~1 s of each of t
 sample; the dead-zone points at ff, whose operating points fail at 70 C even from a dead-zone
 state and whose reads with the tester's 3 s wait take 11-207 s; and the loop bench's ops, which
 would need the tester's seeds (a bench of its own in Python) to start anywhere but from rest.
+
+Clean-clone .ci/run of commit 308e455 (the first group without a reset, an MN-side point with no
+state read at once, and the model bench added): 26.5 min on 8 cores, rows 1385 s; the offset
+samples 66 / 76 / 145 s on average at tt / ss / ff (max 103 / 141 / 325 s), ~8600
+core-seconds. Under a full machine a reset evidently cost more than the 65 s against 61 s of
+the single-sample timing above suggested. The specification's aim of 30 minutes is met.
