@@ -67,6 +67,19 @@ def clear(folder: Path, *names: str) -> None:
         (folder / name).unlink(missing_ok=True)
 
 
+def bench_arguments(module: str, doc: str, argv=None) -> argparse.Namespace:
+    """The command line of a bench that the sign-off runs: --out and the tester's options."""
+    ap = argparse.ArgumentParser(prog=f"python3 -m {module}", description=doc.split("\n")[0])
+    ap.add_argument("--out", help="work folder (default $SIGNOFF_DIR)")
+    add_tester_arguments(ap)
+    return ap.parse_args(argv)
+
+
+def corner_conditions() -> tuple[float, float]:
+    """The corner's temperature (C) and supply (V)."""
+    return env_float("SIGNOFF_TEMP"), env_float("SIGNOFF_VDD")
+
+
 def add_tester_arguments(ap: argparse.ArgumentParser) -> None:
     ap.add_argument("--top", help="top subcircuit gralp (default netlist/gralp.sp)")
     ap.add_argument("--timeout", type=float, default=1500.0,

@@ -10,7 +10,6 @@ with 1 GOhm returned to vcmd, 5 pF). Each reading is decoded by the readout, and
 """
 from __future__ import annotations
 
-import argparse
 import sys
 from dataclasses import dataclass
 
@@ -67,16 +66,12 @@ def function(tester: Tester, temp_c: float, vdd_v: float,
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python3 -m gralp.function",
-                                 description=__doc__.split("\n")[0])
-    ap.add_argument("--out", help="work folder (default $SIGNOFF_DIR)")
-    benchio.add_tester_arguments(ap)
-    args = ap.parse_args(argv)
+    args = benchio.bench_arguments("gralp.function", __doc__, argv)
 
     def run():
         out = benchio.work_dir(args.out)
         benchio.clear(out, RECORD_NAME, POINTS_NAME)
-        temp, vdd = benchio.env_float("SIGNOFF_TEMP"), benchio.env_float("SIGNOFF_VDD")
+        temp, vdd = benchio.corner_conditions()
         tester = Logged(benchio.ngspice_tester(out, args, temp=temp, vdd=vdd, override=False))
         f = function(tester, temp, vdd, benchio.sample(override=False))
         n_trim = len(tester.rows) - len(f.points)

@@ -19,7 +19,6 @@ swept 100 nA .. 10 pA in quarter decades, each sign. Printed: the parameters and
 """
 from __future__ import annotations
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -139,15 +138,11 @@ def worst_error(p: Params, i: np.ndarray, out: np.ndarray, vcmd: np.ndarray) -> 
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python3 -m gralp.modelbench",
-                                 description=__doc__.split("\n")[0])
-    ap.add_argument("--out", help="work folder (default $SIGNOFF_DIR)")
-    benchio.add_tester_arguments(ap)
-    args = ap.parse_args(argv)
+    args = benchio.bench_arguments("gralp.modelbench", __doc__, argv)
 
     def run():
         out = benchio.work_dir(args.out)
-        temp, vdd = benchio.env_float("SIGNOFF_TEMP"), benchio.env_float("SIGNOFF_VDD")
+        temp, vdd = benchio.corner_conditions()
         t = benchio.ngspice_tester(out, args, temp=temp, vdd=vdd, override=False)
         p = parameters(t, temp)
         i, o, c = transistors(t)

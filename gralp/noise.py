@@ -19,7 +19,6 @@ transient op, which ended on a false state (design review R4).
 """
 from __future__ import annotations
 
-import argparse
 import math
 import re
 import sys
@@ -141,14 +140,11 @@ def measure(tester: NgspiceTester) -> list[Side]:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python3 -m gralp.noise", description=__doc__.split("\n")[0])
-    ap.add_argument("--out", help="work folder (default $SIGNOFF_DIR)")
-    benchio.add_tester_arguments(ap)
-    args = ap.parse_args(argv)
+    args = benchio.bench_arguments("gralp.noise", __doc__, argv)
 
     def run():
         out = benchio.work_dir(args.out)
-        temp, vdd = benchio.env_float("SIGNOFF_TEMP"), benchio.env_float("SIGNOFF_VDD")
+        temp, vdd = benchio.corner_conditions()
         sides = measure(benchio.ngspice_tester(out, args, temp=temp, vdd=vdd, override=False))
         for s in sides:
             benchio.figure(f"op_e_{s.name}_v", s.e_v)

@@ -16,7 +16,6 @@ header, with .temp and .param vdd overridden); then at the corner's own conditio
 """
 from __future__ import annotations
 
-import argparse
 import sys
 from dataclasses import dataclass
 
@@ -82,16 +81,12 @@ def offset(trim_tester: Tester, corner_tester: Tester,
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python3 -m gralp.offset",
-                                 description=__doc__.split("\n")[0])
-    ap.add_argument("--out", help="work folder (default $SIGNOFF_DIR)")
-    benchio.add_tester_arguments(ap)
-    args = ap.parse_args(argv)
+    args = benchio.bench_arguments("gralp.offset", __doc__, argv)
 
     def run():
         out = benchio.work_dir(args.out)
         benchio.clear(out, RECORD_NAME, POINTS_NAME)
-        temp, vdd = benchio.env_float("SIGNOFF_TEMP"), benchio.env_float("SIGNOFF_VDD")
+        temp, vdd = benchio.corner_conditions()
         trim_tester = Logged(benchio.ngspice_tester(out, args, temp=TRIM_TEMP_C,
                                                     vdd=TRIM_VDD_V, override=True))
         corner_tester = Logged(benchio.ngspice_tester(out, args, temp=temp, vdd=vdd,

@@ -281,8 +281,8 @@ def mn_side(p: Point) -> bool:
 
 
 def kind(p: Point) -> tuple:
-    """What a solved state must share with a point to seed its sweep: cell, current, and the side
-    of Vclamp 0 (or the dead zone)."""
+    """What consecutive sweep groups share to run in one deck (from one seed): cell, current, and
+    the side of Vclamp 0 (or the dead zone)."""
     return (p.cell, p.iin, "dead zone" if dead_zone(p) else p.vclamp > 0)
 
 
@@ -316,6 +316,15 @@ def nodeset_lines(path: Path, skip_code: bool = False) -> list[str]:
     if not out:
         raise TesterError(path, "holds no node state")
     return out
+
+
+def _usable(path: Path) -> bool:
+    """A state file that ngspice wrote whole (a garbled one is passed over, not used)."""
+    try:
+        nodeset_lines(path)
+    except (TesterError, ValueError, OSError):
+        return False
+    return True
 
 
 @dataclass(frozen=True)
@@ -555,7 +564,7 @@ class NgspiceTester(Tester):
                 lost = self._fallbacks(text, sub)
                 for k, r in zip(index, self._parse(text, sub, log, skip=lost)):
                     results[k] = r
-                self._keep(sub, lost, states)
+                self._keep(sweep_groups(sub), lost, states)
             if lost:
                 again = [sub[j] for j in lost]
                 # the settled end of each read is kept as a state too
@@ -624,60 +633,49 @@ class NgspiceTester(Tester):
         return min(near, key=lambda x: x[:3])[3] if near else None
 
     def _bridge(self, sub: list[Point]) -> State | None:
-        """For a point with no state near enough: a DC sweep from the nearest state to the
-        group's start that writes its end state; None where there is no such state or the sweep
-        fell back. A current source's point sweeps the source, at the group's start, from the
-        current of the nearest state of the same sign (within BRIDGE_DECADES) in BRIDGE_STEPS
-        steps; a cell model's point sweeps the command from the Vclamp of the nearest state of
-        its cell model (across the dead zone, if need be) in steps of SWEEP_STEP. This tester's
-        conditions come first."""
+        """For a current-source point with no state near enough: a DC sweep of the source, at
+        the group's start, from the current of the nearest state of the same sign (within
+        BRIDGE_DECADES; this tester's conditions first) to the point's, in BRIDGE_STEPS steps,
+        that writes its end state; None where there is no such state or the sweep fell back.
+        (A cell model's sweep of the command across the dead zone from the other side's state
+        fell back at ss and took longer than the point's own fallback.)"""
         first = sweep_groups(sub)[0][1]
         v0, p = sweep_start(first), first[0]
+        if p.cell != 0 or p.iin == 0:
+            return None
         near = []
         for n, s in enumerate(_STATES.get(self.workdir, [])):
-            other = (s.temp, s.vdd) != (self.temp, self.vdd)
-            if p.cell == 0 and p.iin != 0:
-                i1 = element_current(Point(s.vclamp, p.code, s.cell, s.iin))
-                if i1 * p.iin <= 0 or abs(s.vclamp - v0) > NODESET_SPAN_V:
-                    continue
-                decades = abs(math.log10(i1 / p.iin))
-                if decades <= BRIDGE_DECADES:
-                    near.append((other, decades, -n, s, i1))
+            i1 = element_current(Point(s.vclamp, p.code, s.cell, s.iin))
+            if i1 * p.iin <= 0 or abs(s.vclamp - v0) > NODESET_SPAN_V:
+                continue
+            decades = abs(math.log10(i1 / p.iin))
+            if decades <= BRIDGE_DECADES:
+                near.append(((s.temp, s.vdd) != (self.temp, self.vdd), decades, -n, s, i1))
         if not near:
             return None
         *_, seed, i1 = min(near, key=lambda x: x[:3])
-        vc, cell, iin = v0, 0, i1
-        sweep = f"dc iin {i1!r} {p.iin!r} {(p.iin - i1) / BRIDGE_STEPS!r}"
         path = self._state_path()
-        lines = self.preamble("gralp tester: a bridge to a new point")
+        lines = self.preamble("gralp tester: a bridge to a new current")
         lines += [f".option optran=0 0 1 1u {FALLBACK_S!r} 0"]
         lines += nodeset_lines(seed.path, True)
-        lines += [f".param vclamp={vc!r} code={p.code} cell={cell} iin={iin!r}",
-                  ".control", "set num_threads=1",
-                  "echo grp_start_0", sweep, f"wrnodev {path}", ".endc", ".end", ""]
+        lines += [f".param vclamp={v0!r} code={p.code} cell=0 iin={i1!r}",
+                  ".control", "set num_threads=1", "echo grp_start_0",
+                  f"dc iin {i1!r} {p.iin!r} {(p.iin - i1) / BRIDGE_STEPS!r}",
+                  f"wrnodev {path}", ".endc", ".end", ""]
         text, _ = self._ngspice("\n".join(lines), self.name + "_bridge", forgive_fallbacks=True)
-        if _TRAN_OP.search(text) or not path.is_file():
+        if _TRAN_OP.search(text) or not path.is_file() or not _usable(path):
             return None
-        try:
-            nodeset_lines(path)
-        except (TesterError, ValueError, OSError):
-            return None
-        state = State(p.cell, p.iin, v0, self.temp, self.vdd, path)
+        state = State(0, p.iin, v0, self.temp, self.vdd, path)
         _STATES.setdefault(self.workdir, []).append(state)
         return state
 
-    def _keep(self, groups, lost: list[int], states: dict) -> None:
-        """Keep the states that ngspice wrote at the end of the groups (first index, points;
-        or a list of points, grouped here) that did not fall back."""
-        if groups and isinstance(groups[0], Point):
-            groups = sweep_groups(groups)
+    def _keep(self, groups: list[tuple[int, list[Point]]], lost: Sequence[int],
+              states: dict) -> None:
+        """Keep the states that ngspice wrote at the end of the groups (first index, points)
+        that did not fall back."""
         for first, group in groups:
             path = states[first]
-            if first in lost or not path.is_file():
-                continue
-            try:
-                nodeset_lines(path)
-            except (TesterError, ValueError, OSError):
+            if first in lost or not path.is_file() or not _usable(path):
                 continue
             end = group[0].vclamp if dead_zone(group[0]) else max(q.vclamp for q in group)
             _STATES.setdefault(self.workdir, []).append(
