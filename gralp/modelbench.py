@@ -83,7 +83,7 @@ def element_deck(t: NgspiceTester, data: Path) -> str:
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "dc Vlg -0.85 0.85 0.001",
         "let vel = v(xp) - v(pip)", "let iel = i(Vpip)",
-        f"wrdata {data} vel iel", ".endc", ".end", ""])
+        f"wrdata {data.name} vel iel", ".endc", ".end", ""])
 
 
 def macro_deck(t: NgspiceTester, sign: int, data: Path) -> str:
@@ -93,7 +93,7 @@ def macro_deck(t: NgspiceTester, sign: int, data: Path) -> str:
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"dc vsw {float(EXPONENTS[0])!r} {float(EXPONENTS[-1])!r} -0.25",
         "let op = v(outp)", "let ip = i(vipip)", "let vc = v(vcmd)",
-        f"wrdata {data} op ip vc", ".endc", ".end", ""])
+        f"wrdata {data.name} op ip vc", ".endc", ".end", ""])
 
 
 def parameters(t: NgspiceTester, temp_c: float) -> Params:

@@ -65,7 +65,7 @@ def state_deck(tester: NgspiceTester, vclamp: float, state) -> str:
         f".param cell=1 code=32 cpip=5p vclamp={START_V!r}",
         ".control", "set num_threads=1",
         f"dc vcmd {VBATH + START_V!r} {VBATH + vclamp!r} {step!r}",
-        f"wrnodev {state}", ".endc", ".end", ""])
+        f"wrnodev {state.name}", ".endc", ".end", ""])   # relative: ngspice lower-cases it
 
 
 def noise_deck(tester: NgspiceTester, vclamp: float, nodeset: list[str]) -> str:

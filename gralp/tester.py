@@ -477,7 +477,7 @@ class NgspiceTester(Tester):
                           f"print e_{k} r_{k} i_{k} vdd_{k}",
                           f"echo plot_{k} $curplot"]
                 if states and k in states:
-                    lines += [f"wrnodev {states[k]}"]
+                    lines += [f"wrnodev {self._here(states[k])}"]
                 continue
             lo, hi = min(q.vclamp for q in group), max(q.vclamp for q in group)
             if dead_zone(p) and at_point:
@@ -518,7 +518,7 @@ class NgspiceTester(Tester):
                           f"print e_{k} r_{k} i_{k} vdd_{k}",
                           f"echo plot_{k} $curplot"]
             if states and first in states:
-                lines += [f"wrnodev {states[first]}"]
+                lines += [f"wrnodev {self._here(states[first])}"]
         lines += [".endc", ".end", ""]
         if params:
             at = lines.index(".control")
@@ -589,6 +589,12 @@ class NgspiceTester(Tester):
             runs[-1] += range(first, first + len(group))
             last = kind(group[0])
         return runs
+
+    def _here(self, path: Path) -> str:
+        """A file of the work folder as the deck's control lines name it: relative to the folder
+        where ngspice runs, since ngspice lower-cases the words of a control line, so an
+        absolute path with capitals (a folder of mktemp's) names a folder that does not exist."""
+        return str(Path(path).relative_to(self.workdir))
 
     def _state_path(self) -> Path:
         n = _WRITTEN[self.workdir] = _WRITTEN.get(self.workdir, 0) + 1
@@ -661,7 +667,7 @@ class NgspiceTester(Tester):
         lines += [f".param vclamp={v0!r} code={p.code} cell=0 iin={i1!r}",
                   ".control", "set num_threads=1", "echo grp_start_0",
                   f"dc iin {i1!r} {p.iin!r} {(p.iin - i1) / BRIDGE_STEPS!r}",
-                  f"wrnodev {path}", ".endc", ".end", ""]
+                  f"wrnodev {self._here(path)}", ".endc", ".end", ""]
         text, _ = self._ngspice("\n".join(lines), self.name + "_bridge", forgive_fallbacks=True)
         if _TRAN_OP.search(text) or not path.is_file() or not _usable(path):
             return None

@@ -483,3 +483,14 @@ def test_first_group_needs_no_reset(tmp_path):
     two = tester.deck([Point(0.1, 39, 1), Point(0.1, 38, 1)])
     assert two.split(".control")[1].count("reset") == 1
     assert "alterparam code=38" in two
+
+
+def test_states_in_a_folder_with_capitals(tmp_path):
+    # ngspice lower-cases a control line's words: an absolute path with capitals (mktemp's
+    # folders) would name a folder that does not exist, and no state would be written
+    work = tmp_path / "Work_ABC"
+    tester = standin_tester(work)
+    tester.measure([Point(0.1, 39, 1)])
+    assert list((work / "states").glob("*.ic"))
+    tester.measure([Point(0.09, 20, 1)])
+    assert ".nodeset v(pip)=" in (work / "deck.sp").read_text()

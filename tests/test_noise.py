@@ -61,7 +61,8 @@ def test_standin_noise_is_the_cell_resistor_alone(tmp_path):
     # law, so the input-referred noise is the 1 GOhm's 4kT/R over 1 Hz - 5 kHz, at 0 C
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    tester = NgspiceTester(HEADER, NETLIST, tmp_path, top=TOP)
+    # a work folder with capitals (ngspice lower-cases the state file's name in its control lines)
+    tester = NgspiceTester(HEADER, NETLIST, tmp_path / "Noise_ABC", top=TOP)
     sides = measure(tester)
     expected = math.sqrt(4 * 1.380649e-23 * 273.15 / 1e9 * (5000 - 1)) * 1e12
     assert [s.name for s in sides] == ["neg", "pos"]
