@@ -11,12 +11,19 @@ cell current I (out of pip) less the net junction leakage into pip:
 
     I_el = I - I_leak,      outp = xp = vcmd + e + V(I_el)
 
-(no DC current flows in the output resistor). Input-referred noise over f1 .. f2, from the
-element's and the cell's shot and thermal noise and the amplifier's input voltage noise e_n
-across the capacitance at pip:
+(no DC current flows in the output resistor). Input-referred noise, with g = |I_el| / (n VT) the
+element's conductance at its current: the element's and the cell's shot and thermal noise, the
+amplifier's input voltage noise e_n across everything at pip (the source's 1/R_cell and C_s and
+the feedback's g and Cf, C_in = C_s + Cf, as for any transimpedance amplifier), and the common-
+mode loop's output noise v_cm, which the clamp leaves on outn alone, so that 2 v_cm reaches the
+reading and reads through the feedback's admittance, as v_cm (g + j 2 pi f Cf):
 
-    S_i(f) = 2 q |I_el| + 4 k T / R_cell + (2 pi f C_in e_n)^2
-    i_rms  = sqrt((2 q |I_el| + 4 k T / R_cell) (f2 - f1) + (2 pi C_in e_n)^2 (f2^3 - f1^3) / 3)
+    S_i(f) = 2 q |I_el| + 4 k T / R_cell + S_en(f) ((g + 1/R_cell)^2 + (2 pi f C_in)^2)
+             + S_vcm(f) (g^2 + (2 pi f Cf)^2)
+
+S_en and S_vcm are the amplifier's spectra as its block run gives them (flicker noise fills the
+band, so no white-and-corner pair describes them), interpolated in log f; i_rms is the integral
+of S_i over f1 .. f2.
 """
 from __future__ import annotations
 
@@ -63,18 +70,22 @@ class Params:
             raise ModelError(f"temperature {self.temp_c!r} C is out of range")
 
 
-def params_from(values: dict) -> Params:
-    """Params from a mapping of names to numbers (or their text); a missing or garbled one
-    raises ModelError."""
+def _numbers(cls, values: dict) -> dict:
     got = {}
-    for f in fields(Params):
+    for f in fields(cls):
         if f.name not in values:
             raise ModelError(f"parameter {f.name} is missing")
         try:
             got[f.name] = float(values[f.name])
         except (TypeError, ValueError):
             raise ModelError(f"parameter {f.name} is not a number: {values[f.name]!r}") from None
-    return Params(**got)
+    return got
+
+
+def params_from(values: dict) -> Params:
+    """Params from a mapping of names to numbers (or their text); a missing or garbled one
+    raises ModelError."""
+    return Params(**_numbers(Params, values))
 
 
 def element_current(v: float, p: Params) -> float:
@@ -115,13 +126,80 @@ def fit_polarity(i1: float, v1: float, i2: float, v2: float, vt: float) -> tuple
     return nvt / vt, abs(i1) * math.exp(-abs(v1) / nvt)
 
 
-def input_noise(i_el: float, r_cell: float, c_in: float, en: float, temp_c: float,
-                f1: float, f2: float) -> float:
-    """Input-referred noise current (A rms) over f1 .. f2 (Hz): shot noise of i_el (A), thermal
-    noise of r_cell (Ohm), and en (V/rtHz, white) across c_in (F)."""
-    if not (0 < f1 < f2 and r_cell > 0 and c_in >= 0 and en >= 0):
-        raise ModelError("noise: need 0 < f1 < f2, r_cell > 0, c_in >= 0, en >= 0")
-    t = temp_c + zero_Celsius
-    white = 2 * elementary_charge * abs(i_el) + 4 * Boltzmann * t / r_cell
-    rising = (2 * math.pi * c_in * en) ** 2 * (f2 ** 3 - f1 ** 3) / 3
-    return math.sqrt(white * (f2 - f1) + rising)
+@dataclass(frozen=True)
+class NoiseParams:
+    """The amplifier's noise at one corner: C_in and Cf (F) and the densities (V/rtHz) of e_n and
+    v_cm at the frequencies freq (Hz, rising)."""
+
+    c_in: float
+    c_f: float
+    freq: tuple
+    en: tuple
+    vcm: tuple
+
+    def __post_init__(self):
+        for name in ("c_in", "c_f"):
+            x = getattr(self, name)
+            if not (isinstance(x, (int, float)) and math.isfinite(x) and x >= 0):
+                raise ModelError(f"noise parameter {name} is not a finite number >= 0: {x!r}")
+        for name in ("freq", "en", "vcm"):
+            x = getattr(self, name)
+            if not (isinstance(x, tuple) and len(x) >= 2
+                    and all(isinstance(v, (int, float)) and math.isfinite(v) and v >= 0
+                            for v in x)):
+                raise ModelError(f"noise parameter {name} is not two or more finite numbers "
+                                 f">= 0: {x!r}")
+        if not len(self.freq) == len(self.en) == len(self.vcm):
+            raise ModelError("noise parameters freq, en and vcm differ in length")
+        if not (self.freq[0] > 0 and all(b > a for a, b in zip(self.freq, self.freq[1:]))):
+            raise ModelError("noise parameter freq is not positive and rising")
+
+
+def noise_from(values: dict) -> NoiseParams:
+    """NoiseParams from a mapping (c_in and c_f numbers, freq, en and vcm lists of numbers); a
+    missing or garbled one raises ModelError."""
+    got = {}
+    for name in ("c_in", "c_f", "freq", "en", "vcm"):
+        if name not in values:
+            raise ModelError(f"noise parameter {name} is missing")
+        try:
+            got[name] = (float(values[name]) if name.startswith("c_")
+                         else tuple(float(v) for v in values[name]))
+        except (TypeError, ValueError):
+            raise ModelError(f"noise parameter {name} is not a number or a list of numbers: "
+                             f"{values[name]!r}") from None
+    return NoiseParams(**got)
+
+
+def amplifier_psd(f, noise: NoiseParams):
+    """S_en(f) and S_vcm(f), V^2/Hz, interpolated in log f within the block run's band."""
+    f = np.asarray(f, dtype=float)
+    lo, hi = noise.freq[0], noise.freq[-1]
+    if np.any(f < lo * (1 - 1e-9)) or np.any(f > hi * (1 + 1e-9)):
+        raise ModelError(f"noise asked outside the amplifier's spectra ({lo:g} - {hi:g} Hz)")
+    x, lf = np.log(f), np.log(noise.freq)
+    return (np.interp(x, lf, np.square(noise.en)), np.interp(x, lf, np.square(noise.vcm)))
+
+
+def current_noise_psd(f, i_el: float, n: float, r_cell: float, temp_c: float,
+                      noise: NoiseParams):
+    """S_i(f), A^2/Hz, at the element's current i_el (A) and slope factor n."""
+    if not (r_cell > 0 and n > 0):
+        raise ModelError("noise: need r_cell > 0 and n > 0")
+    f = np.asarray(f, dtype=float)
+    g = abs(i_el) / (n * thermal_voltage(temp_c))
+    white = 2 * elementary_charge * abs(i_el) + 4 * Boltzmann * (temp_c + zero_Celsius) / r_cell
+    s_en, s_cm = amplifier_psd(f, noise)
+    w = 2 * math.pi * f
+    return (white + s_en * ((g + 1 / r_cell) ** 2 + (w * noise.c_in) ** 2)
+            + s_cm * (g ** 2 + (w * noise.c_f) ** 2))
+
+
+def input_noise(i_el: float, n: float, r_cell: float, temp_c: float, noise: NoiseParams,
+                f1: float, f2: float, points: int = 4001) -> float:
+    """Input-referred noise current (A rms) over f1 .. f2 (Hz): the integral of S_i(f) on a
+    grid of points spaced evenly in log f."""
+    if not 0 < f1 < f2:
+        raise ModelError("noise: need 0 < f1 < f2")
+    f = np.geomspace(f1, f2, points)
+    return math.sqrt(float(np.trapezoid(current_noise_psd(f, i_el, n, r_cell, temp_c, noise), f)))

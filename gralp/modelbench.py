@@ -9,29 +9,54 @@ The model's parameters come from runs made here at the corner:
              log interpolation of the sweep less the leakage
     offset   e = pip - vcmd of the macro at code 32, Vclamp 0, 1 nA from the current source (the
              tester's DC read)
+    amp      the OTA with its loads (bias, CMFB, trim DAC at code 32, output resistors, the
+             reading's 2 pF) as a unity follower of vcmd: .noise over 1 Hz - 5 kHz of xp referred
+             to vcmd (e_n: feedback leaves the input-referred noise as it is) and of the outputs'
+             common mode (v_cm), kept as spectra. An open loop held by a DC-only feedback (the
+             ota_ac bench's) needs Newton to find its operating point, which it did not here
+    C_in     the bench's 5 pF at pip, logel's capacitance at pip with xp held (Cf, its devices
+             and the replica wells' junctions, at I = 0) and the OTA's input capacitance at
+             1 kHz with every other pin held at the follower's state; Cf: logel's capacitance
+             from pip to xp
 
 and the transistors' outp comes from the macro at code 32, Vclamp 0, with the current source
 swept 100 nA .. 10 pA in quarter decades, each sign. Printed: the parameters and
 
     outp_err_mv   worst |outp_model(I) - outp(I)| over the 34 currents (row model, max 3 mV)
+    irn_pa        the model's input-referred noise over 1 Hz - 5 kHz at +-100 pA from cell
+                  model 1 (Vclamp +-100 mV), the worse sign: the noise bench's condition
+
+and writes model_params.json (the fitted parameters, for the records made from the model).
 
     python3 -m gralp.modelbench [--out DIR]
 """
 from __future__ import annotations
 
+import json
+import math
+import re
 import sys
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
 
 from . import benchio
-from .model import Params, fit_polarity, outp, thermal_voltage
-from .tester import NgspiceTester, Point, TesterError
+from .model import NoiseParams, Params, fit_polarity, input_noise, outp, thermal_voltage
+from .noise import BAND_HZ, band_sweep
+from .tester import NgspiceTester, Point, TesterError, nodeset_lines
 
 VBATH = 1.5
 FIT_CURRENTS = (100e-12, 10e-9)   # A, per polarity
 EXPONENTS = np.arange(5.0, 0.99, -0.25)   # the sweep's 10^x pA: 100 nA .. 10 pA
 E_POINT = Point(0.0, 32, 0, 1e-9)
+CPIP = 5e-12           # F, the bench's pipette capacitance (the noise bench's)
+NOISE_I = 100e-12      # A, the noise row's current, from 1 GOhm at Vclamp +-100 mV
+R_CELL = 1e9           # Ohm
+F_CAP = 1e3            # Hz, where the capacitances are read
+PER_DECADE = 10
+AMP_OP_V = 0.1         # V, the most that the follower's xp or common mode may stand off vcmd
+_SCALAR = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 def read_columns(path: Path, names: list[str]) -> dict[str, np.ndarray]:
@@ -80,10 +105,18 @@ def element_deck(t: NgspiceTester, data: Path) -> str:
         "Xdut pip xp bodyn wellp vdd vss logel",
         "Xj pip vss junctions_logel",
         "Ibn bodyn 0 0.5u", "Rbn bodyn 0 1G", "Iwp vdd wellp 0.5u", "Rwp vdd wellp 1G",
+        "* a copy for the capacitance at pip: xp held at pip's DC level, AC on pip alone",
+        f"Vpc pipc 0 dc {VBATH} ac 1", f"Vxc xpc 0 {VBATH}",
+        "Xc pipc xpc bodync wellpc vdd vss logel", "Xjc pipc vss junctions_logel",
+        "Ibnc bodync 0 0.5u", "Rbnc bodync 0 1G", "Iwpc vdd wellpc 0.5u", "Rwpc vdd wellpc 1G",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "dc Vlg -0.85 0.85 0.001",
         "let vel = v(xp) - v(pip)", "let iel = i(Vpip)",
-        f"wrdata {data.name} vel iel", ".endc", ".end", ""])
+        f"wrdata {data.name} vel iel",
+        f"ac lin 1 {F_CAP!r} {F_CAP!r}",
+        f"let c_logel_f = abs(imag(i(vpc)))/(2*pi*{F_CAP!r})",
+        f"let c_f_f = abs(imag(i(vxc)))/(2*pi*{F_CAP!r})",
+        "print c_logel_f c_f_f", ".endc", ".end", ""])
 
 
 def macro_deck(t: NgspiceTester, sign: int, data: Path) -> str:
@@ -96,10 +129,132 @@ def macro_deck(t: NgspiceTester, sign: int, data: Path) -> str:
         f"wrdata {data.name} op ip vc", ".endc", ".end", ""])
 
 
-def parameters(t: NgspiceTester, temp_c: float) -> Params:
+def amp_deck(t: NgspiceTester, state: Path, en: Path, cm: Path) -> str:
+    """The OTA with its loads (as in the ota_ac bench) as a unity follower (inn on xp), driven
+    at vcmd: its input-referred noise is the OTA's e_n, feedback or not. ngspice writes the
+    operating point's state for the capacitance deck."""
+    sweep = band_sweep(*BAND_HZ, PER_DECADE)
+    return "\n".join([
+        "* gralp model bench: the amplifier's noise",
+        f'.include "{t.header}"', f'.include "{t.netlist}"', f'.include "{t.top}"',
+        "Vdd vdd 0 {vdd}", "Iib vdd ibias 2u", "Ribp vdd ibias 100Meg",
+        f"Vcmd vcmd 0 dc {VBATH} ac 1",
+        "Xbias ibias vbp vbpc vbnc ifn ifp idac idacc vdd 0 bias",
+        "Xota vcmd xp xp xn fp fn vcmfb vbp vbpc vbnc vdd 0 ota",
+        "Xcmfb xp xn vcmd vcmfb vbp vdd 0 cmfb",
+        "Xdac 0 0 0 0 0 vdd fp fn idac idacc vdd 0 trimdac",
+        "Rfn vdd ifn 1Meg", "Rfp ifp 0 1Meg",
+        "XRIP xp outp 0 rppd w=1u l=387u", "XRIN xn outn 0 rppd w=1u l=387u",
+        "Cread outp outn 2p",
+        "Ecm cm 0 vol = '(v(xp) + v(xn))/2'",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "op", "let op_xp_v = v(xp) - v(vcmd)", "let op_cm_v = v(cm) - v(vcmd)",
+        "print op_xp_v op_cm_v", f"wrnodev {state.name}",
+        f"noise v(xp) vcmd {sweep}",
+        "setplot noise1", "let en_d = inoise_spectrum", f"wrdata {en.name} en_d",
+        f"noise v(cm) vcmd {sweep}",
+        "setplot noise3", "let vcm_d = onoise_spectrum", f"wrdata {cm.name} vcm_d",
+        ".endc", ".end", ""])
+
+
+CAP_NODES = ("vbp", "vbpc", "vbnc", "vcmfb", "fp", "fn", "xp", "xn")
+
+
+def ota_cap_deck(t: NgspiceTester, v: dict) -> str:
+    """The OTA alone with every pin but inn held at the follower's state (no loop, so Newton
+    finds it); AC on inn: the input capacitance that pip sees."""
+    held = [f"V{n} {n} 0 {v[n]!r}" for n in CAP_NODES]
+    return "\n".join([
+        "* gralp model bench: the OTA's input capacitance",
+        f'.include "{t.header}"', f'.include "{t.netlist}"', f'.include "{t.top}"',
+        "Vdd vdd 0 {vdd}", f"Vcmd vcmd 0 {VBATH}", f"Vinn inn 0 dc {v['inn']!r} ac 1",
+        "Xota vcmd inn xp xn fp fn vcmfb vbp vbpc vbnc vdd 0 ota"] + held + [
+        ".control", "set num_threads=1",
+        f"ac lin 1 {F_CAP!r} {F_CAP!r}",
+        f"let c_ota_f = abs(imag(i(vinn)))/(2*pi*{F_CAP!r})",
+        "print c_ota_f", ".endc", ".end", ""])
+
+
+def state_values(path: Path, names) -> dict[str, float]:
+    """Node voltages from an ngspice wrnodev file; a missing node raises."""
+    got = {}
+    for line in nodeset_lines(path):
+        m = re.match(r"^\.nodeset v\(([^)]+)\)=(\S+)$", line)
+        if m:
+            got[m.group(1)] = float(m.group(2))
+    missing = [n for n in names if n not in got]
+    if missing:
+        raise TesterError(path, "no state of " + ", ".join(missing))
+    return {n: got[n] for n in names}
+
+
+def scalar(text: str, name: str, source: str) -> float:
+    """A value printed as "name = value" in a run's log, once; else TesterError."""
+    got = [v for k, v in _SCALAR.findall(text) if k == name]
+    if len(got) != 1:
+        raise TesterError(source, f"{name} printed {len(got)} times, not once")
+    try:
+        x = float(got[0])
+    except ValueError:
+        raise TesterError(source, f"{name} is not a number: {got[0]!r}") from None
+    if not math.isfinite(x):
+        raise TesterError(source, f"{name} is not finite: {x!r}")
+    return x
+
+
+def spectrum(path: Path, name: str) -> tuple[np.ndarray, np.ndarray]:
+    """A noise density over the band from a wrdata file (frequency, then the density)."""
+    c = read_columns(path, ["frequency", name])
+    f, d = c["frequency"], c[name]
+    if not (abs(f[0] - BAND_HZ[0]) <= 0.2 * BAND_HZ[0] and abs(f[-1] - BAND_HZ[1]) <= 1e-6
+            * BAND_HZ[1]):
+        raise TesterError(path, f"the spectrum spans {f[0]:g} - {f[-1]:g} Hz, not the band")
+    return f, d
+
+
+def amplifier(t: NgspiceTester, caps: tuple[float, float]) -> NoiseParams:
+    """The amplifier's noise parameters, C_in with the bench's 5 pF and logel's capacitance
+    (caps: to AC ground, to xp)."""
+    en, cm = t.workdir / "model_en.txt", t.workdir / "model_vcm.txt"
+    state = t.workdir / "model_amp_state.ic"
+    benchio.clear(t.workdir, en.name, cm.name, state.name)
+    log = t.run(amp_deck(t, state, en, cm), "model_amp")
+    for name in ("op_xp_v", "op_cm_v"):
+        x = scalar(log, name, "model_amp")
+        if abs(x) > AMP_OP_V:
+            raise TesterError("model_amp", f"the follower's operating point is not the clamp's: "
+                                           f"{name} = {x:.4g} V (at most {AMP_OP_V} V)")
+    if not state.is_file():
+        raise TesterError(state, "ngspice wrote no state of the follower")
+    v = state_values(state, CAP_NODES)
+    v["inn"] = v["xp"]                      # the follower's inn is its xp
+    c_ota = scalar(t.run(ota_cap_deck(t, v), "model_ota_cap"), "c_ota_f", "model_ota_cap")
+    f, en_d = spectrum(en, "en_d")
+    f_cm, vcm_d = spectrum(cm, "vcm_d")
+    if not np.allclose(f, f_cm, rtol=1e-9):
+        raise TesterError(cm, "the two spectra's frequencies differ")
+    return NoiseParams(c_in=CPIP + caps[0] + c_ota, c_f=caps[1], freq=tuple(map(float, f)),
+                       en=tuple(map(float, en_d)), vcm=tuple(map(float, vcm_d)))
+
+
+def density_at(noise_f, density, f: float) -> float:
+    """A density at f, interpolated in log f."""
+    return float(np.interp(math.log(f), np.log(noise_f), density))
+
+
+def model_noise(p: Params, noise: NoiseParams) -> float:
+    """The model's input-referred noise (A rms) in the noise row's condition, the worse sign."""
+    return max(input_noise(s * NOISE_I - p.leak_a, p.n_pos if s > 0 else p.n_neg, R_CELL,
+                           p.temp_c, noise, *BAND_HZ) for s in (+1, -1))
+
+
+def parameters(t: NgspiceTester, temp_c: float) -> tuple[Params, tuple[float, float]]:
+    """The element's law, leakage and offset; and logel's capacitances at pip (F): to AC ground
+    with xp held, and to xp alone (the feedback's Cf)."""
     data = t.workdir / "model_element.txt"
     data.unlink(missing_ok=True)
-    t.run(element_deck(t, data), "model_element")
+    log = t.run(element_deck(t, data), "model_element")
+    caps = scalar(log, "c_logel_f", "model_element"), scalar(log, "c_f_f", "model_element")
     c = read_columns(data, ["vel", "iel"])
     v, i = c["vel"], c["iel"]
     leak = float(np.interp(0.0, v, i))
@@ -111,7 +266,7 @@ def parameters(t: NgspiceTester, temp_c: float) -> Params:
         laws[s] = fit_polarity(i1, v1, i2, v2, vt)
     (e,) = [r.e for r in t.measure([E_POINT])]
     return Params(temp_c=temp_c, n_pos=laws[1][0], is_pos=laws[1][1], n_neg=laws[-1][0],
-                  is_neg=laws[-1][1], e_v=e, leak_a=leak)
+                  is_neg=laws[-1][1], e_v=e, leak_a=leak), caps
 
 
 def transistors(t: NgspiceTester) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
@@ -137,16 +292,27 @@ def worst_error(p: Params, i: np.ndarray, out: np.ndarray, vcmd: np.ndarray) -> 
     return float(err[k]), k
 
 
+def write_params(path: Path, p: Params, noise: NoiseParams) -> None:
+    """The fitted parameters as JSON, written whole (a temporary file renamed into place)."""
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps({"params": asdict(p), "noise": asdict(noise)}, indent=1) + "\n")
+    tmp.replace(path)
+
+
 def main(argv=None) -> int:
     args = benchio.bench_arguments("gralp.modelbench", __doc__, argv)
 
     def run():
         out = benchio.work_dir(args.out)
+        benchio.clear(out, "model_params.json")
         temp, vdd = benchio.corner_conditions()
         t = benchio.ngspice_tester(out, args, temp=temp, vdd=vdd, override=False)
-        p = parameters(t, temp)
+        p, caps = parameters(t, temp)
+        noise = amplifier(t, caps)
         i, o, c = transistors(t)
         err, k = worst_error(p, i, o, c)
+        irn = model_noise(p, noise)
+        write_params(out / "model_params.json", p, noise)
         benchio.figure("n_pos", p.n_pos)
         benchio.figure("is_pos_a", p.is_pos)
         benchio.figure("n_neg", p.n_neg)
@@ -154,6 +320,13 @@ def main(argv=None) -> int:
         benchio.figure("e_mv", p.e_v * 1e3)
         benchio.figure("leak_fa", p.leak_a * 1e15)
         benchio.figure("worst_i_a", i[k])
+        benchio.figure("c_in_pf", noise.c_in * 1e12)
+        benchio.figure("c_f_pf", noise.c_f * 1e12)
+        benchio.figure("en_10_nv", density_at(noise.freq, noise.en, 10.0) * 1e9)
+        benchio.figure("en_1k_nv", density_at(noise.freq, noise.en, 1e3) * 1e9)
+        benchio.figure("vcm_10_nv", density_at(noise.freq, noise.vcm, 10.0) * 1e9)
+        benchio.figure("vcm_1k_nv", density_at(noise.freq, noise.vcm, 1e3) * 1e9)
+        benchio.figure("irn_pa", irn * 1e12)
         benchio.figure("outp_err_mv", abs(err) * 1e3)
 
     return benchio.run_cli("gralp.modelbench", run)

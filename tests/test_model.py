@@ -4,8 +4,9 @@ import math
 import numpy as np
 import pytest
 
-from gralp.model import (ModelError, Params, element_current, element_voltage, fit_polarity,
-                         input_noise, outp, params_from, thermal_voltage)
+from gralp.model import (ModelError, NoiseParams, Params, element_current, element_voltage,
+                         fit_polarity, input_noise, noise_from, outp, params_from,
+                         thermal_voltage)
 from gralp.modelbench import read_columns, voltage_at, worst_error
 from gralp.tester import TesterError
 
@@ -58,14 +59,67 @@ def test_fit_polarity_recovers_the_law():
         fit_polarity(1e-10, -0.5, 1e-8, -0.6, VT)   # a swapped sign
 
 
+BAND = (1.0, 5e3)
+GRID = tuple(float(x) for x in np.geomspace(0.5, 1e4, 81))
+
+
+def flat(c_in=0.0, c_f=0.0, en=0.0, vcm=0.0) -> NoiseParams:
+    """White amplifier noise, as tables on GRID."""
+    return NoiseParams(c_in=c_in, c_f=c_f, freq=GRID, en=(en,) * len(GRID),
+                       vcm=(vcm,) * len(GRID))
+
+
 def test_noise_of_a_known_shot_current_over_5_khz():
     # 2 q 100 pA over 5 kHz: 0.400 pA rms; the cell's resistance far away, no amplifier noise
-    i = input_noise(100e-12, 1e30, 0.0, 0.0, 27.0, 1e-9, 5e3)
-    assert i == pytest.approx(math.sqrt(2 * 1.602176634e-19 * 100e-12 * 5e3), rel=1e-6)
+    i = input_noise(100e-12, 1.0, 1e30, 27.0, flat(), *BAND)
+    assert i == pytest.approx(math.sqrt(2 * 1.602176634e-19 * 100e-12 * (5e3 - 1)), rel=1e-6)
     assert i * 1e12 == pytest.approx(0.400, abs=0.001)
-    # the amplifier's noise across C rises as f^2: its integral is (2 pi C en)^2 f^3 / 3
-    amp = input_noise(0.0, 1e30, 5e-12, 10e-9, 27.0, 1e-9, 5e3)
-    assert amp == pytest.approx(2 * math.pi * 5e-12 * 10e-9 * math.sqrt(5e3 ** 3 / 3), rel=1e-6)
+    # 1 GOhm at 27 C over 5 kHz: 0.288 pA rms, added in power
+    both = input_noise(100e-12, 1.0, 1e9, 27.0, flat(), *BAND)
+    assert both * 1e12 == pytest.approx(math.hypot(0.400, 0.288), abs=0.002)
+
+
+def test_amplifier_noise_terms():
+    # e_n across C rises as f^2: its integral is (2 pi C en)^2 f^3 / 3
+    got = input_noise(0.0, 1.0, 1e30, 27.0, flat(c_in=5e-12, en=10e-9), 1e-9 + 1.0, 5e3)
+    assert got == pytest.approx(2 * math.pi * 5e-12 * 10e-9 * math.sqrt((5e3 ** 3 - 1) / 3),
+                                rel=1e-4)
+    # v_cm reads as v_cm g, g = I / (n VT): 1 uV/rtHz at 100 pA, n = 1, over 5 kHz
+    g = 100e-12 / VT
+    shot = input_noise(100e-12, 1.0, 1e30, 27.0, flat(), *BAND)
+    got = input_noise(100e-12, 1.0, 1e30, 27.0, flat(vcm=1e-6), *BAND)
+    assert math.sqrt(got ** 2 - shot ** 2) == pytest.approx(1e-6 * g * math.sqrt(5e3 - 1),
+                                                            rel=1e-4)
+    # and through Cf, rising as f^2: (2 pi Cf v_cm)^2 f^3 / 3, with no current at all
+    got = input_noise(0.0, 1.0, 1e30, 27.0, flat(c_f=1e-12, vcm=1e-6), *BAND)
+    assert got == pytest.approx(2 * math.pi * 1e-12 * 1e-6 * math.sqrt((5e3 ** 3 - 1) / 3),
+                                rel=1e-4)
+    # a 1/f spectrum: 1 uV/rtHz at 1 Hz of e_n across g alone integrates to (e g)^2 ln(f2/f1)
+    pink = NoiseParams(c_in=0.0, c_f=0.0, freq=GRID, en=tuple(1e-6 / math.sqrt(f) for f in GRID),
+                       vcm=(0.0,) * len(GRID))
+    got = input_noise(100e-12, 1.0, 1e30, 27.0, pink, *BAND)
+    assert math.sqrt(got ** 2 - shot ** 2) == pytest.approx(1e-6 * g * math.sqrt(math.log(5e3)),
+                                                            rel=2e-3)
+    with pytest.raises(ModelError, match="0 < f1 < f2"):
+        input_noise(100e-12, 1.0, 1e9, 27.0, pink, 5e3, 1.0)
+    with pytest.raises(ModelError, match="outside the amplifier's spectra"):
+        input_noise(100e-12, 1.0, 1e9, 27.0, pink, 0.1, 5e3)
+
+
+def test_noise_parameters_missing_or_garbled():
+    good = {"c_in": 7e-12, "c_f": 1e-12, "freq": [1, 10, 100], "en": [1e-6, 3e-7, 1e-7],
+            "vcm": [2e-6, 1e-6, 5e-7]}
+    assert noise_from(good).en == (1e-6, 3e-7, 1e-7)
+    with pytest.raises(ModelError, match="vcm is missing"):
+        noise_from({k: v for k, v in good.items() if k != "vcm"})
+    with pytest.raises(ModelError, match="c_in is not a number"):
+        noise_from({**good, "c_in": "7p"})
+    with pytest.raises(ModelError, match="en is not two or more finite numbers"):
+        noise_from({**good, "en": [1e-6, -3e-7, 1e-7]})
+    with pytest.raises(ModelError, match="differ in length"):
+        noise_from({**good, "en": [1e-6, 3e-7]})
+    with pytest.raises(ModelError, match="not positive and rising"):
+        noise_from({**good, "freq": [1, 100, 10]})
 
 
 def test_missing_or_garbled_parameter_fails():
