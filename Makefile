@@ -60,7 +60,8 @@ crossings: layout
 	for c in $(CROSSINGS); do signoff sim review/crossings.toml logel ota_ac loop startup conformity --corner $$c -j 4 --out build/crossings/$$c || exit $$?; done
 	signoff sim review/crossings.toml offset --corner ff_hot_lv -j 4 --out build/crossings/ff_hot_lv-offset
 
-# from the last signoff run of gralp.toml by default; the script needs matplotlib
+# from the last signoff run of gralp.toml by default, or a signoff sim's spec folder (the plots of
+# benches that it did not run are left as they were); the script needs matplotlib
 RUN ?= build/signoff/gralp/spec
 plots:
 	$(PYTHON) doc/plots.py $(RUN)

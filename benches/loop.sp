@@ -6,7 +6,9 @@ Gralp loop stability: clamp-loop and common-mode-loop phase margins by Tian's do
 * searched: xp held through 1e18 H (open at every ac frequency) at the value whose hold carries
 * nothing (a DC sweep of the source from +-100 nA landed on false states at ss, and its first
 * point fails from rest on the MN side). A point whose hold still carries current, whose pip is
-* off vcmd, or whose CMFB sense node breaks KCL reads -180 deg and counts in op_bad.
+* off vcmd, or whose CMFB sense node breaks KCL reads -180 deg and counts in op_bad. Each clamp
+* point's |T| and phase (deg) against frequency go to loop_t_NAME.txt in the run's folder (for the
+* datasheet's plot); a point off its clamp writes none.
 
 * The common bench parts of fixture.inc, with gralp_core in place of gralp so that the two
 * probes can sit in its brought-out wires; the rest is the fixture's, line for line, but for
@@ -104,6 +106,9 @@ set c_cm = ( 1 0 1 1 0 )
 set _deg = "_deg"
 set _hz = "_hz"
 set _a = "_a"
+set _txt = ".txt"
+set wr_singlescale
+set wr_vecnames
 set opbad = 0
 setplot new
 set wp = $curplot
@@ -211,6 +216,8 @@ foreach k 1 2 3 4 5
       let lp_fc = 0
       let lp_pm1 = -180
       let lp_fc1 = 0
+    else
+      wrdata loop_t_$cn$_txt lp_mag lp_ph
     end
     echo "pm_$cn$_deg = $&lp_pm"
     echo "fc_$cn$_hz = $&lp_fc"

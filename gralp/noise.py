@@ -12,6 +12,9 @@ side is two ngspice runs on the bench fixture:
     irn_X_pa  sqrt of the integral of inoise_spectrum^2 over the band (X = neg, pos)
     irn_pa    the worse side (row noise, max 2 pA rms)
 
+and each side's inoise_spectrum (A/rtHz) over the band goes to noise_spectrum_X.txt in the work
+folder (ngspice's wrdata: frequency, inoise_spectrum; for the datasheet's plot, doc/plots.py).
+
 An operating point solved from rest on the element MN's side at ss fell back to ngspice's
 transient op, which ended on a false state (design review R4).
 
@@ -68,7 +71,12 @@ def state_deck(tester: NgspiceTester, vclamp: float, state) -> str:
         f"wrnodev {state.name}", ".endc", ".end", ""])   # relative: ngspice lower-cases it
 
 
-def noise_deck(tester: NgspiceTester, vclamp: float, nodeset: list[str]) -> str:
+def spectrum_name(side: str) -> str:
+    """The side's spectrum file, in the work folder (lower case: ngspice lower-cases it)."""
+    return f"noise_spectrum_{side}.txt"
+
+
+def noise_deck(tester: NgspiceTester, vclamp: float, nodeset: list[str], spectrum: str) -> str:
     return "\n".join(tester.preamble("gralp noise bench: .noise") + nodeset + [
         "Inz pcell vcmd dc 0 ac 1",
         f".param cell=1 code=32 cpip=5p vclamp={vclamp!r}",
@@ -87,7 +95,9 @@ def noise_deck(tester: NgspiceTester, vclamp: float, nodeset: list[str]) -> str:
         "let onoise_uv = sqrt(ipout[length(ipout)-1])*1e6",
         "let f_lo_hz = frequency[0]",
         "let f_hi_hz = frequency[length(frequency)-1]",
-        "print irn_pa onoise_uv f_lo_hz f_hi_hz", ".endc", ".end", ""])
+        "print irn_pa onoise_uv f_lo_hz f_hi_hz",
+        "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {spectrum} inoise_spectrum", ".endc", ".end", ""])   # relative, as above
 
 
 def read_side(text: str, name: str, vclamp: float, source="noise deck") -> Side:
@@ -134,7 +144,10 @@ def measure(tester: NgspiceTester) -> list[Side]:
         tester.run(state_deck(tester, vclamp, state), f"noise_state_{name}")
         if not state.is_file():
             raise TesterError(state, "ngspice wrote no state at the end of the sweep")
-        text = tester.run(noise_deck(tester, vclamp, nodeset_lines(state)), f"noise_{name}")
+        spectrum = tester.workdir / spectrum_name(name)
+        spectrum.unlink(missing_ok=True)
+        text = tester.run(noise_deck(tester, vclamp, nodeset_lines(state), spectrum.name),
+                          f"noise_{name}")
         sides.append(read_side(text, name, vclamp, tester.workdir / f"noise_{name}.log"))
     return sides
 

@@ -4,7 +4,8 @@ import shutil
 
 import pytest
 
-from gralp.noise import Side, band_sweep, measure, read_side, worst
+from gralp.modelbench import read_columns
+from gralp.noise import Side, band_sweep, measure, read_side, spectrum_name, worst
 from gralp.tester import NgspiceTester, TesterError
 from test_ngspice import HEADER, NETLIST, TOP
 
@@ -69,3 +70,10 @@ def test_standin_noise_is_the_cell_resistor_alone(tmp_path):
     for s in sides:
         assert s.irn_pa == pytest.approx(expected, rel=0.03), s
         assert s.i_a == pytest.approx(s.vclamp / 1e9, rel=0.02)
+        # the side's spectrum, in the folder with capitals: flat, and its integral is irn
+        d = read_columns(tester.workdir / spectrum_name(s.name), ["frequency", "inoise_spectrum"])
+        f, n = d["frequency"], d["inoise_spectrum"]
+        assert (f[0], f[-1]) == (pytest.approx(1.0, rel=0.01), pytest.approx(5000.0))
+        assert n == pytest.approx(expected * 1e-12 / math.sqrt(5000 - 1), rel=0.03)
+        trapezoid = sum((a * a + b * b) / 2 * (g - e) for a, b, e, g in zip(n, n[1:], f, f[1:]))
+        assert math.sqrt(trapezoid) * 1e12 == pytest.approx(s.irn_pa, rel=1e-4)
