@@ -78,10 +78,31 @@ Made by `make plots RUN=...` (doc/plots.py) from the signoff run folder of that 
 ![conformity residual](conformity.png)
 ![model against the schematic](model.png)
 
+The next three come from the run folder build/run/spec of `signoff sim signoff/gralp.toml noise
+settle loop --corner tt,ss,ff -j 3 --out build/run` at commit 1e89538 (the benches as of then;
+every figure the same as the table's); schematic with the extracted input pair, as above. Each
+curve gives its run's printed figure (doc/plots.py checks it).
+
+Input-referred noise density at +-100 pA (1 GOhm cell at Vclamp +-100 mV, 5 pF at pip), tt/ss/ff:
+1/f noise down to a floor of 7.6-8.6 fA/rtHz near 250 Hz (shot and 1 GOhm noise alone: 7.0 at
+27 C), then the amplifier's noise on the pipette capacitance, 23-29 fA/rtHz at the 5 kHz band
+edge (marked).
+
+![input-referred noise spectrum](noise.png)
+
+The reading outp - outn after +10 nA -> -10 nA (1 us edge, 5 pF), tt/ss/ff, with the current out
+of pip above: a linear slew, then into the 5 % band (dashed) at the printed time (dotted), with
+no overshoot past 1 uV and no ring.
+
+![settling](settle.png)
+
+The clamp loop's gain T (Tian's probe at xp, 10 pF at pip) at 10 pA and 100 nA, the worse sign
+at each corner, tt/ss/ff: crossover at 2.8-3.4 MHz, the margin a bar from -180 deg.
+
+![clamp-loop Bode plots](bode.png)
+
 Drawn cells (klayout.db scripts in layout/):
 
 ![ota_pair](ota_pair.png)
 ![logel](logel.png)
 
-Not made yet: the input-referred noise spectrum at 100 pA, the settling waveform and the
-clamp-loop Bode plots at 10 pA and 100 nA (their benches keep no waveform yet).
