@@ -8,16 +8,21 @@
 #                   -10 pA and -1 pA at ss; signoff run runs only the rows
 #   make transient-trim   the trim search read with the tester's wait per point, beside the DC one
 #   make crossings  the shortest benches at the crossings outside CI (results recorded in doc/)
+#   make temperature  the model bench at 0, 27, 35 and 70 C per process corner, and the model's
+#                   record over 0-70 C in 5 C steps (doc/temperature.md), outside CI
 #   make plots      the datasheet's plots (doc/plots.py) from a sign-off run's folder (RUN=...)
 PYTHON ?= python3
 # a Python with the klayout module (.ci/run sees to it)
 LAYOUT_PYTHON ?= python3
 CELLS_DRAWN := ota_pair logel
+comma := ,
+empty :=
+space := $(empty) $(empty)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= conformity
 CORNER ?= tt
 
-.PHONY: test pytest layout signoff trim sim review transient-trim crossings plots clean
+.PHONY: test pytest layout signoff trim sim review transient-trim crossings temperature plots clean
 
 test: pytest signoff
 
@@ -59,6 +64,12 @@ CROSSINGS := ss_hot ff_cold_lv ff_hot_lv ss_cold_passives_bcs ff_hot_passives_wc
 crossings: layout
 	for c in $(CROSSINGS); do signoff sim review/crossings.toml logel ota_ac loop startup conformity --corner $$c -j 4 --out build/crossings/$$c || exit $$?; done
 	signoff sim review/crossings.toml offset --corner ff_hot_lv -j 4 --out build/crossings/ff_hot_lv-offset
+
+# the model bench at the nodes and the middle of 0-70 C (review/temperature.toml), then the record
+TEMPERATURE_CORNERS := $(foreach p,tt ss ff,$(foreach t,0 27 35 70,$(p)_$(t)c))
+temperature: layout
+	signoff sim review/temperature.toml model --corner $(subst $(space),$(comma),$(TEMPERATURE_CORNERS)) -j 4 --out build/temperature
+	$(PYTHON) -m gralp.temperature build/temperature/spec --out doc/temperature.md
 
 # from the last signoff run of gralp.toml by default, or a signoff sim's spec folder (the plots of
 # benches that it did not run are left as they were); the script needs matplotlib

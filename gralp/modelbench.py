@@ -9,14 +9,15 @@ The model's parameters come from runs made here at the corner:
              log interpolation of the sweep less the leakage
     offset   e = pip - vcmd of the macro at code 32, Vclamp 0, 1 nA from the current source (the
              tester's DC read)
-    amp      the OTA with its loads (bias, CMFB, trim DAC at code 32, output resistors, the
-             reading's 2 pF) as a unity follower of vcmd: .noise over 1 Hz - 5 kHz of xp referred
-             to vcmd (e_n: feedback leaves the input-referred noise as it is) and of the outputs'
-             common mode (v_cm), kept as spectra. An open loop held by a DC-only feedback (the
-             ota_ac bench's) needs Newton to find its operating point, which it did not here
+    amp      the macro in the noise row's condition at Vclamp +100 mV (cell model 1, 5 pF),
+             its operating point started from a sweep's state as the noise bench does: .noise
+             of pip - vcmd (the amplifier's input noise e_n, which the clamp puts on pip) and of
+             the outputs' common mode (v_cm), kept as spectra over 1 Hz - 5 kHz. (The OTA alone,
+             as a follower or in the ota_ac bench's open loop, ended on false operating points
+             from rest at most corners.)
     C_in     the bench's 5 pF at pip, logel's capacitance at pip with xp held (Cf, its devices
              and the replica wells' junctions, at I = 0) and the OTA's input capacitance at
-             1 kHz with every other pin held at the follower's state; Cf: logel's capacitance
+             1 kHz with every other pin held at the macro's state there; Cf: logel's capacitance
              from pip to xp
 
 and the transistors' outp comes from the macro at code 32, Vclamp 0, with the current source
@@ -44,6 +45,7 @@ import numpy as np
 from . import benchio
 from .model import NoiseParams, Params, fit_polarity, input_noise, outp, thermal_voltage
 from .noise import BAND_HZ, band_sweep
+from .noise import state_deck as noise_state_deck
 from .tester import NgspiceTester, Point, TesterError, nodeset_lines
 
 VBATH = 1.5
@@ -55,7 +57,8 @@ NOISE_I = 100e-12      # A, the noise row's current, from 1 GOhm at Vclamp +-100
 R_CELL = 1e9           # Ohm
 F_CAP = 1e3            # Hz, where the capacitances are read
 PER_DECADE = 10
-AMP_OP_V = 0.1         # V, the most that the follower's xp or common mode may stand off vcmd
+AMP_OP_V = 2e-3        # V, the most that pip may stand off vcmd in the amplifier's noise run
+AMP_VCLAMP = 0.1       # V, the noise row's Vclamp on the side where the sweep to it converges
 _SCALAR = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -129,32 +132,47 @@ def macro_deck(t: NgspiceTester, sign: int, data: Path) -> str:
         f"wrdata {data.name} op ip vc", ".endc", ".end", ""])
 
 
-def amp_deck(t: NgspiceTester, state: Path, en: Path, cm: Path) -> str:
-    """The OTA with its loads (as in the ota_ac bench) as a unity follower (inn on xp), driven
-    at vcmd: its input-referred noise is the OTA's e_n, feedback or not. ngspice writes the
-    operating point's state for the capacitance deck."""
+def amp_deck(t: NgspiceTester, nodeset: list[str], en: Path, cm: Path) -> str:
+    """The macro in the noise row's condition at Vclamp +100 mV (cell model 1, 5 pF), started
+    from its solved state: .noise of pip - vcmd (e_n: the clamp holds pip on vcmd + e_n, and
+    the currents' noise reaches pip only through the loop's input impedance, some kOhm) and of
+    the outputs' common mode (v_cm), each as an output density."""
     sweep = band_sweep(*BAND_HZ, PER_DECADE)
-    return "\n".join([
-        "* gralp model bench: the amplifier's noise",
-        f'.include "{t.header}"', f'.include "{t.netlist}"', f'.include "{t.top}"',
-        "Vdd vdd 0 {vdd}", "Iib vdd ibias 2u", "Ribp vdd ibias 100Meg",
-        f"Vcmd vcmd 0 dc {VBATH} ac 1",
-        "Xbias ibias vbp vbpc vbnc ifn ifp idac idacc vdd 0 bias",
-        "Xota vcmd xp xp xn fp fn vcmfb vbp vbpc vbnc vdd 0 ota",
-        "Xcmfb xp xn vcmd vcmfb vbp vdd 0 cmfb",
-        "Xdac 0 0 0 0 0 vdd fp fn idac idacc vdd 0 trimdac",
-        "Rfn vdd ifn 1Meg", "Rfp ifp 0 1Meg",
-        "XRIP xp outp 0 rppd w=1u l=387u", "XRIN xn outn 0 rppd w=1u l=387u",
-        "Cread outp outn 2p",
-        "Ecm cm 0 vol = '(v(xp) + v(xn))/2'",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        "op", "let op_xp_v = v(xp) - v(vcmd)", "let op_cm_v = v(cm) - v(vcmd)",
-        "print op_xp_v op_cm_v", f"wrnodev {state.name}",
-        f"noise v(xp) vcmd {sweep}",
-        "setplot noise1", "let en_d = inoise_spectrum", f"wrdata {en.name} en_d",
-        f"noise v(cm) vcmd {sweep}",
-        "setplot noise3", "let vcm_d = onoise_spectrum", f"wrdata {cm.name} vcm_d",
-        ".endc", ".end", ""])
+    return "\n".join(t.preamble("gralp model bench: the amplifier's noise in the clamp") + nodeset
+                     + [f".param cell=1 code=32 cpip={CPIP!r} vclamp={AMP_VCLAMP!r}",
+                        "Ecm cm 0 vol = '(v(outp) + v(outn))/2'",
+                        "Inz pcell vcmd dc 0 ac 1",   # the analysis' input; only outputs are read
+                        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                        "op", "let op_e_v = v(pip) - v(vcmd)", "print op_e_v",
+                        f"noise v(pip,vcmd) inz {sweep}",
+                        "setplot noise1", "let en_d = onoise_spectrum",
+                        f"wrdata {en.name} en_d",
+                        f"noise v(cm) inz {sweep}",
+                        "setplot noise3", "let vcm_d = onoise_spectrum",
+                        f"wrdata {cm.name} vcm_d", ".endc", ".end", ""])
+
+
+def macro_nodeset(path: Path) -> tuple[list[str], dict[str, float]]:
+    """The macro's solved state as a deck of its blocks' nodeset (the blocks' nodes by the same
+    names, pip as inn), and the voltages."""
+    lines, v = [], {}
+    for line in nodeset_lines(path, True):
+        m = re.match(r"^\.nodeset v\(([^)]+)\)=(\S+)$", line)
+        if not m:
+            continue
+        name = m.group(1)
+        if name.startswith(("xdut.xcore.", "xdut.")):
+            name = name.split(".", 2)[-1] if name.startswith("xdut.xcore.") else name[5:]
+        elif name == "pip":
+            name = "inn"
+        else:
+            continue
+        v[name] = float(m.group(2))
+        lines.append(f".nodeset v({name})={m.group(2)}")
+    missing = [n for n in CAP_NODES + ("inn",) if n not in v]
+    if missing:
+        raise TesterError(path, "the macro's state holds no " + ", ".join(missing))
+    return lines, v
 
 
 CAP_NODES = ("vbp", "vbpc", "vbnc", "vcmfb", "fp", "fn", "xp", "xn")
@@ -173,19 +191,6 @@ def ota_cap_deck(t: NgspiceTester, v: dict) -> str:
         f"ac lin 1 {F_CAP!r} {F_CAP!r}",
         f"let c_ota_f = abs(imag(i(vinn)))/(2*pi*{F_CAP!r})",
         "print c_ota_f", ".endc", ".end", ""])
-
-
-def state_values(path: Path, names) -> dict[str, float]:
-    """Node voltages from an ngspice wrnodev file; a missing node raises."""
-    got = {}
-    for line in nodeset_lines(path):
-        m = re.match(r"^\.nodeset v\(([^)]+)\)=(\S+)$", line)
-        if m:
-            got[m.group(1)] = float(m.group(2))
-    missing = [n for n in names if n not in got]
-    if missing:
-        raise TesterError(path, "no state of " + ", ".join(missing))
-    return {n: got[n] for n in names}
 
 
 def scalar(text: str, name: str, source: str) -> float:
@@ -218,16 +223,15 @@ def amplifier(t: NgspiceTester, caps: tuple[float, float]) -> NoiseParams:
     en, cm = t.workdir / "model_en.txt", t.workdir / "model_vcm.txt"
     state = t.workdir / "model_amp_state.ic"
     benchio.clear(t.workdir, en.name, cm.name, state.name)
-    log = t.run(amp_deck(t, state, en, cm), "model_amp")
-    for name in ("op_xp_v", "op_cm_v"):
-        x = scalar(log, name, "model_amp")
-        if abs(x) > AMP_OP_V:
-            raise TesterError("model_amp", f"the follower's operating point is not the clamp's: "
-                                           f"{name} = {x:.4g} V (at most {AMP_OP_V} V)")
+    t.run(noise_state_deck(t, AMP_VCLAMP, state), "model_amp_state")
     if not state.is_file():
-        raise TesterError(state, "ngspice wrote no state of the follower")
-    v = state_values(state, CAP_NODES)
-    v["inn"] = v["xp"]                      # the follower's inn is its xp
+        raise TesterError(state, "ngspice wrote no state at the end of the sweep")
+    log = t.run(amp_deck(t, nodeset_lines(state), en, cm), "model_amp")
+    e = scalar(log, "op_e_v", "model_amp")
+    if abs(e) > AMP_OP_V:
+        raise TesterError("model_amp", f"the operating point is not the clamp's: pip - vcmd = "
+                                       f"{e:.4g} V (at most {AMP_OP_V} V)")
+    _, v = macro_nodeset(state)
     c_ota = scalar(t.run(ota_cap_deck(t, v), "model_ota_cap"), "c_ota_f", "model_ota_cap")
     f, en_d = spectrum(en, "en_d")
     f_cm, vcm_d = spectrum(cm, "vcm_d")

@@ -33,8 +33,8 @@ def test_exact_law_gives_zero_residual_and_the_fit():
     assert out["err_pct"] == pytest.approx(0, abs=1e-6)
     assert out["nvt_pos_mv"] == pytest.approx(26.0)
     assert out["nvt_neg_mv"] == pytest.approx(27.0)
-    assert out["is_pos_a"] == pytest.approx(5e-16)
-    assert out["is_neg_a"] == pytest.approx(1.5e-15)
+    assert out["is_pos_a"] == pytest.approx(5e-16, rel=1e-6)
+    assert out["is_neg_a"] == pytest.approx(1.5e-15, rel=1e-6)
 
 
 @pytest.mark.parametrize("first", [True, False])

@@ -454,8 +454,8 @@ def test_seed_is_the_nearest_state_of_the_same_sign(tmp_path):
     # states of both signs and several currents: a point takes the one nearest in current on its
     # own side, whatever order they were solved in; a dead-zone start takes none of them
     from gralp.tester import _STATES, State, element_current
-    assert element_current(Point(0.1, 32, 1)) == pytest.approx(1e-10)
-    assert element_current(Point(-0.1, 32, 2)) == pytest.approx(-0.8e-9)
+    assert element_current(Point(0.1, 32, 1)) == pytest.approx(1e-10, rel=1e-9)
+    assert element_current(Point(-0.1, 32, 2)) == pytest.approx(-0.8e-9, rel=1e-9)
     assert element_current(Point(0.0, 32, 0, -1e-8)) == -1e-8
     assert element_current(Point(0.0, 32, 1)) == 0.0
     tester = standin_tester(tmp_path)

@@ -75,7 +75,8 @@ def test_table_missing_or_garbled(tmp_path):
 
 def test_band_rms_of_a_flat_density():
     f = np.logspace(0, math.log10(5e3), 75)
-    assert plots.band_rms(f, np.full_like(f, 2e-14)) == pytest.approx(2e-14 * math.sqrt(4999))
+    assert plots.band_rms(f, np.full_like(f, 2e-14)) == pytest.approx(2e-14 * math.sqrt(4999),
+                                                                     rel=1e-6)
 
 
 def test_margin_known_answers():
