@@ -9,6 +9,8 @@
 #   make transient-trim   the trim search read with the tester's wait per point, beside the DC one
 #   make crossings  the shortest benches at the crossings outside CI (results recorded in doc/)
 #   make plots      the datasheet's plots (doc/plots.py) from a sign-off run's folder (RUN=...)
+#   make records    the long step-protocol records on cell model 2 from the model at tt, ss, ff,
+#                   outside CI (results recorded in doc/records.md)
 PYTHON ?= python3
 # a Python with the klayout module (.ci/run sees to it)
 LAYOUT_PYTHON ?= python3
@@ -17,7 +19,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= conformity
 CORNER ?= tt
 
-.PHONY: test pytest layout signoff trim sim review transient-trim crossings plots clean
+.PHONY: test pytest layout signoff trim sim review transient-trim crossings plots records clean
 
 test: pytest signoff
 
@@ -64,6 +66,18 @@ crossings: layout
 RUN ?= build/signoff/gralp/spec
 plots:
 	$(PYTHON) doc/plots.py $(RUN)
+
+# the model bench at the three corners (its model_params.json in each corner's folder), then the
+# records from each with one seed; the plot of tt's record. A corner whose bench gave no
+# parameters fails the target after the others are written
+RECORDS_SEED ?= 1
+records: layout
+	-signoff sim signoff/gralp.toml model --corner tt,ss,ff -j 2 --out build/records
+	@fail=0; for c in tt ss ff; do \
+	  $(PYTHON) -m gralp.records build/records/spec/model/$$c/model_params.json \
+	    --out build/records --seed $(RECORDS_SEED) || fail=1; done; \
+	$(PYTHON) doc/records_plot.py build/records/spec/model/tt/model_params.json \
+	  --seed $(RECORDS_SEED) || fail=1; exit $$fail
 
 clean:
 	rm -rf build
