@@ -61,8 +61,8 @@ import numpy as np
 from scipy.constants import Boltzmann, elementary_charge, zero_Celsius
 
 from .fit import FIT_CURRENTS, FitError, fit_polarity
-from .model import (ModelError, NoiseParams, Params, amplifier_psd, noise_from, outp,
-                    params_from, thermal_voltage)
+from .model import (ModelError, NoiseParams, Params, amplifier_psd, element_voltage, noise_from,
+                    outp, params_from, thermal_voltage)
 from .readout import current as decode
 from .record import TrimRecord, write_atomic
 
@@ -218,7 +218,6 @@ def element_record(i_in: np.ndarray, h: float, p: Params, c_f: float, v0: float)
 
 def static_voltage(i_el: float, p: Params) -> float:
     """The element's voltage at a steady current (the model's law's inverse)."""
-    from .model import element_voltage
     return element_voltage(i_el, p)
 
 
