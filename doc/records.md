@@ -1,7 +1,7 @@
 # Gralp step-protocol records from the model
 Long step-protocol records on cell model 2, too long for CI, made from the model at tt, ss and ff.
 
-Run: `make records` on the circuit of commit 2388651, 2026-12-21, in the run folder build/records:
+Run: `make records` on the circuit of commit 1e9e14d (the model bench as merged with the records), 2026-12-21, in the run folder build/records:
 `signoff sim signoff/gralp.toml model --corner tt,ss,ff -j 2 --out build/records` (the model
 bench on the schematic with the extracted input pair, logel's schematic as in every row; its
 model_params.json in build/records/spec/model/CORNER/), then for each corner
@@ -31,25 +31,50 @@ g / (2 pi Cf) (4.5 kHz at 1 nA, 7 Hz at 1.7 pA) lies in the band and the readout
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | -100 | -0.8017 | -0.8018 | +0.02 | -0.16 | 3.99 | 4.54 | - | - | - | +0.02 | 0.07 |
 | -90 | -0.7217 | -0.7219 | +0.03 | -0.20 | 3.82 | 4.49 | - | - | - | +0.02 | 0.07 |
-| -80 | -0.6417 | -0.6418 | +0.02 | -0.16 | 3.61 | 4.44 | - | - | - | +0.01 | 0.07 |
+| -80 | -0.6417 | -0.6418 | +0.02 | -0.16 | 3.62 | 4.44 | - | - | - | +0.01 | 0.07 |
 | -70 | -0.5617 | -0.5618 | +0.02 | -0.11 | 3.48 | 4.40 | - | - | - | +0.02 | - |
 | -60 | -0.4817 | -0.4818 | +0.03 | -0.15 | 3.20 | 4.36 | 4.79 | 4.88 | 0.09 | +0.03 | - |
 | -50 | -0.4017 | -0.4018 | +0.03 | -0.12 | 3.00 | 4.32 | 5.75 | 6.03 | 0.28 | +0.02 | - |
-| -40 | -0.3217 | -0.3217 | +0.03 | -0.08 | 2.69 | 4.28 | 6.44 | 7.20 | 0.76 | +0.03 | - |
-| -30 | -0.2417 | -0.2417 | +0.03 | -0.07 | 2.33 | 4.25 | 7.06 | 8.68 | 1.62 | +0.03 | - |
+| -40 | -0.3217 | -0.3217 | +0.03 | -0.08 | 2.69 | 4.29 | 6.44 | 7.20 | 0.76 | +0.03 | - |
+| -30 | -0.2417 | -0.2417 | +0.03 | -0.07 | 2.33 | 4.26 | 7.06 | 8.68 | 1.62 | +0.03 | - |
 | -20 | -0.1617 | -0.1617 | +0.01 | -0.02 | 1.89 | 4.23 | 7.75 | 11.07 | 3.33 | +0.02 | - |
 | -10 | -0.0817 | -0.0817 | +0.00 | -0.00 | 1.27 | 4.20 | 8.70 | 16.94 | 8.25 | +0.03 | - |
-| +0 | -0.0017 | -0.0016 | -3.01 | +0.05 | 0.08 | 4.18 | 13.13 | 397.81 | 384.68 | +0.03 | - |
+| +0 | -0.0017 | -0.0016 | -3.01 | +0.05 | 0.08 | 4.19 | 13.13 | 397.81 | 384.68 | +0.03 | - |
 | +10 | +0.0783 | +0.0783 | -0.00 | -0.00 | 1.28 | 4.20 | 9.06 | 9.55 | 0.49 | +0.02 | 0.06 |
 | +20 | +0.1583 | +0.1583 | -0.01 | -0.02 | 1.88 | 4.23 | 8.41 | 8.64 | 0.22 | +0.02 | 0.06 |
-| +30 | +0.2383 | +0.2383 | -0.03 | -0.06 | 2.36 | 4.25 | 8.08 | 8.23 | 0.14 | +0.02 | 0.06 |
+| +30 | +0.2383 | +0.2383 | -0.03 | -0.06 | 2.36 | 4.26 | 8.08 | 8.23 | 0.14 | +0.02 | 0.06 |
 | +40 | +0.3183 | +0.3183 | -0.03 | -0.09 | 2.71 | 4.29 | 7.87 | 7.98 | 0.11 | +0.02 | 0.06 |
-| +50 | +0.3983 | +0.3983 | -0.02 | -0.07 | 3.02 | 4.32 | 7.72 | 7.80 | 0.08 | +0.02 | 0.06 |
+| +50 | +0.3983 | +0.3983 | -0.02 | -0.07 | 3.03 | 4.32 | 7.72 | 7.80 | 0.08 | +0.02 | 0.06 |
 | +60 | +0.4783 | +0.4782 | -0.02 | -0.11 | 3.30 | 4.36 | 7.61 | 7.68 | 0.07 | +0.02 | 0.06 |
 | +70 | +0.5583 | +0.5582 | -0.02 | -0.13 | 3.48 | 4.40 | 7.52 | 7.58 | 0.06 | +0.03 | 0.06 |
 | +80 | +0.6383 | +0.6382 | -0.02 | -0.14 | 3.69 | 4.45 | 7.45 | 7.50 | 0.05 | +0.03 | 0.06 |
 | +90 | +0.7183 | +0.7182 | -0.03 | -0.19 | 3.81 | 4.50 | 7.39 | 7.44 | 0.05 | +0.02 | 0.06 |
 | +100 | +0.7983 | +0.7981 | -0.02 | -0.19 | 4.01 | 4.55 | 7.34 | 7.38 | 0.04 | +0.02 | 0.06 |
+
+## ss (3.0 V, 0 C)
+| step, mV | I true, nA | decoded, nA | error, % | error, pA | rms decoded, pA | model rms, pA | t95 true, ms | t95 decoded, ms | kink, ms | return: error, % | return: kink, ms |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| -100 | -0.8018 | -0.8020 | +0.02 | -0.16 | 3.95 | 4.46 | - | - | - | +0.03 | 0.27 |
+| -90 | -0.7218 | -0.7220 | +0.03 | -0.21 | 3.76 | 4.40 | - | - | - | +0.03 | 0.28 |
+| -80 | -0.6418 | -0.6420 | +0.03 | -0.18 | 3.64 | 4.35 | - | - | - | +0.03 | 0.07 |
+| -70 | -0.5618 | -0.5620 | +0.03 | -0.18 | 3.35 | 4.29 | - | - | - | +0.03 | - |
+| -60 | -0.4818 | -0.4820 | +0.03 | -0.16 | 3.18 | 4.24 | 4.79 | 4.88 | 0.09 | +0.02 | - |
+| -50 | -0.4018 | -0.4019 | +0.03 | -0.12 | 2.89 | 4.20 | 5.75 | 6.88 | 1.13 | +0.03 | - |
+| -40 | -0.3218 | -0.3219 | +0.03 | -0.11 | 2.62 | 4.16 | 6.44 | 8.33 | 1.89 | +0.02 | - |
+| -30 | -0.2418 | -0.2418 | +0.01 | -0.03 | 2.26 | 4.12 | 7.06 | 10.22 | 3.16 | +0.02 | - |
+| -20 | -0.1618 | -0.1618 | +0.02 | -0.03 | 1.83 | 4.09 | 7.75 | 13.40 | 5.65 | +0.03 | - |
+| -10 | -0.0818 | -0.0818 | -0.01 | +0.01 | 1.24 | 4.07 | 8.69 | 21.57 | 12.88 | +0.03 | - |
+| +0 | -0.0018 | -0.0018 | -3.06 | +0.06 | 0.08 | 4.05 | 13.03 | 589.30 | 576.27 | +0.03 | - |
+| +10 | +0.0782 | +0.0782 | +0.01 | +0.01 | 1.21 | 4.07 | 9.06 | 9.54 | 0.48 | +0.03 | 0.06 |
+| +20 | +0.1582 | +0.1582 | -0.01 | -0.01 | 1.84 | 4.09 | 8.42 | 8.64 | 0.22 | +0.02 | 0.06 |
+| +30 | +0.2382 | +0.2381 | -0.02 | -0.05 | 2.29 | 4.12 | 8.08 | 8.22 | 0.14 | +0.04 | 0.06 |
+| +40 | +0.3182 | +0.3181 | -0.02 | -0.06 | 2.66 | 4.16 | 7.87 | 7.98 | 0.10 | +0.02 | 0.06 |
+| +50 | +0.3982 | +0.3981 | -0.02 | -0.09 | 2.96 | 4.20 | 7.72 | 7.80 | 0.08 | +0.03 | 0.06 |
+| +60 | +0.4782 | +0.4781 | -0.03 | -0.14 | 3.21 | 4.25 | 7.61 | 7.68 | 0.07 | +0.03 | 0.06 |
+| +70 | +0.5582 | +0.5580 | -0.03 | -0.15 | 3.45 | 4.30 | 7.52 | 7.58 | 0.06 | +0.02 | 0.06 |
+| +80 | +0.6382 | +0.6380 | -0.03 | -0.16 | 3.63 | 4.36 | 7.45 | 7.50 | 0.05 | +0.03 | 0.06 |
+| +90 | +0.7182 | +0.7180 | -0.02 | -0.16 | 3.79 | 4.42 | 7.39 | 7.44 | 0.05 | +0.03 | 0.06 |
+| +100 | +0.7982 | +0.7980 | -0.02 | -0.19 | 3.94 | 4.48 | 7.34 | 7.38 | 0.04 | +0.03 | 0.06 |
 
 ## ff (3.6 V, 70 C)
 | step, mV | I true, nA | decoded, nA | error, % | error, pA | rms decoded, pA | model rms, pA | t95 true, ms | t95 decoded, ms | kink, ms | return: error, % | return: kink, ms |
@@ -62,13 +87,13 @@ g / (2 pi Cf) (4.5 kHz at 1 nA, 7 Hz at 1.7 pA) lies in the band and the readout
 | -50 | -0.4014 | -0.4015 | +0.03 | -0.10 | 3.04 | 4.55 | 5.75 | 5.85 | 0.10 | +0.02 | - |
 | -40 | -0.3214 | -0.3215 | +0.02 | -0.06 | 2.77 | 4.52 | 6.44 | 6.57 | 0.13 | +0.03 | - |
 | -30 | -0.2414 | -0.2415 | +0.03 | -0.07 | 2.44 | 4.50 | 7.07 | 7.32 | 0.25 | +0.03 | - |
-| -20 | -0.1614 | -0.1615 | +0.03 | -0.04 | 1.97 | 4.47 | 7.75 | 8.66 | 0.91 | +0.02 | - |
+| -20 | -0.1614 | -0.1615 | +0.03 | -0.04 | 1.97 | 4.48 | 7.75 | 8.66 | 0.91 | +0.02 | - |
 | -10 | -0.0814 | -0.0814 | +0.00 | -0.00 | 1.30 | 4.45 | 8.70 | 11.89 | 3.19 | +0.02 | - |
 | +0 | -0.0014 | -0.0015 | +5.60 | -0.08 | 0.07 | 4.44 | 13.30 | 126.39 | 113.09 | +0.02 | - |
 | +10 | +0.0786 | +0.0786 | +0.02 | +0.01 | 1.31 | 4.45 | 9.05 | 9.58 | 0.52 | +0.03 | 0.07 |
 | +20 | +0.1586 | +0.1586 | -0.02 | -0.03 | 1.93 | 4.47 | 8.41 | 8.65 | 0.24 | +0.02 | 0.06 |
 | +30 | +0.2386 | +0.2385 | -0.02 | -0.05 | 2.47 | 4.50 | 8.08 | 8.23 | 0.15 | +0.02 | 0.06 |
-| +40 | +0.3186 | +0.3185 | -0.03 | -0.09 | 2.78 | 4.52 | 7.87 | 7.98 | 0.11 | +0.03 | 0.06 |
+| +40 | +0.3186 | +0.3185 | -0.03 | -0.09 | 2.78 | 4.53 | 7.87 | 7.98 | 0.11 | +0.03 | 0.06 |
 | +50 | +0.3986 | +0.3985 | -0.03 | -0.12 | 3.12 | 4.55 | 7.72 | 7.81 | 0.09 | +0.02 | 0.06 |
 | +60 | +0.4786 | +0.4785 | -0.03 | -0.13 | 3.38 | 4.59 | 7.61 | 7.68 | 0.07 | +0.02 | 0.06 |
 | +70 | +0.5586 | +0.5584 | -0.03 | -0.20 | 3.61 | 4.62 | 7.52 | 7.58 | 0.06 | +0.03 | 0.06 |
@@ -76,12 +101,10 @@ g / (2 pi Cf) (4.5 kHz at 1 nA, 7 Hz at 1.7 pA) lies in the band and the readout
 | +90 | +0.7186 | +0.7183 | -0.04 | -0.25 | 3.99 | 4.70 | 7.39 | 7.44 | 0.05 | +0.03 | 0.06 |
 | +100 | +0.7986 | +0.7984 | -0.02 | -0.20 | 4.16 | 4.74 | 7.34 | 7.38 | 0.04 | +0.03 | 0.06 |
 
-## ss (3.0 V, 0 C): failed, no record
-The model bench wrote no model_params.json at ss: its amplifier run (the OTA as a unity follower
-of vcmd) found an operating point with xp 0.693 V and the outputs' common mode 1.095 V off vcmd,
-against its 0.1 V check, and stopped (doc/notes/model-bench-follower-state-ss.md). gralp.records
-on ss then fails with "no such model parameter file" and writes nothing; `make records` fails
-after writing tt and ff.
+An earlier run of the model bench (commit 2388651) wrote no parameters at ss: its amplifier run
+(the OTA alone as a follower) ended on a false operating point (doc/notes/model-bench-follower-state-ss.md).
+The bench now takes the amplifier's noise from the macro at the noise row's solved state, and
+the run above has all three corners.
 
 ![record at tt](records.png)
 
@@ -91,20 +114,23 @@ stops at zero for about 5 ms while Cf is carried across the dead zone at 160 pA;
 0 mV, where the current settles at -1.7 pA and the crossing takes 0.4 s.
 
 ## What the records show
-- The decoded mean meets the cell's current within 0.05 % at every step but 0 mV, at both
+- The decoded mean meets the cell's current within 0.05 % at every step but 0 mV, at all three
   corners: the model decodes itself, so this checks the record's arithmetic and the fit, not the
   circuit (the circuit's figure is the protocol row, 2.7 % on the schematic). At 0 mV the current
-  is e / 125 MOhm, 1.7 pA at tt and 1.4 pA at ff. At tt the error, -3.0 %, is the leakage
-  (-53 fA) against it; at ff, +5.6 %, where Is is 0.45 - 0.48 pA at 70 C, the law's "- 1" terms,
+  is e / 125 MOhm, 1.7 pA at tt, 1.8 pA at ss and 1.4 pA at ff. At tt the error, -3.0 %, is the
+  leakage (-53 fA) against it (ss -3.1 %, -61 fA); at ff, +5.6 %, where Is is 0.45 - 0.48 pA at 70 C, the law's "- 1" terms,
   which the readout's exponential leaves out, weigh against 1.4 pA as well as the leakage.
 - The crossover kink grows as the current that crosses the dead zone falls, as Cf dV / I: at tt
   0.09, 0.28, 0.76, 1.6, 3.3 and 8.3 ms after steps to -60 .. -10 mV (final currents -480 ..
   -80 pA), 0.49 ms after +10 mV, and 385 ms after 0 mV; at ff, where Is is 1000 times larger at
-  70 C and the dead zone narrower, 0.09 .. 3.2 ms and 113 ms. The published 1.4 ms kink (J
+  70 C and the dead zone narrower, 0.09 .. 3.2 ms and 113 ms; at ss (0 C), where it is widest,
+  0.09, 1.1, 1.9, 3.2, 5.7 and 12.9 ms and 576 ms. The published 1.4 ms kink (J
   Neurophysiol 113: 1275-1282, 2015) lies within the tt range, at about -30 mV. Steps whose
   current changes sign on a nA edge (the returns to -70 mV) cross in 0.04 - 0.07 ms.
-- The decoded noise is 1.3 - 4.2 pA rms in the band (0.08 pA at 0 mV); the model's input-referred 4.2 - 4.7 pA rms
+- The decoded noise is 1.2 - 4.2 pA rms in the band (0.08 pA at 0 mV); the model's input-referred
+  4.0 - 4.7 pA rms
   on cell model 2 is four times the noise row's 1.1 pA on cell model 1, as the 5 MOhm pipette
   puts 4 kT / 5 MOhm and e_n / 5 MOhm at pip above 140 Hz.
-- The settled part starts at 1 s: the reading at 0 mV takes 0.40 s (tt) to cross the dead zone, so
-  a 1 s hold with its second half as the settled part would be met by 25 %.
+- The settled part starts at 1 s: the reading at 0 mV takes 0.40 s at tt and 0.59 s at ss to
+  cross the dead zone, so at ss the settled part starts 0.41 s after it (a 1 s hold with its
+  second half as the settled part would have missed it at ss).

@@ -12,6 +12,12 @@ ngspice's fallback, the transient op, ended on a false state, as the noise bench
 point on the element MN's side did at ss (design review R4). The bench's check caught it rather
 than writing spectra of a false state.
 
-Fix, not made here: start the follower's operating point from a state, a .nodeset of xp, xn and
-vcmfb at vcmd, or a DC sweep of vcmd from a level where it converges (as gralp/noise.py does),
-then re-run `make records`.
+Fix (commit 1e9e14d): the OTA alone also ended on false states as a follower seeded from the
+macro's state and in the ota_ac bench's open loop held by a DC-only feedback (Newton failed in
+each; the transient op cannot settle a 1 F feedback), at 7 of the temperature record's 12
+corners. The bench now reads the amplifier's noise in the macro itself, in the noise row's
+condition at Vclamp +100 mV, its operating point started from a DC sweep's state as the noise
+bench does and checked (pip within 2 mV of vcmd): e_n as the noise of pip - vcmd, v_cm as that of
+the outputs' common mode. The OTA's input capacitance comes from the OTA with every other pin held
+at that state (no loop, so Newton finds it). All 12 corners and `make records` at tt, ss and ff
+then ran; at tt the spectra agreed with the follower's run to 0.1 %.
