@@ -14,10 +14,9 @@ Vlg vlg 0 0
 Exp xp 0 vol = 'v(pip) + v(vlg)'
 Xdut pip xp bodyn wellp vdd vss logel
 
-* stand-in for the bias block's follower currents: 0.5 uA each, with a cascoded source's 1 GOhm
-Ibn bodyn 0 0.5u
-Rbn bodyn 0 1G
-Iwp vdd wellp 0.5u
+* stand-in for the bias block's wells' source: 1 uA into wellp (FP and the stack), with a
+* cascoded source's 1 GOhm; bodyn takes no current from outside
+Iwp vdd wellp 1u
 Rwp vdd wellp 1G
 
 * --- leakage and capacitance copy: pip2 = xp2 = v(pip), currents through Vpip2 and Vxp2
@@ -26,9 +25,7 @@ Vpip2 pip2s pip2 dc 0 ac 1
 Exp2 xp2s 0 pip 0 1
 Vxp2 xp2s xp2 dc 0 ac 0
 Xlk pip2 xp2 bodyn2 wellp2 vdd vss logel
-Ibn2 bodyn2 0 0.5u
-Rbn2 bodyn2 0 1G
-Iwp2 vdd wellp2 0.5u
+Iwp2 vdd wellp2 1u
 Rwp2 vdd wellp2 1G
 
 * --- leakage at a cell current: pip3 = xp3 = v(pip), the wells forced to the offsets from pip

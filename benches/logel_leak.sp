@@ -9,16 +9,15 @@ Vm pips pip 0
 Exp xp 0 pip 0 1
 Xdut pip xp bodyn wellp vdd vss logel
 Xj pip vss junctions_logel
-* stand-in for the bias block's follower currents: 0.5 uA each, with a cascoded source's 1 GOhm
-Ibn bodyn 0 0.5u
-Rbn bodyn 0 1G
-Iwp vdd wellp 0.5u
+* stand-in for the bias block's wells' source: 1 uA into wellp (FP and the stack), with a
+* cascoded source's 1 GOhm; bodyn takes no current from outside
+Iwp vdd wellp 1u
 Rwp vdd wellp 1G
 .control
 set num_threads=1
 op
 * leak_fa: current from the element into pip (the meter's current into pip, negated), fA;
-* vbw_mv: Vb - Vw, the followers' offsets, on which the replica's match to MP's drain rests
+* vbw_mv: Vb - Vw, the wells' offsets, on which the replica's match to MP's drain rests
 let leak_fa = -1e15*i(Vm)
 let vbw_mv = 1000*((v(pip) - v(bodyn)) - (v(wellp) - v(pip)))
 print leak_fa

@@ -9,12 +9,11 @@ Vdd vdd 0 {vdd}
 Iib vdd ibias 2u
 Ribp vdd ibias 100Meg
 Vcmd vcmd 0 {vcm}
-Xbias ibias vbp vbpc vbnc ifn ifp idac idacc vdd 0 bias
+Xbias ibias vbp vbpc vbnc ifp idac idacc vdd 0 bias
 Xota vcmd inn xp xn fp fn vcmfb vbp vbpc vbnc vdd 0 ota
 Xcmfb xp xn vcmd vcmfb vbp vdd 0 cmfb
 Xdac 0 0 0 0 0 vdd fp fn idac idacc vdd 0 trimdac
-* logel's follower currents land on dummy loads here (the element itself is absent)
-Rfn vdd ifn 1Meg
+* logel's well current lands on a dummy load here (the element itself is absent)
 Rfp ifp 0 1Meg
 XRIP xp outp 0 rppd w=1u l=387u
 XRIN xn outn 0 rppd w=1u l=387u

@@ -120,11 +120,14 @@ and in doc/notes/.
      - A replica reversed by Vb against MP's drain reversed by Vw leaks 1.4 pA more at
        Vw 0.80 V, Vb 0.90 V.
      - high
-     - Not fixed as asked: Vb and Vw stay the gate voltages of an NMOS and a PMOS follower,
-       sized to agree; Vb - Vw is printed at every corner (-2, -13, +14 mV at tt, ss, ff), and
-       the replica's width is trimmed to null the net at ff with that difference in it. One
-       offset for both remains open (signoff/pending).
-     - benches/logel.sp (vbw_mv); benches/logel_leak.sp (vbw_mv)
+     - Fixed: both wells from one offset. FP sets wellp = pip + Vsg; two diodes of FP's size
+       (DA, DB) hang bodyn from wellp, bodyn = wellp - 2 Vsg = pip - Vsg, and MQ, MS copy FP's
+       current into the stack, so Vb = Vw up to PMOS matching (FN and bodyn's sink are gone; the
+       bias block sources 1 uA into wellp). Vb - Vw +0.16 / -0.10 / +0.49 mV at tt / ss / ff
+       (schematic); the replica re-sized for the net of all junctions on pip, with no term for a
+       Vb - Vw difference. doc/notes/one-offset-wells.md.
+     - benches/logel.sp (vbw_mv, leak_fa, leak_p10p_fa, leak_n10p_fa; signoff sim
+       signoff/gralp.toml logel --corner tt,ss,ff); benches/logel_leak.sp (vbw_mv)
    * - R3b
      - The replica's well (pip) cannot share MP's fingers, and its junction to the substrate
        leaks out of pip.

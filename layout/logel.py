@@ -1,4 +1,4 @@
-# logel layout: the log feedback element (MN, MP, Cf, FN, FP, replica MRa/MRb) on the kit's PCells with klayout.db.
+# logel layout: the log feedback element (MN, MP, Cf, FP and the well stack, replica MRa/MRb) on the kit's PCells.
 # Usage: $PYTHON_EXE layout/logel.py [out.gds] [--png out.png]   (default build/layout/logel.gds)
 import os
 import sys
@@ -18,19 +18,22 @@ STACK = [M1, M2, M3, M4, M5, TM1]
 TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
 
 # Floorplan (um; x = 0 at MP's active, y = 0 at the bottom of the MP row's active):
-#   top row     FP (12u/10u) over MP, in MP's n-well (wellp), its n-tap strip between them
+#   top row     FP and DA (16u/10u) over MP, in MP's n-well (wellp), its n-tap strip between them;
+#               DB in an n-well of its own (pipc); MQ, MS (NMOS) in the substrate, p-tap on vss
 #   middle row  MRa | MP | MRb: the replica halves in n-wells of their own on pip over nBuLay,
 #               one each side of MP, so that the replica and MP share one centroid in x
-#   bottom row  the isolated p-well (MN, FN, its p-tap on bodyn, n-well ring on vdd) | Cf
+#   bottom row  the isolated p-well (MN, its p-tap on bodyn, n-well ring on vdd) | Cf
 # pip: each row's gates by a poly bar with a Metal1 line along it, the drains (MP, MN) joined
 # to it on Metal1 below their active; so pip stays on Metal1 and short Metal2 links, beside the
 # rows and never over an xp or supply wire. xp: Metal2 bars over the sources, Metal3 straps;
-# bodyn: Metal2 over the replicas, Metal3 round the cell.
+# bodyn: Metal2 over the replicas, Metal3 round the cell and along the top to DB and MS; q (FP's
+# drain to MQ) on Metal2 across the top row.
 PL = 0.38                          # the PCell's finger pitch less l (diffusion 0.3 + 2 x 0.04)
 MP_NG, MP_FW = 72, 9.72            # MP: 700u in 72 fingers
 MN_NG, MN_FW = 22, 210.0 / 22      # MN: 210u in 22 fingers
+F_W = 16.0                         # FP, DA, DB: 16u/10u
 MR_NG = 15                         # each replica half: 15 fingers of MP's kind
-MR_FW = 9.84                       # 1.2 % wider than MP's: nulls the net leakage at 70 C
+MR_FW = 9.96                       # 2.5 % wider than MP's: 2 x 15 of them net out every junction on pip
 WELL_GAP = 2.0                     # n-wells of different nets (NW.b1 1.8; nBuLay inset 0.4 gives NBL.d 2.2)
 TAP_W = 0.6                        # width of a tap's active
 TAP_IN = 0.8                       # tap or ring active to a device's active (NW.d1, NW.f1: 0.62)
@@ -136,11 +139,11 @@ def build():
     mp = pcell("pmosHV", w=MP_NG * MP_FW, l=L, ng=str(MP_NG))
     mr = pcell("pmosHV", w=MR_NG * MR_FW, l=L, ng=str(MR_NG))
     mn = pcell("nmosHV", w=210.0, l=L, ng=str(MN_NG))
-    fp = pcell("pmosHV", w=12.0, l=10.0, ng="1")
-    fn = pcell("nmosHV", w=2.0, l=10.0, ng="1")
+    fp = pcell("pmosHV", w=F_W, l=10.0, ng="1")
+    mq = pcell("nmosHV", w=5.0, l=10.0, ng="1")
     cf = pcell("cmim", w=25.77, l=25.77)
     for c, w, h in ((mp, active_w(MP_NG, L), MP_FW), (mr, active_w(MR_NG, L), MR_FW), (mn, active_w(MN_NG, L), MN_FW),
-                    (fp, active_w(1, 10.0), 12.0), (fn, active_w(1, 10.0), 2.0)):
+                    (fp, active_w(1, 10.0), F_W), (mq, active_w(1, 10.0), 5.0)):
         act = c.dbbox_per_layer(layout.layer(*ACTIV))
         assert abs(act.width() - w) < 1e-6 and abs(act.height() - h) < 0.006, f"PCell geometry moved: {act}"
 
@@ -182,12 +185,50 @@ def build():
     d.tap(0.0, tap_y, W_MP, tap_y + TAP_W)
     d.label(M1, "wellp", W_MP / 2, tap_y + TAP_W / 2)
     fp_y = tap_y + TAP_W + 1.3                                 # FP's active, bottom
-    fp_top = fp_y + 12.0
+    fp_top = fp_y + F_W
     W_F = active_w(1, 10.0)
-    mos_row(layout, top, fp, db.DTrans(db.DTrans.M0, db.DVector(0.0, fp_top)), 1, 10.0, 12.0, (), (), XBAR)
+    mos_row(layout, top, fp, db.DTrans(db.DTrans.M0, db.DVector(0.0, fp_top)), 1, 10.0, F_W, (), (), XBAR)
     d.box(M1, 0.0, tap_y, 0.3, fp_y)                           # source (left) to the wellp strip
-    d.label(M1, "vss", W_F - 0.15, fp_y + 6.0)                 # drain (right) is the port vss
-    d.box(NWELL, -1.0, -1.5, W_MP + 1.0, fp_top + 1.5)
+    # DA beside FP in MP's well: source to the wellp strip, drain to its gate line (pipc)
+    x_da = W_F + 2.0
+    mos_row(layout, top, fp, db.DTrans(db.DTrans.M0, db.DVector(x_da, fp_top)), 1, 10.0, F_W, (1,), (), XBAR)
+    d.box(M1, x_da, tap_y, x_da + 0.3, fp_y)
+    well_top = tap_y + TAP_W + WELL_ENC                        # MP's well: full width up to here,
+    d.box(NWELL, -1.0, -1.5, W_MP + 1.0, well_top)             # and over FP and DA above
+    d.box(NWELL, -1.0, well_top, x_da + W_F + 1.0, fp_top + 1.5)
+    # DB in its own n-well on pipc, right of MP's upper well and above its lower part: n-tap
+    # column (pipc) on its left; source (left) on pipc, drain to its gate line (bodyn)
+    dbw = (x_da + W_F + 1.0 + WELL_GAP, well_top + WELL_GAP)   # DB's well, lower left corner
+    x_tb = dbw[0] + WELL_ENC
+    x_db = x_tb + TAP_W + TAP_IN
+    db_y = dbw[1] + 1.1
+    db_top = db_y + F_W
+    mos_row(layout, top, fp, db.DTrans(db.DTrans.M0, db.DVector(x_db, db_top)), 1, 10.0, F_W, (1,), (), XBAR)
+    d.tap(x_tb, db_y, x_tb + TAP_W, db_top)
+    d.box(NWELL, dbw[0], dbw[1], x_db + W_F + 1.0, db_top + 1.5)
+    d.box(M1, x_da, fp_top + 0.29, x_db + 0.3, fp_top + 0.59)  # pipc: DA's gate line to DB's source
+    # MQ2, MQ, MS2, MS (NMOS, 5u/10u; MQ on MQ2, MS on MS2) right of DB's well, gate lines on top
+    # (q), p-tap strip below (vss); each pair's middle node (q2, s2) on Metal1 between them
+    W_Q = active_w(1, 10.0)
+    xq = [x_db + W_F + 1.0 + 1.5 + k * (W_Q + 2.0) for k in range(4)]   # MQ2, MQ, MS2, MS
+    mq_top = db_y + 5.0
+    for k, x in enumerate(xq):
+        mos_row(layout, top, mq, db.DTrans(db.DTrans.M0, db.DVector(x, mq_top)), 1, 10.0, 5.0,
+                (1,) if k == 1 else (), (), XBAR)
+    d.box(M1, xq[0] + W_Q, mq_top + 0.29, xq[3], mq_top + 0.59)   # the gate lines joined (q)
+    for k in (0, 2):                                              # q2, s2
+        d.box(M1, xq[k] + W_Q - 0.3, db_y + 0.5, xq[k + 1] + 0.3, db_y + 0.8)
+    st = (db_y - 0.8 - TAP_W, db_y - 0.8)                      # the p-tap strip (vss)
+    d.tap(xq[0], st[0], xq[3] + W_Q, st[1], p=True)
+    for k in (0, 2):                                              # MQ2's, MS2's sources to it
+        d.box(M1, xq[k], st[1], xq[k] + 0.3, db_y)
+    d.label(M1, "vss", xq[3] + W_Q / 2, sum(st) / 2)
+    x_mq, x_ms = xq[1], xq[3]
+    # q: FP's drain (right) to MQ's drain on Metal2, below DB's and MQ's gate lines
+    qy = (db_y + 1.0, db_y + 1.4)
+    d.box(M2, W_F - 0.3, qy[0], x_mq + W_Q, qy[1])
+    for x in (W_F - 0.3, x_mq + W_Q - 0.3):
+        d.cuts(VIA[(M1, M2)], x, qy[0], x + 0.3, qy[1], 0.19, 0.22, 0.055)
     # pip to FP's gate: Metal2 up the gap left of MP's well, across to FP's gate line
     px = (-2.5, -1.5)
     d.stack(M1, M2, px[0], -0.59, px[1], -0.29)
@@ -195,32 +236,26 @@ def build():
     d.box(M2, px[0], fp_top + 0.29, W_F, fp_top + 0.59)
     d.cuts(VIA[(M1, M2)], 0.0, fp_top + 0.29, W_F, fp_top + 0.59, 0.19, 0.29, 0.055)
 
-    # ---- bottom row: the isolated p-well, MN and FN mirrored (gate lines on top), p-tap on bodyn
+    # ---- bottom row: the isolated p-well, MN mirrored (gate line on top), p-tap on bodyn
     iso_top = -5.2                                             # the ring's outer edge (NBL.c 3.2 to the replica's nBuLay)
     ring_w = WELL_ENC * 2 + TAP_W                              # its n-well ring, 1.9 wide, N+ tap in the middle
     iso_left = rep_wells[0][0] - NBL_IN                        # aligned with MRa's well
-    y_top = iso_top - ring_w - 0.8 - 0.7                       # MN's and FN's active, top
+    y_top = iso_top - ring_w - 0.8 - 0.7                       # MN's active, top
     x_mn = iso_left + ring_w + TAP_IN
     W_MN = active_w(MN_NG, L)
     NBAR = (3.27, 6.27)                                        # MN's xp bar (in its mirrored frame)
     mos_row(layout, top, mn, db.DTrans(db.DTrans.M0, db.DVector(x_mn, y_top)), MN_NG, L, MN_FW,
             range(1, MN_NG, 2), range(0, MN_NG + 1, 2), NBAR)
-    x_pt = x_mn + W_MN + 0.9                                   # p-tap column between MN and FN
-    x_fn = x_pt + TAP_W + 0.9
-    W_FN = active_w(1, 10.0)
-    mos_row(layout, top, fn, db.DTrans(db.DTrans.M0, db.DVector(x_fn, y_top)), 1, 10.0, 2.0, (), (), NBAR)
+    x_pt = x_mn + W_MN + 0.9                                   # p-tap column right of MN
     y_bot = y_top - MN_FW                                      # MN's active, bottom
     d.tap(x_pt, y_bot - 0.9, x_pt + TAP_W, y_top - 0.3, p=True)   # column, on the strip below
-    d.tap(x_mn, y_bot - 0.9 - TAP_W, x_fn + W_FN, y_bot - 0.9, p=True)
-    d.box(M1, x_pt, y_top - 1.15, x_fn + 0.3, y_top - 0.85)    # FN's source (left) to the p-tap
-    d.box(M1, x_mn + W_MN, y_top + 0.29, x_fn, y_top + 0.59)   # MN's gate line on to FN's
-    iso = (iso_left, y_bot - 0.9 - TAP_W - TAP_IN - ring_w, x_fn + W_FN + TAP_IN + ring_w, iso_top)
+    d.tap(x_mn, y_bot - 0.9 - TAP_W, x_pt + TAP_W, y_bot - 0.9, p=True)
+    iso = (iso_left, y_bot - 0.9 - TAP_W - TAP_IN - ring_w, x_pt + TAP_W + TAP_IN + ring_w, iso_top)
     d.ring(iso[0] + WELL_ENC, iso[1] + WELL_ENC, iso[2] - WELL_ENC, iso[3] - WELL_ENC, TAP_W)
     for b in ((iso[0], iso[1], iso[2], iso[1] + ring_w), (iso[0], iso[3] - ring_w, iso[2], iso[3]),
               (iso[0], iso[1], iso[0] + ring_w, iso[3]), (iso[2] - ring_w, iso[1], iso[2], iso[3])):
         d.box(NWELL, *b)
     d.box(NBULAY, iso[0] + NBL_IN, iso[1] + NBL_IN, iso[2] - NBL_IN, iso[3] - NBL_IN)
-    d.box(M1, x_fn + W_FN - 0.3, y_top - 1.15, iso[2] - WELL_ENC, y_top - 0.85)  # FN's drain to the ring
     d.label(M1, "vdd", iso[2] - WELL_ENC - TAP_W / 2, (iso[1] + iso[3]) / 2)
     # pip: Metal2 links from MP's gate line down to MN's, over the ring
     for x in fit(x_mn + 1.0, px[0] - 1.5, 6.0):
@@ -259,6 +294,15 @@ def build():
     d.stack(M1, M2, x_mn, py[0], x_mn + 1.0, py[1])
     d.box(M2, x_l, py[0], x_mn + 1.0, py[1])
     d.stack(M2, M3, x_l, py[0], x_l + 1.0, py[1])
+    # ... and from the right strap up and along the top to DB's gate line and MS's drain
+    by = (db_top + 0.29, db_top + 0.59)
+    d.box(M3, x_r, XBAR[1], x_r + 1.0, by[1])
+    d.box(M3, x_db, by[0], max(x_r + 1.0, x_ms + W_Q), by[1])
+    d.stack(M1, M3, x_db, by[0], x_db + 1.0, by[1])
+    sd = (x_ms + W_Q - 1.0, db_y + 2.0, x_ms + W_Q, db_y + 2.3)   # a pad on MS's drain (right)
+    d.box(M1, *sd)
+    d.stack(M1, M3, *sd)
+    d.box(M3, sd[0], sd[1], sd[2], by[1])
 
     # one thick-oxide region over every transistor and tap
     bb = top.dbbox()

@@ -18,7 +18,7 @@ Xcore vdd vss vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5 xp xp
 
 .subckt gralp_core vdd vss vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5
 + xp xpl vcmfb vcmfbo
-Xbias ibias vbp vbpc vbnc bodyn wellp idac idacc vdd vss bias
+Xbias ibias vbp vbpc vbnc wellp idac idacc vdd vss bias
 Xota vcmd pip xp xn fp fn vcmfbo vbp vbpc vbnc vdd vss ota
 Xcmfb xp xn vcmd vcmfb vbp vdd vss cmfb
 Xlog pip xpl bodyn wellp vdd vss logel

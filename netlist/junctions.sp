@@ -1,7 +1,7 @@
 * junctions: substrate junctions of drawn wells that the extraction of their cell does not hold.
 * Instantiated beside the cell, in the macro's top and in that cell's own benches.
 .subckt junctions_logel pip vss
-* logel's two replica wells (n-well on nBuLay, on pip), each 16.90u x 13.64u of nBuLay as drawn by
+* logel's two replica wells (n-well on nBuLay, on pip), each 16.90u x 13.76u of nBuLay as drawn by
 * layout/logel.py: their junction to the substrate, reversed by pip, leaks out of pip. The leakage
 * is the kit's ddnwpsub (diodes.lib, xd = 0): its area diode douter and its edge diode
 * douteredge0, with the kit's saturation, recombination and temperature parameters; left out are
@@ -18,7 +18,7 @@
 * Without a charge on these diodes a power-up transient at ss stopped at 7 us ("timestep too
 * small" at douta; doc/notes/ci-points-not-reached.md). The kit's diodes take the corner's
 * temperature and have no process corner.
-.param ab=230.5 pb=61.08
+.param ab=232.5 pb=61.32
 Douta vss pip dsub_lk area={ab} pj=0
 Doute vss pip dsubedge_lk area={pb} pj={pb}
 Doutb vss pip dsub_lk area={ab} pj=0

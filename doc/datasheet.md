@@ -4,8 +4,9 @@ One channel of a log-feedback voltage clamp for a multichannel patch-clamp chip,
 ## What it is
 Gralp holds a pipette at a commanded voltage and reads the whole-cell current as a signed
 logarithmic voltage. Its feedback is a pair of anti-parallel subthreshold transistors (MP for a
-current out of the pipette, MN for one into it), each with its body held by a follower, so the
-reading outp - outn is 2 n VT ln(|I| / Is) per polarity with no gigaohm resistor. A 6-bit trim
+current out of the pipette, MN for one into it), each with its body held a fixed offset from the
+pipette (one PMOS follower's Vsg, above for MP and below for MN), so the reading outp - outn is
+2 n VT ln(|I| / Is) per polarity with no gigaohm resistor. A 6-bit trim
 DAC in the amplifier's folding nodes nulls the pipette offset; a production trim procedure
 (gralp/trim.py) finds the code and fits n and Is per polarity, and a readout (gralp/readout.py)
 turns a reading back into a current. It has no logic.
