@@ -3,7 +3,7 @@
 The model's parameters come from runs made here at the corner:
 
     element  logel with its replica wells' junction, pip held at 1.5 V, xp = pip + V swept from
-             -0.85 to +0.85 V in 1 mV steps (the followers' bodies fed by 0.5 uA sources, as in
+             -0.85 to +0.85 V in 1 mV steps (its wells fed 1 uA from a source of their own, as in
              the logel bench): the current into pip at V = 0 is the leakage; n and Is per
              polarity from the element's voltage at 100 pA and 10 nA (the trim's currents), by
              log interpolation of the sweep less the leakage
@@ -107,11 +107,11 @@ def element_deck(t: NgspiceTester, data: Path) -> str:
         f"Vpip pip 0 {VBATH}", "Vlg vlg 0 0", "Exp xp 0 vol = 'v(pip) + v(vlg)'",
         "Xdut pip xp bodyn wellp vdd vss logel",
         "Xj pip vss junctions_logel",
-        "Ibn bodyn 0 0.5u", "Rbn bodyn 0 1G", "Iwp vdd wellp 0.5u", "Rwp vdd wellp 1G",
+        "Iwp vdd wellp 1u", "Rwp vdd wellp 1G",
         "* a copy for the capacitance at pip: xp held at pip's DC level, AC on pip alone",
         f"Vpc pipc 0 dc {VBATH} ac 1", f"Vxc xpc 0 {VBATH}",
         "Xc pipc xpc bodync wellpc vdd vss logel", "Xjc pipc vss junctions_logel",
-        "Ibnc bodync 0 0.5u", "Rbnc bodync 0 1G", "Iwpc vdd wellpc 0.5u", "Rwpc vdd wellpc 1G",
+        "Iwpc vdd wellpc 1u", "Rwpc vdd wellpc 1G",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "dc Vlg -0.85 0.85 0.001",
         "let vel = v(xp) - v(pip)", "let iel = i(Vpip)",
