@@ -31,7 +31,9 @@ foreach ii 0 10p 100n
   let vsup = @vdd[dc]
   alter @vdd[pwl] = [ 0 0 10u $&vsup ]
   alter @iib[pwl] = [ 0 0 10u 2u ]
-  tran 0.1u 400u 0 0.2u uic
+* 0.1 us steps at most: with 0.2 us the power-up at ff, 0 C, 3.0 V (a crossing) stopped on
+* 'timestep too small' at the replica wells' diode as pip came down onto vcmd
+  tran 0.1u 400u 0 0.1u uic
   let tt = time
   let nt = length(tt)
   let en = v(outn) - 2*v(vcmd) + v(outp)

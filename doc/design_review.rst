@@ -157,12 +157,14 @@ and in doc/notes/.
        sweeps a dead-zone point down from the MP side. The tester starts each sweep from a
        solved state of its own work folder (doc/notes/tester-seeded-operating-points.md); the
        noise bench starts its .noise from the end of a sweep from the MP side and checks the
-       point (an op from rest at -100 mV at ss ended on a false state, 0.63 V off vcmd). Not
-       mended: the conformity sweep still lands on a false state at +-1 pA (the stretch row, a
-       listed miss).
+       point (an op from rest at -100 mV at ss ended on a false state, 0.63 V off vcmd). The
+       settle bench takes its final value and band from its own settled transient (two DC
+       points from rest gave a false final value at ss once logel's wells changed, and the row
+       read 62 us for 140; doc/notes/settle-false-final-value.md). Not mended: the conformity
+       sweep still lands on a false state at +-1 pA (the stretch row, a listed miss).
      - benches/powerup_state.sp (make review); benches/loop.sp (op_bad); offset bench at ss
-       (30 samples); gralp/noise.py (op_e, op_i); tests/test_ngspice.py (failed fallback,
-       dead-zone sweep, seeds), tests/test_noise.py
+       (30 samples); gralp/noise.py (op_e, op_i); benches/settle.sp (drift_mv);
+       tests/test_ngspice.py (failed fallback, dead-zone sweep, seeds), tests/test_noise.py
    * - R5
      - cmfb_pm is the thinnest margin, 53-56 deg against 45, on schematic wiring.
      - med
@@ -191,3 +193,11 @@ and in doc/notes/.
        each command step).
      - benches/startup.sp, benches/cmstep.sp (the project's own rows startup_settle,
        startup_ring, cm_overshoot, cm_settle in signoff/gralp.toml); protocol at ff
+
+R3a's fix changed logel's topology (FN and bodyn's sink gave way to the diodes DA, DB and the
+copy MQ, MS). The specification asks the same review, by readers with no part in the change, of
+later work that changes the architecture; that review was not run in this step, and
+signoff/pending lists it (review_one_offset). The cases that the change's own runs covered are in
+doc/notes/one-offset-wells.md: Vb - Vw at every corner, the wells' tracking and headroom, the
+split of wellp's current with the bias block's own source, start-up at ss, and the replica's
+null at 70 C.

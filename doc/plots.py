@@ -41,7 +41,7 @@ CORNERS = ("tt", "ss", "ff")
 DOC = ROOT / "doc"
 NOISE_BAND_HZ = (1.0, 5e3)   # the noise row's band (gralp/noise.py)
 SETTLE_EDGE_S = 20.5e-6      # the middle of the settle bench's edge (benches/settle.sp)
-SETTLE_STOP_S = 620e-6       # its run's length
+SETTLE_STOP_S = 690e-6       # where it takes the final value (the band's 5 % step follows)
 
 
 class PlotError(Exception):
@@ -111,8 +111,8 @@ def margin(f: np.ndarray, mag: np.ndarray, ph: np.ndarray) -> tuple[float, float
 
 def settle_time_us(t: np.ndarray, rd: np.ndarray, rfin: float, band_v: float) -> float:
     """The settle bench's t_us: from the edge's middle until the reading last stands outside the
-    band about rfin; the run's length if it never enters it."""
-    outside = np.abs(rd - rfin) > band_v
+    band about rfin, before SETTLE_STOP_S (which it gives if the reading never enters it)."""
+    outside = (np.abs(rd - rfin) > band_v) & (t < SETTLE_STOP_S)
     tlast = float(np.max(t * outside))
     return SETTLE_STOP_S * 1e6 if tlast >= SETTLE_STOP_S - 1e-6 else (tlast - SETTLE_EDGE_S) * 1e6
 
@@ -253,14 +253,15 @@ def settle(run: Path) -> list:
         figs = figures(folder / "run.log", ("band_mv", "rfin_v", "t_us"))
         path = folder / "settle_reading.txt"
         d = table(path, "time", ["rd", "ipip"])
-        t, rd = d["time"], d["rd"]
+        keep = d["time"] <= SETTLE_STOP_S
+        t, rd = d["time"][keep], d["rd"][keep]
         band = figs["band_mv"] * 1e-3
         bands.append(figs["band_mv"])
         t_us = settle_time_us(t, rd, figs["rfin_v"], band)
         check(path, "t_us", t_us, figs["t_us"], 0.5)
         x = (t - SETTLE_EDGE_S) * 1e6
         col = COLOURS[c]
-        ai.plot(x, d["ipip"] * 1e9, color=col)
+        ai.plot(x, d["ipip"][keep] * 1e9, color=col)
         ar.plot(x, rd, color=col, label=c)
         ab.plot(x, (rd - figs["rfin_v"]) * 1e3, color=col,
                 label=f"{c}: {figs['t_us']:.0f} us (band +-{figs['band_mv']:.2f} mV)")

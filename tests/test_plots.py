@@ -96,12 +96,13 @@ def test_margin_known_answers():
 
 
 def test_settle_time_known_answer():
-    t = np.arange(0, 621e-6, 1e-6)
+    t = np.arange(0, 1001e-6, 1e-6)
     rd = np.where(t < 20.5e-6, 0.85, -0.85 + 1.7 * np.exp(-(t - 20.5e-6) / 20e-6))
+    rd = np.where(t > 700.5e-6, rd - 2.5e-3, rd)     # the band's 5 % step, after 690 us
     # |rd - rfin| falls below 2.5 mV at 20 us * ln(1.7 / 2.5e-3) = 130.47 us after the edge:
     # the last point outside is 129.5 us after it
     assert plots.settle_time_us(t, rd, -0.85, 2.5e-3) == pytest.approx(129.5, abs=1e-6)
-    assert plots.settle_time_us(t, rd + 0.01, -0.85, 2.5e-3) == 620.0
+    assert plots.settle_time_us(t, rd + 0.01, -0.85, 2.5e-3) == 690.0
 
 
 def test_a_missing_file_writes_no_plot(tmp_path, monkeypatch, capsys):

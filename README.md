@@ -15,8 +15,8 @@ The datasheet is doc/datasheet.md.
                      | MN sg13_hv_nmos 210u/0.5u  d,g=pip s=xp b=bodyn           |
                      | MP sg13_hv_pmos 700u/0.5u  d,g=pip s=xp b=wellp           |
                      | Cf 1 pF cap_cmim (Metal5 plate on xp)                     |
-                     | FN, FP: followers in those wells, bodyn = pip - Vb,       |
-                     |         wellp = pip + Vw (0.5 uA each from bias)          |
+                     | FP: follower in MP's well, wellp = pip + Vsg; DA, DB: two |
+                     |     diodes of FP's size, bodyn = pip - Vsg (one offset)   |
                      | MRa, MRb: replica of MP's drain junction, wells on pip    |
                      +-----------+---------------------------------+-----------+
                                  |                                 |
@@ -25,15 +25,16 @@ The datasheet is doc/datasheet.md.
  vcmd (bath + Vclamp) ---------------(+) 80 uA tail            xn -+--- Riso 100k --- outn -+
                                           |  fp, fn  ^ vcmfb        cmfb: 12 MOhm rppd sense,
  trim[5:0] --- trimdac: 63 x 62.5 nA -----+          +------------- 0.7 pF bridges, 21 pF to vcmd,
- ibias 2 uA --- bias: vbp, vbpc, vbnc; follower and DAC reference currents   PMOS pair, diode
+ ibias 2 uA --- bias: vbp, vbpc, vbnc; the wells' 1 uA and DAC reference currents   PMOS pair, diode
 ```
 
 The reading is 2 (Vlog + e - dcm): Vlog = s n_s VT ln(|I|/Is_s) with its own n and Is for each
 sign s of the current, e = pip - vcmd the pipette error, dcm the output common-mode error. The
-element's wells are held by followers at a fixed distance from pip, so every junction stays
-reversed and the law depends on xp - pip alone. At 70 C MP's drain junction would put ~15 pA
-into pip; a replica of that junction, in wells of its own on pip and biased by bodyn, takes the
-same current out (doc/notes/logel-leakage-70c.md). vcmd drives gates and the CMFB's 21 pF sense
+element's wells are held at one fixed offset from pip, above it for MP and below it for MN (one
+PMOS's Vsg, made three times by FP, DA and DB at one current), so every junction stays reversed
+and the law depends on xp - pip alone. At 70 C MP's drain junction would put ~15 pA into pip; a
+replica of that junction, in wells of its own on pip and reversed by the same offset, takes the
+same current out (doc/notes/logel-leakage-70c.md, doc/notes/one-offset-wells.md). vcmd drives gates and the CMFB's 21 pF sense
 cap, which the common-mode loop keeps at vcmd, so that it carries next to no current.
 
 ## Setting up and using a fresh machine
@@ -51,7 +52,9 @@ currents. `make test` runs the Python tests, draws the two drawn cells (`make la
 scripts in layout/, GDS into build/layout/), then `signoff run` on every configuration in
 signoff/ with its time, then prints signoff/pending. `make sim BENCH=noise CORNER=ss` runs one
 bench at one corner while designing; `make review`, `make transient-trim` and `make crossings`
-repeat the design-review runs below.
+repeat the design-review runs below. `make temperature` (the model over 0-70 C, doc/temperature.md)
+and `make records` (long step-protocol records from the model, doc/records.md) are the records
+too long for CI; `make plots RUN=...` draws the datasheet's plots from a run folder.
 
 ## Sign-off
 
@@ -65,56 +68,58 @@ ota_pair.toml).
 
 ## Results
 
-Run: `.ci/run` in a clean clone of commit 308e455 (2026-12-21) with an empty HOME, 8 cores: exit
-0 in 26.5 min (pytest 135 passed); `signoff run signoff/gralp.toml` took 1538 s (rows 1385 s,
-the offset bench's samples 66 / 76 / 145 s on average at tt / ss / ff; the two circuit faults
-153 s) and reads SIGNOFF PASS; logel.toml 11 s, SIGNOFF OPEN (tool:, below); ota_pair.toml 19 s,
-SIGNOFF PASS. Every figure of the macro is from the schematic with the input pair's extracted
-layout (ota_pair, drawn; its extraction is what every row simulates); logel is its schematic
-(signoff/pending, tool:); the other blocks are schematics with estimated wire loads
-(netlist/wires.sp). The model row compares the model (gralp/model.py, parameters from the
-bench's own runs at the corner) with that schematic. Offset over 30 fixed-seed mismatch samples
-a corner, all 90 measured.
+Run: `.ci/run` in a clean clone of commit 9cabc60 (2026-12-21, a mktemp folder) with an empty
+HOME, 8 cores: exit 0 in 41.2 min (pytest 167 passed); `signoff run signoff/gralp.toml` took
+2420 s (rows 2284 s, the offset bench's samples 86 / 114 / 231 s on average at tt / ss / ff, the
+longest 1246 s; the two circuit faults 135 s) and reads SIGNOFF PASS; logel.toml 10 s, SIGNOFF
+OPEN (tool:, below); ota_pair.toml 14 s, SIGNOFF PASS. The run is over the specification's aim
+of 30 minutes (signoff/pending, ci_time; doc/notes/ci-time-one-offset.md). Every figure of the
+macro is from the schematic with the input pair's extracted layout (ota_pair, drawn; its
+extraction is what every row simulates); logel is its schematic (signoff/pending, tool:); the
+other blocks are schematics with estimated wire loads (netlist/wires.sp). The model row compares
+the model (gralp/model.py, parameters from the bench's own runs at the corner) with that
+schematic. Offset over 30 fixed-seed mismatch samples a corner, all 90 measured.
 
 | row | limit | tt (3.3 V, 27 C) | ss (3.0 V, 0 C) | ff (3.6 V, 70 C) | status |
 |---|---|---|---|---|---|
-| conformity, % | <= 5 | 1.08 | 1.21 | 0.64 | met |
+| conformity, % | <= 5 | 1.08 | 1.19 | 0.53 | met |
 | conformity_1p (stretch), % | <= 10 | 1000 (failing figure) | - | - | missed, printed |
-| offset (trimmed, +-100 nA included), worst of 30, mV | <= 1.0 | 0.37 | 0.43 | 0.51 | met |
-| offset_untrimmed (printed), sigma, mV | - | 0.67 | 0.65 | 0.69 | printed |
+| offset (trimmed, +-100 nA included), worst of 30, mV | <= 1.0 | 0.38 | 0.42 | 0.48 | met |
+| offset_untrimmed (printed), sigma, mV | - | 0.71 | 0.69 | 0.73 | printed |
 | noise, pA rms (1 Hz - 5 kHz) | <= 2 | 1.07 | 1.18 | 1.02 | met |
-| settle, us | <= 300 | 108 | 141 | 72 | met |
-| pm_10p, deg | >= 45 | 88.9 | 85.5 | 94.5 | met |
-| pm_100n, deg | >= 45 | 85.6 | 82.4 | 90.8 | met |
-| cmfb_pm, deg | >= 45 | 62.4 | 62.6 | 62.7 | met |
+| settle, us | <= 300 | 107 | 140 | 70 | met |
+| pm_10p, deg | >= 45 | 88.1 | 84.8 | 93.5 | met |
+| pm_100n, deg | >= 45 | 85.0 | 81.8 | 90.0 | met |
+| cmfb_pm, deg | >= 45 | 62.3 | 62.5 | 62.5 | met |
 | supply, uA | <= 150 | 114.0 | - | - | met |
-| function, % | <= 5 | 1.12 | - | - | met |
-| protocol, % | <= 5 | 2.75 | 2.73 | 2.73 | met |
-| model (model against schematic), mV | <= 3 | 0.59 | 0.90 | 0.92 | met |
-| startup_settle (own), us | <= 100 | 59.3 | 58.3 | 49.8 | met |
-| startup_ring (own), mV | <= 0.5 | 8e-5 | 1e-4 | 7e-5 | met |
+| function, % | <= 5 | 1.07 | - | - | met |
+| protocol, % | <= 5 | 2.74 | 2.71 | 2.72 | met |
+| model (model against schematic), mV | <= 3 | 0.29 | 0.47 | 0.49 | met |
+| startup_settle (own), us | <= 100 | 59.0 | 57.4 | 49.6 | met |
+| startup_ring (own), mV | <= 0.5 | 8e-5 | 1e-4 | 5e-5 | met |
 | cm_overshoot (own), % | <= 150 | 106 | 101 | 110 | met |
 | cm_settle (own), us | <= 100 | 44 | 49 | 39 | met |
 
 That run's verdict on signoff/gralp.toml is SIGNOFF PASS: every row met at tt, ss and ff and
-both circuit faults caught. signoff noted that in the conformity and loop benches an operating
-point converged only by ngspice's transient fallback (the loop bench checks each of its points
-and reads -180 deg for one that fails; the conformity bench's points are the sweep's after its
-first). Margins a designer would watch: the offset at ff uses 51 % of its limit;
-cmfb_pm is 17 deg over its limit at every corner; the noise at ss uses 59 % (it read 14-18 %
-low before the band was mended, doc/notes/noise-band.md); the conformity residual is worst at
--10 pA (leakage and the fit's extrapolation).
+both circuit faults caught. signoff noted that in the conformity, settle and loop benches an
+operating point converged only by ngspice's transient fallback (the loop bench checks each of its
+points and reads -180 deg for one that fails; the conformity bench's points are the sweep's after
+its first). Margins a designer would watch: the offset at ff uses 48 % of its limit; cmfb_pm is
+17 deg over its limit at every corner; the noise at ss uses 59 %, most of it the common-mode
+loop's noise on outn (the model's breakdown in doc/datasheet.md); the conformity residual is
+worst at -10 pA (leakage and the fit's extrapolation).
 
-What changed in the last two steps, and why (each with its note in doc/notes/): a replica of
-MP's drain junction cancels its leakage into pip at 70 C (conformity at ff 1000 % -> 0.64 %,
-protocol at ff 88.8 % -> 2.73 %); the CMFB sense network's bridged RC line no longer rings
-(xn's 75 kHz ring after power-up and after every command step); the loop bench searches its
-points instead of sweeping to them (pm_10p at ss -180 -> 85.5 deg); the tester reads again a
-group whose transient-op fallback failed (every offset sample measured) and starts each sweep
-from a solved state (the offset bench's samples 2-2.5x faster, the whole run 67 -> 26.5 min); the replica wells'
-junction diodes carry the kit's capacitance (power-up transients at ss and tt had stopped);
-the noise bench starts from a checked state and integrates to 5 kHz (an op from rest at
--100 mV at ss ended on a false state: 116.7 pA; the old grid ended at 4.47 kHz).
+What changed in this step, and why (each with its note in doc/notes/): logel's wells come from
+one offset (design review R3a): FP's Vsg sets wellp = pip + Vsg, and two diodes of FP's size hang
+bodyn = pip - Vsg from wellp, so the replica's reverse bias tracks MP's drain's to 0.5 mV at every
+corner (it was -2 / -13 / +14 mV); the replica was sized again for the net of the junctions on
+pip (doc/notes/one-offset-wells.md). Conformity at ff went 0.64 -> 0.53 %, the model row 0.59 / 0.90 / 0.92 -> 0.29 / 0.47 / 0.49 mV; the offset bench's samples
+became ~60 % slower (doc/notes/ci-time-one-offset.md). The settle bench takes its final value
+from its own settled transient: two DC points from rest had given it a false one at ss (62 us
+read for 140 us; doc/notes/settle-false-final-value.md). The model takes the amplifier's noise and
+the capacitances at pip from runs of its bench, and the records too long for CI are made from
+it (doc/temperature.md, doc/records.md); the noise, settle and loop benches keep their
+waveforms for the datasheet's plots.
 
 Drawn cells (signoff run of each configuration, same commit; extracted):
 
@@ -123,8 +128,8 @@ Drawn cells (signoff run of each configuration, same commit; extracted):
 | ota_pair (66.9 x 30.6 um) | 0 | match | gm of the weaker side, mS (>= 0.5) | 0.84 | 0.89 | 0.75 | SIGNOFF PASS |
 | | | | offset sigma, 30 samples, mV (<= 0.7) | 0.37 | - | - | |
 | | | | offset with no mismatch, mV (+-0.5) | 0 | 0 | 0 | |
-| logel (108.1 x 61.1 um) | 0 | match | net leakage into pip at I = 0, fA (+-200) | -416 | -201 | -1632 | SIGNOFF OPEN (tool:) |
-| | | | the same on the schematic (signoff sim --schematic) | -50 | -35 | -8 | |
+| logel (113.8 x 67.6 um) | 0 | match | net leakage into pip at I = 0, fA (+-200) | -418 | -707 | -1831 | SIGNOFF OPEN (tool:) |
+| | | | the same on the schematic (signoff sim --schematic) | -50.3 | -33.8 | -47.5 | |
 
 The extracted logel leaks too much because the extraction gives a diffusion net's whole area to
 one device and none to the rest, which the kit's model reads as "not given"
@@ -134,18 +139,20 @@ one device and none to the rest, which the kit's model reads as "not given"
 ![logel](doc/logel.png)
 
 Planted faults: FP's body on vdd (tests/faults/fp_well_on_vdd.patch, aimed at the function
-row; caught in the clean-clone run above, faults PASS); the bias block's follower sink FN at L
-1.6u instead of 16u (tests/faults/fn_sink_short.patch, aimed at the model row: the element MN's
-body moves in the macro but not in the model; 83 mV at tt in a patched copy, signoff sim); one drain via of the input pair on the other
-side's bar (tests/faults/pair_drain_via.patch, a layout slip; the nominal offset row of
+row: 35.4 % at tt in the run above, caught); the bias block's source of the wells' current XMFP
+at L 0.8u instead of 8u (tests/faults/wellp_source_short.patch, aimed at the model row: the
+element MN's body moves in the macro but not in the model; 116 - 137 mV over tt, ss and ff in the
+run above, caught); one drain via of the input pair on the other side's bar
+(tests/faults/pair_drain_via.patch, a layout slip; the nominal offset row of
 signoff/ota_pair.toml reads -6.85 mV in a patched copy, signoff sim at tt, and `signoff run
 signoff/ota_pair.toml` reports it caught).
 
 ## Design-review runs
 
 These runs are not rows; `make review`, `make transient-trim` and `make crossings` repeat them.
-Figures from the runs made for this README (signoff sim, schematic with the extracted input
-pair, 2026-12-21):
+Figures of ota_ac and logel from `signoff sim signoff/gralp.toml logel ota_ac --corner tt,ss,ff`
+on the circuit of 9cabc60 (schematic with the extracted input pair, 2026-12-21); the other runs
+were made on earlier circuits, as each item says:
 
 | run | figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -153,12 +160,12 @@ pair, 2026-12-21):
 | | gain to xp, dB | 69.5 | 70.4 | 68.3 |
 | | Gcm per output, mS | 0.44 | 0.46 | 0.41 |
 | | supply current of the OTA, cmfb, bias and DAC, uA | 114.0 | 112.9 | 115.2 |
-| benches/logel.sp (DR2, DR10, R3) | IC at 100 nA, MN / MP | 0.77e-3 / 0.76e-3 | 0.89e-3 / 0.89e-3 | 0.68e-3 / 0.64e-3 |
-| | tracking d(bodyn - pip)/dpip, d(wellp - pip)/dpip, % | -0.17 / -0.03 | -0.13 / -0.03 | -0.24 / -0.03 |
-| | bodyn at Vclamp -100 mV, wellp at +100 mV, V | 0.59 / 2.41 | 0.52 / 2.49 | 0.67 / 2.32 |
-| | net junction current into pip at I = 0 / +10 pA / -10 pA, fA | -50 / -50 / -50 | -35 / -35 / -35 | -9 / -9 / -9 |
-| | Vb - Vw, mV | -2.1 | -13.2 | +13.6 |
-| | residual at 10 pA of the cell current, + / -, % | 0.61 / -0.24 | 0.40 / -0.11 | 0.49 / -0.21 |
+| benches/logel.sp (DR2, DR10, R3, R3a) | IC at 100 nA, MN / MP | 0.77e-3 / 0.77e-3 | 0.88e-3 / 0.89e-3 | 0.67e-3 / 0.64e-3 |
+| | tracking d(bodyn - pip)/dpip, d(wellp - pip)/dpip, % | -0.12 / -0.06 | -0.14 / -0.07 | -0.11 / -0.06 |
+| | bodyn at Vclamp -100 mV, wellp at +100 mV, V | 0.61 / 2.39 | 0.54 / 2.46 | 0.71 / 2.29 |
+| | net junction current into pip at I = 0 / +10 pA / -10 pA, fA | -47.5 / -47.5 / -47.5 | -28.7 / -28.7 / -28.7 | -46.1 / -46.2 / -46.0 |
+| | Vb - Vw, mV | +0.16 | -0.10 | +0.49 |
+| | residual at 10 pA of the cell current, + / -, % | 0.65 / -0.13 | 0.35 / -0.04 | 0.92 / -0.84 |
 | benches/loop_known.sp (DR4) | known-answer margin: measured - worked by hand, deg | +0.0045 | +0.0045 | +0.0045 |
 
 - R4, benches/powerup_state.sp at ss (from rest, supply ramped in 10 us): at -10 pA the macro
@@ -169,10 +176,15 @@ pair, 2026-12-21):
 - R7, make transient-trim at tt: the search with every point read after the tester's wait
   gives code 32 and m = -0.081164 mV, the DC search code 32 and -0.081166 mV; the fits agree to
   the fourth digit.
-- R6, make crossings: doc/crossings.md (every row holds at the five crossings; the offset bench
-  at ff 70 C 3.0 V was stopped after 2 samples).
-- logel.sp drives the element alone with ideal sources and stands in for the follower currents
-  (0.5 uA with 1 GOhm); ota_ac.sp breaks the clamp loop with a DC-only unity feedback. The
+- R6, make crossings: doc/crossings.md. Its short benches ran again on 9cabc60 (every row holds
+  at the five crossings; the start-up bench's stop at ff 0 C 3.0 V was the solver's, mended by
+  0.1 us steps); its offset bench at ff 70 C 3.0 V (30 samples, worst 0.516 mV) was run on an
+  earlier circuit and not again.
+- logel.sp drives the element alone with ideal sources and stands in for the wells' current
+  (1 uA with 1 GOhm); ota_ac.sp breaks the clamp loop with a DC-only unity feedback (its
+  operating point checked here: xp within 45 uV of vcmd at each corner, no transient fallback;
+  the same topology, written out in the model bench's own deck, ended on false operating points,
+  doc/notes/model-bench-follower-state-ss.md). The
   known-answer loop is made of ideal elements (its expected margin, 39.83 deg at 1.910 MHz, is
   worked out in the deck's comments); the same probe text serves benches/loop.sp.
 - Loop probe (DR4): both placements were run once, at tt, on the circuit before the common-mode
@@ -189,11 +201,14 @@ pair, 2026-12-21):
   never committed; `--png` draws the pictures below).
 - benches/: plain ngspice decks, one a row or design-review run; fixture.inc is the part every
   whole-macro bench shares (supply, bath, command, reference, trim pins, load, cell models).
-- gralp/: the trim procedure (trim, fit, record, readout, tester), the model (model) and the
-  benches' measurement steps (offset, function, conformity, protocol, noise, modelbench, benchio).
+- gralp/: the trim procedure (trim, fit, record, readout, tester), the model (model) with its
+  records (temperature, records), and the benches' measurement steps (offset, function,
+  conformity, protocol, noise, modelbench, benchio).
 - signoff/: gralp.toml, ota_pair.toml, logel.toml (the configurations), gralp.limits.toml (the
-  locked rows, copied unchanged), pending. review/crossings.toml: the crossings' corners.
+  locked rows, copied unchanged), pending. review/crossings.toml: the crossings' corners;
+  review/temperature.toml: the temperature record's corners.
 - tests/: Python tests; tests/cases/ (inputs written here); tests/faults/ (planted faults).
 - doc/design_review.rst: the design review's table; doc/notes/: design failures, cause and fix;
-  doc/crossings.md: the crossings run; doc/datasheet.md with its plots (doc/plots.py, make
-  plots) and the drawn cells' pictures.
+  doc/crossings.md: the crossings run; doc/temperature.md (generated by make temperature) and
+  doc/records.md: the model's records; doc/datasheet.md with its plots (doc/plots.py, make
+  plots; doc/records_plot.py) and the drawn cells' pictures.

@@ -26,26 +26,27 @@ Supply 3.0-3.6 V, 0-70 C; bath 1.5 V; Vclamp -100 .. +100 mV; cell current 10 pA
 sign; 5 pF at the pipette (10 pF for the stability rows); trim at 27 C and 3.3 V.
 
 ## Results
-Source: the clean-clone `.ci/run` of commit 308e455 (signoff run signoff/gralp.toml, SIGNOFF
+Source: the clean-clone `.ci/run` of commit 9cabc60 (signoff run signoff/gralp.toml, SIGNOFF
 PASS), schematic with the input pair's extracted layout; logel's schematic (its
 extraction overstates the replica's junctions, signoff/pending, tool:). The model row compares
 the model (gralp/model.py) with that schematic. tt 3.3 V 27 C, ss 3.0 V 0 C, ff 3.6 V 70 C.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| conformity 10 pA - 100 nA, % | <= 5 | 1.08 | 1.21 | 0.64 | schematic |
-| offset after the 27 C trim, worst of 30 samples, mV | <= 1.0 | 0.37 | 0.43 | 0.51 | schematic, mismatch |
-| untrimmed offset sigma, mV | printed | 0.67 | 0.65 | 0.69 | schematic, mismatch |
+| conformity 10 pA - 100 nA, % | <= 5 | 1.08 | 1.19 | 0.53 | schematic |
+| offset after the 27 C trim, worst of 30 samples, mV | <= 1.0 | 0.38 | 0.42 | 0.48 | schematic, mismatch |
+| untrimmed offset sigma, mV | printed | 0.71 | 0.69 | 0.73 | schematic, mismatch |
 | input noise 1 Hz - 5 kHz at 100 pA, 5 pF, pA rms | <= 2 | 1.07 | 1.18 | 1.02 | schematic (.noise) |
-| settling after +10 nA -> -10 nA, us | <= 300 | 108 | 141 | 72 | schematic |
-| clamp-loop margin at 10 pA, deg | >= 45 | 88.9 | 85.5 | 94.5 | schematic |
-| clamp-loop margin at 100 nA, deg | >= 45 | 85.6 | 82.4 | 90.8 | schematic |
-| common-mode loop margin, deg | >= 45 | 62.4 | 62.6 | 62.7 | schematic |
+| the same from the model | - | 1.13 | 1.26 | 1.04 | model (its bench, same run) |
+| settling after +10 nA -> -10 nA, us | <= 300 | 107 | 140 | 70 | schematic |
+| clamp-loop margin at 10 pA, deg | >= 45 | 88.1 | 84.8 | 93.5 | schematic |
+| clamp-loop margin at 100 nA, deg | >= 45 | 85.0 | 81.8 | 90.0 | schematic |
+| common-mode loop margin, deg | >= 45 | 62.3 | 62.5 | 62.5 | schematic |
 | supply current, uA | <= 150 | 114.0 | - | - | schematic |
-| trimmed reading against the true current, % | <= 5 | 1.12 | - | - | schematic |
-| protocol on cell model 2, % | <= 5 | 2.75 | 2.73 | 2.73 | schematic |
-| model's outp against the transistors, mV | <= 3 | 0.59 | 0.90 | 0.92 | model vs schematic |
-| start-up settling (own row), us | <= 100 | 59.3 | 58.3 | 49.8 | schematic |
+| trimmed reading against the true current, % | <= 5 | 1.07 | - | - | schematic |
+| protocol on cell model 2, % | <= 5 | 2.74 | 2.71 | 2.72 | schematic |
+| model's outp against the transistors, mV | <= 3 | 0.29 | 0.47 | 0.49 | model vs schematic |
+| start-up settling (own row), us | <= 100 | 59.0 | 57.4 | 49.6 | schematic |
 | common-mode step overshoot (own row), % | <= 150 | 106 | 101 | 110 | schematic |
 
 The stretch row at 1 pA prints 1000 % (the conformity sweep lands on a false state there; the
@@ -58,18 +59,57 @@ m = (e(+100 mV) + e(-100 mV)) / 2 on cell model 1, the best of the bracket and i
 a two-point fit per polarity at 100 pA and 10 nA at Vclamp 0. It writes the trim record
 (trim.json: code, m, n, n VT and Is per polarity, the conditions and every searched code). The
 record of the function bench at tt in the run above: code 32, m -0.081 mV; n 0.997 and Is
-5.99e-16 A for I > 0, n 1.031 and Is 1.11e-15 A for I < 0. The readout then decodes a reading R as
+8.16e-16 A for I > 0, n 1.032 and Is 1.35e-15 A for I < 0. The readout then decodes a reading R as
 |I| = Is exp(|R| / (2 n VT)) of the polarity of R.
 
 ## Model
-gralp/model.py: the element's law I = Is_p (exp(V / n_p VT) - 1) - Is_n (exp(-V / n_n VT) - 1)
-with its dead zone, the pipette offset, the net leakage into pip, outp = vcmd + e + V(I - I_leak),
-and the input-referred noise 2 q |I| + 4 kT / R_cell + (2 pi f C e_n)^2. The model bench takes
-n, Is and the leakage from a run of the element at the corner and e from the macro at one point;
-at tt it fitted n 0.997 / 1.032 and Is 5.4e-16 / 1.2e-15 A (I > 0 / I < 0), e -0.21 mV and
--53 fA of leakage (the same run; ss and ff in its model bench folders). The noise terms' parameters from
-block runs, the dense temperature sweep and the long protocol records are not built yet
-(signoff/pending).
+gralp/model.py holds the clamp's equations with physical parameters: the element's law
+I = Is_p (exp(V / n_p VT) - 1) - Is_n (exp(-V / n_n VT) - 1) with its dead zone, the pipette
+offset e, the net leakage into pip, outp = vcmd + e + V(I - I_leak), and the input-referred noise
+
+    S_i(f) = 2 q |I| + 4 kT / R_cell + S_en(f) ((g + 1/R_cell)^2 + (2 pi f C_in)^2)
+             + S_vcm(f) (g^2 + (2 pi f Cf)^2),        g = |I| / (n VT)
+
+with e_n the amplifier's input noise (on pip, across everything there) and v_cm the common-mode
+loop's noise, which the clamp leaves on outn and so in the reading. The model bench (row model)
+takes every parameter from runs it makes at the corner: n, Is and the leakage from a sweep of the
+element, C_in and Cf from its AC there, e from the macro at one point, e_n and v_cm as spectra
+from the macro's .noise in the noise row's condition, and the OTA's input capacitance at that
+state. Its figures in the run above (model bench, schematic):
+
+| parameter | tt | ss | ff |
+|---|---|---|---|
+| n, I > 0 / I < 0 | 0.9972 / 1.0321 | 0.9978 / 1.0373 | 0.9944 / 1.0242 |
+| Is, I > 0 / I < 0, A | 7.5e-16 / 1.5e-15 | 1.5e-18 / 5.9e-18 | 6.6e-13 / 6.0e-13 |
+| e at code 32, mV | -0.205 | -0.224 | -0.174 |
+| net leakage into pip, fA | -54.0 | -33.8 | -51.1 |
+| C_in / Cf, pF | 6.70 / 1.32 | 6.78 / 1.42 | 6.61 / 1.22 |
+| e_n at 10 Hz / 1 kHz, nV/rtHz | 754 / 65 | 731 / 62 | 801 / 70 |
+| v_cm at 10 Hz / 1 kHz, nV/rtHz | 2640 / 463 | 2532 / 474 | 2837 / 466 |
+| noise over 1 Hz - 5 kHz at +-100 pA, pA rms (.noise: 1.07 / 1.18 / 1.02) | 1.13 | 1.26 | 1.04 |
+| outp against the transistors (row model), mV | 0.29 | 0.47 | 0.49 |
+
+The model's noise at tt, in power: the element's shot noise 0.40 pA, the 1 GOhm 0.29, e_n 0.30
+(nearly all of it across C_in) and v_cm 0.97 (nearly all of it through Cf): the common-mode
+loop's noise on outn is the largest term above ~600 Hz, where the element's pole g / (2 pi Cf)
+leaves the reading's transimpedance to Cf. The model reads 5-7 % above the .noise row.
+
+Temperature (doc/temperature.md, generated by `make temperature` on the circuit of 9cabc60):
+the model bench at 0, 27, 35 and 70 C at each process corner, the model over 0-70 C in 5 C steps
+with its parameters interpolated from 0, 27 and 70 C (Is on an activation law), and checked at
+35 C against the transistors: within 0.76 / 0.59 / 0.97 mV at tt / ss / ff. Is grows by three
+to four decades from 0 to 70 C, so the reading decoded with the 27 C trim alone is +1108 to +1144 %
+off at 0 C and -98 % at 70 C at every process corner: the readout needs a temperature
+correction. Carrying the 27 C fit to the die's temperature (n VT as T, Is by tt's activation)
+leaves -5.6 / +29.7 / -25.8 % at 0 C and -15.0 / -36.2 / +29.1 % at 70 C (tt / ss / ff): one law
+for all corners is not enough; a fit made at the temperature stays within 0.8 / 0.8 / 1.3 %.
+
+Step-protocol records (doc/records.md, `make records`, model): steps of 2 s from -100 to +100 mV
+about -70 mV on cell model 2 with the model's noise drawn with a fixed seed: the decoded mean
+is within 0.05 % of the cell's current at every step but 0 mV (the model decoding itself); the
+crossover kink, the time to carry Cf across the dead zone, grows as the current that crosses it
+falls, from 0.09 ms to 8 ms after steps to -60 .. -10 mV at tt and 0.4 s at the 0 mV step
+(1.7 pA).
 
 ## Plots
 Made by `make plots RUN=...` (doc/plots.py) from the signoff run folder of that clean-clone run

@@ -1,0 +1,40 @@
+# CI over its 30 minutes after the one-offset wells
+
+Seen in `.ci/run` on a clean clone of commit 9cabc60 (mktemp folder, empty HOME, 8 cores): exit 0,
+SIGNOFF PASS on signoff/gralp.toml, but 41.2 min, against 25-26.5 min for the runs of 308e455 and
+c91aac7 before logel's wells came from one offset (doc/notes/one-offset-wells.md).
+`signoff run signoff/gralp.toml` took 2420 s (was 1538 s). The offset bench's samples, from the
+runs' files (first to last file of each sample's folder):
+
+| corner | before: median / 90 % / longest, s | now, s |
+|---|---|---|
+| tt | 55 / 63 / 77 | 71 / 137 / 170 |
+| ss | 61 / 111 / 135 | 87 / 171 / 202 |
+| ff | 143 / 234 / 291 | 149 / 346 / 1246 |
+
+Cause, as far as it was followed:
+- Each sample's time goes mostly into its dead-zone points (a cell model at Vclamp 0), whose DC
+  operating point fails from its seed in both circuits and which the tester then reads after its
+  3 s wait (a transient). One such read at ff took 1140 s (12580 time points) in the run above,
+  where the old circuit's took 100 - 210 s (2000 - 3400 points).
+- The same dead-zone read cut to 0.3 s, run alone on each circuit at ff (rusage): 196 time points,
+  3690 iterations, 14.2 s on the old circuit; 285 points, 6564 iterations, 21.6 s on the new, whose
+  matrix factorisation also costs twice as much an iteration. The circuits differ only in logel's
+  wells (FN out; DA, DB, MQ, MS in), the replica's width and the bias block's wells' source.
+- The mismatch draws changed with the device order (the seed is the same), so the samples are not
+  the same samples; two samples at ff took 484 s in all on the old circuit and 237 s on the new
+  (signoff sim --samples 2), so the spread between draws is as large as the change.
+
+Attempts (none kept):
+1. ngspice's KLU solver on that dead-zone read: 1618 time points, 122.5 s (six times slower).
+2. abstol 1e-14 instead of 1e-16 on that read: 151 points, 13.1 s, e within 12 nV; not kept, since
+   it loosens the current tolerance of every deck under the fA currents that the leakage rows
+   judge, for a third of the time.
+3. The tester's wait at a dead-zone point 1 s instead of 3 s (offset bench, 2 samples a corner):
+   the trimmed and cell figures were the same to six digits, but a dead-zone read at ss moved by
+   69 uV (-0.330 -> -0.398 mV) and still passed the settled check: the null there relaxes over
+   seconds, as the wait was chosen for. Reverted.
+
+Not done: a cheaper read of the dead zone that stays a read after a settled wait (for example the
+settle transient started from a solved dead-zone state), and finding which node of the well
+stack costs the iterations. Until then CI runs over its aim; signoff/pending lists it (ci_time).
