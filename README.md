@@ -68,11 +68,11 @@ ota_pair.toml).
 
 ## Results
 
-Run: `.ci/run` in a clean clone of commit 9cabc60 (2026-12-21, a mktemp folder) with an empty
-HOME, 8 cores: exit 0 in 41.2 min (pytest 167 passed); `signoff run signoff/gralp.toml` took
-2420 s (rows 2284 s, the offset bench's samples 86 / 114 / 231 s on average at tt / ss / ff, the
-longest 1246 s; the two circuit faults 135 s) and reads SIGNOFF PASS; logel.toml 10 s, SIGNOFF
-OPEN (tool:, below); ota_pair.toml 14 s, SIGNOFF PASS. The run is over the specification's aim
+Run: `.ci/run` in a clean clone of commit 51ad6f8 (2026-12-21, a mktemp folder) with an empty
+HOME, 8 cores: exit 0 in 40.8 min (pytest 167 passed); `signoff run signoff/gralp.toml` took
+2395 s (rows 2242 s, the offset bench's samples 72 / 99 / 225 s on average at tt / ss / ff, the
+longest 1301 s; the two circuit faults 140 s) and reads SIGNOFF PASS; logel.toml 11 s, SIGNOFF
+OPEN (tool:, below); ota_pair.toml 19 s, SIGNOFF PASS. The run is over the specification's aim
 of 30 minutes (signoff/pending, ci_time; doc/notes/ci-time-one-offset.md). Every figure of the
 macro is from the schematic with the input pair's extracted layout (ota_pair, drawn; its
 extraction is what every row simulates); logel is its schematic (signoff/pending, tool:); the
@@ -121,7 +121,7 @@ the capacitances at pip from runs of its bench, and the records too long for CI 
 it (doc/temperature.md, doc/records.md); the noise, settle and loop benches keep their
 waveforms for the datasheet's plots.
 
-Drawn cells (signoff run of each configuration, same commit; extracted):
+Drawn cells (signoff run of each configuration, same run; extracted):
 
 | cell | DRC | LVS | row | tt | ss | ff | verdict |
 |---|---|---|---|---|---|---|---|

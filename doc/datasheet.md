@@ -26,7 +26,7 @@ Supply 3.0-3.6 V, 0-70 C; bath 1.5 V; Vclamp -100 .. +100 mV; cell current 10 pA
 sign; 5 pF at the pipette (10 pF for the stability rows); trim at 27 C and 3.3 V.
 
 ## Results
-Source: the clean-clone `.ci/run` of commit 9cabc60 (signoff run signoff/gralp.toml, SIGNOFF
+Source: the clean-clone `.ci/run` of commit 51ad6f8 (signoff run signoff/gralp.toml, SIGNOFF
 PASS), schematic with the input pair's extracted layout; logel's schematic (its
 extraction overstates the replica's junctions, signoff/pending, tool:). The model row compares
 the model (gralp/model.py) with that schematic. tt 3.3 V 27 C, ss 3.0 V 0 C, ff 3.6 V 70 C.
@@ -112,22 +112,22 @@ falls, from 0.09 ms to 8 ms after steps to -60 .. -10 mV at tt and 0.4 s at the 
 (1.7 pA).
 
 ## Plots
-Made by `make plots RUN=...` (doc/plots.py) from the signoff run folder of that clean-clone run
-(the folder is named in each file's tEXt chunk); schematic with the extracted input pair.
+Made by `make plots RUN=...` (doc/plots.py) from the signoff run folder of the clean-clone run
+named under Results (the folder is named in each file's tEXt chunk); schematic with the
+extracted input pair. The step-protocol record's plot is in doc/records.md (model).
 
 ![transfer](transfer.png)
 ![conformity residual](conformity.png)
 ![model against the schematic](model.png)
 
-The next three come from the run folder build/run/spec of `signoff sim signoff/gralp.toml noise
-settle loop --corner tt,ss,ff -j 3 --out build/run` at commit 1e89538 (the benches as of then;
-every figure the same as the table's); schematic with the extracted input pair, as above. Each
-curve gives its run's printed figure (doc/plots.py checks it).
+The next three come from the same run folder; each curve gives its run's printed figure
+(doc/plots.py checks it).
 
 Input-referred noise density at +-100 pA (1 GOhm cell at Vclamp +-100 mV, 5 pF at pip), tt/ss/ff:
 1/f noise down to a floor of 7.6-8.6 fA/rtHz near 250 Hz (shot and 1 GOhm noise alone: 7.0 at
-27 C), then the amplifier's noise on the pipette capacitance, 23-29 fA/rtHz at the 5 kHz band
-edge (marked).
+27 C), then rising to 23-29 fA/rtHz at the 5 kHz band edge (marked): by the model, mostly the
+common-mode loop's noise on outn read through Cf, and the amplifier's noise on the capacitance
+at pip.
 
 ![input-referred noise spectrum](noise.png)
 

@@ -35,6 +35,10 @@ Attempts (none kept):
    69 uV (-0.330 -> -0.398 mV) and still passed the settled check: the null there relaxes over
    seconds, as the wait was chosen for. Reverted.
 
+The next clean-clone run, of 51ad6f8 (the settle bench's final value from its own transient, the
+start-up bench at 0.1 us steps), took 40.8 min: offset samples 72 / 99 / 225 s on average, the
+longest 1301 s at ff.
+
 Not done: a cheaper read of the dead zone that stays a read after a settled wait (for example the
 settle transient started from a solved dead-zone state), and finding which node of the well
 stack costs the iterations. Until then CI runs over its aim; signoff/pending lists it (ci_time).
