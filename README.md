@@ -176,10 +176,10 @@ were made on earlier circuits, as each item says:
 - R7, make transient-trim at tt: the search with every point read after the tester's wait
   gives code 32 and m = -0.081164 mV, the DC search code 32 and -0.081166 mV; the fits agree to
   the fourth digit.
-- R6, make crossings: doc/crossings.md. Its short benches ran again on 9cabc60 (every row holds
-  at the five crossings; the start-up bench's stop at ff 0 C 3.0 V was the solver's, mended by
-  0.1 us steps); its offset bench at ff 70 C 3.0 V (30 samples, worst 0.516 mV) was run on an
-  earlier circuit and not again.
+- R6, make crossings: doc/crossings.md, on this circuit (9cabc60, 51ad6f8): every row holds at
+  the five crossings (the start-up bench's stop at ff 0 C 3.0 V was the solver's, mended by
+  0.1 us steps); the offset bench at ff 70 C 3.0 V over 30 samples reads a worst of 0.474 mV,
+  every sample measured.
 - logel.sp drives the element alone with ideal sources and stands in for the wells' current
   (1 uA with 1 GOhm); ota_ac.sp breaks the clamp loop with a DC-only unity feedback (its
   operating point checked here: xp within 45 uV of vcmd at each corner, no transient fallback;

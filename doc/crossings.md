@@ -8,8 +8,8 @@ corners below) on the circuit of commit 9cabc60 (logel's wells from one offset),
 start-up bench again with 0.1 us steps at most (below). Schematic, but for the input pair, which
 is its extracted layout (as in every row); logel is its schematic (signoff/pending, tool:). Each
 block's shortest bench (logel.sp for the element, ota_ac.sp for the OTA, loop.sp for both loops,
-startup.sp for power-up) and the macro's conformity. The offset bench at fast and hot at 3.0 V
-(design review R2) was run on an earlier circuit (below) and not again on this one.
+startup.sp for power-up) and the macro's conformity; and the offset bench over 30 samples at fast
+and hot at 3.0 V (design review R2), below.
 
 | corner | process, supply, temperature, passives |
 |---|---|
@@ -48,8 +48,8 @@ the conformity sweep at every corner, as at the rows' corners (README; the state
 benches/powerup_state.sp).
 
 Offset at ff_hot_lv (30 samples, R2): `signoff sim review/crossings.toml offset --corner ff_hot_lv
--j 8` on the circuit of commit c8d6049 with the tester's solved-state seeds (the circuit of the
-table above but for the replica wells' junction capacitance, which no DC figure sees), 16 min on
-8 cores. Every sample measured: trimmed offset worst 0.516 mV (sample 7; limit 1.0), range
-0.281-0.516 mV; codes 23-40; untrimmed sigma 0.694 mV. The earlier start (commit 22f8802) had
-stopped after 2 samples (0.30, 0.39 mV).
+-j 8` on the circuit of commit 51ad6f8 (the same as 9cabc60's for every DC figure), 20 min on
+8 cores. Every sample measured: trimmed offset worst 0.474 mV (sample 27; limit 1.0), range
+0.284-0.474 mV; codes 19-40; untrimmed sigma 0.730 mV. On the circuit before the one offset
+(commit c8d6049) the same run gave a worst of 0.516 mV, range 0.281-0.516 mV, codes 23-40 and an
+untrimmed sigma of 0.694 mV (other mismatch draws, as the device order changed).
