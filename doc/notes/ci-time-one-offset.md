@@ -25,6 +25,13 @@ Cause, as far as it was followed:
   the same samples; two samples at ff took 484 s in all on the old circuit and 237 s on the new
   (signoff sim --samples 2), so the spread between draws is as large as the change.
 
+The waveform of that 1140 s read (the same deck run again with e and the reading written out,
+ff, code 32, cell model 1, Vclamp 0): e is settled to 0.7683 mV by 0.3 s and moves by less than
+1 nV after that; the reading wanders by 0.18 mV peak to peak until ~2.2 s, then stays within
+1.4 uV. From 1.6 s on the solver takes 0.09 ms steps (11500 of its 12580 points) on waveforms
+that do not move: the cost is the solver's, on some node that e and the reading do not show, not
+a ring of the circuit.
+
 Attempts (none kept):
 1. ngspice's KLU solver on that dead-zone read: 1618 time points, 122.5 s (six times slower).
 2. abstol 1e-14 instead of 1e-16 on that read: 151 points, 13.1 s, e within 12 nV; not kept, since
