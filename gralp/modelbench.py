@@ -152,30 +152,28 @@ def amp_deck(t: NgspiceTester, nodeset: list[str], en: Path, cm: Path) -> str:
                         f"wrdata {cm.name} vcm_d", ".endc", ".end", ""])
 
 
-def macro_nodeset(path: Path) -> tuple[list[str], dict[str, float]]:
-    """The macro's solved state as a deck of its blocks' nodeset (the blocks' nodes by the same
-    names, pip as inn), and the voltages."""
-    lines, v = [], {}
+CAP_NODES = ("vbp", "vbpc", "vbnc", "vcmfb", "fp", "fn", "xp", "xn")
+
+
+def block_state(path: Path) -> dict[str, float]:
+    """The macro's solved state as its blocks' node voltages, by the names the blocks' own decks
+    give them (pip as the OTA's inn)."""
+    v = {}
     for line in nodeset_lines(path, True):
         m = re.match(r"^\.nodeset v\(([^)]+)\)=(\S+)$", line)
         if not m:
             continue
         name = m.group(1)
-        if name.startswith(("xdut.xcore.", "xdut.")):
-            name = name.split(".", 2)[-1] if name.startswith("xdut.xcore.") else name[5:]
+        if name.startswith("xdut.xcore."):
+            v[name[len("xdut.xcore."):]] = float(m.group(2))
+        elif name.startswith("xdut."):
+            v[name[len("xdut."):]] = float(m.group(2))
         elif name == "pip":
-            name = "inn"
-        else:
-            continue
-        v[name] = float(m.group(2))
-        lines.append(f".nodeset v({name})={m.group(2)}")
+            v["inn"] = float(m.group(2))
     missing = [n for n in CAP_NODES + ("inn",) if n not in v]
     if missing:
         raise TesterError(path, "the macro's state holds no " + ", ".join(missing))
-    return lines, v
-
-
-CAP_NODES = ("vbp", "vbpc", "vbnc", "vcmfb", "fp", "fn", "xp", "xn")
+    return v
 
 
 def ota_cap_deck(t: NgspiceTester, v: dict) -> str:
@@ -231,7 +229,7 @@ def amplifier(t: NgspiceTester, caps: tuple[float, float]) -> NoiseParams:
     if abs(e) > AMP_OP_V:
         raise TesterError("model_amp", f"the operating point is not the clamp's: pip - vcmd = "
                                        f"{e:.4g} V (at most {AMP_OP_V} V)")
-    _, v = macro_nodeset(state)
+    v = block_state(state)
     c_ota = scalar(t.run(ota_cap_deck(t, v), "model_ota_cap"), "c_ota_f", "model_ota_cap")
     f, en_d = spectrum(en, "en_d")
     f_cm, vcm_d = spectrum(cm, "vcm_d")

@@ -29,7 +29,6 @@ RUN_SPEC is a signoff run's spec folder holding model/<process>_<T>c/ for every 
 from __future__ import annotations
 
 import argparse
-import json
 import math
 import sys
 from dataclasses import dataclass
@@ -37,9 +36,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import readout
-from .fit import FitError, fit_polarity
-from .model import ModelError, Params, noise_from, outp, params_from, thermal_voltage
+from . import readout, records
+from .fit import FitError
+from .model import ModelError, Params, outp, thermal_voltage
 from .modelbench import read_columns, worst_error
 from .record import Polarity, write_atomic
 from .tester import TesterError
@@ -49,7 +48,6 @@ NODES = (0.0, 27.0, 70.0)      # C, where the model bench ran and the model take
 MIDDLE = 35.0                  # C, where it ran to check the interpolation
 TRIM_C = 27.0
 SWEEP = tuple(float(t) for t in range(0, 71, 5))
-FIT_CURRENTS = (100e-12, 10e-9)
 CURRENTS = tuple(s * 10 ** x for s in (1, -1) for x in np.arange(-11.0, -6.99, 0.25))
 
 
@@ -72,14 +70,10 @@ def folder(run: Path, process: str, temp_c: float) -> Path:
 def load(run: Path, process: str, temp_c: float) -> Params:
     """The model's parameters that the model bench fitted at that corner."""
     path = folder(run, process, temp_c) / "model_params.json"
-    if not path.is_file():
-        raise TemperatureError(f"{path}: no model parameters (did the model bench run there?)")
     try:
-        data = json.loads(path.read_text())
-        p = params_from(data["params"])
-        noise_from(data["noise"])
-    except (json.JSONDecodeError, KeyError, TypeError, ModelError) as e:
-        raise TemperatureError(f"{path}: garbled model parameters: {e}") from None
+        p, _ = records.load(path)
+    except records.RecordsError as e:
+        raise TemperatureError(str(e)) from None
     if abs(p.temp_c - temp_c) > 1e-6:
         raise TemperatureError(f"{path}: fitted at {p.temp_c} C, not {temp_c} C")
     return p
@@ -137,15 +131,11 @@ def reading(i: float, p: Params) -> float:
 
 def trim_laws(p: Params) -> Laws:
     """The trim's two-point fit per polarity, made on the model's readings at p."""
-    vt = thermal_voltage(p.temp_c)
-    laws = []
-    for s in (+1, -1):
-        i1, i2 = (s * x for x in FIT_CURRENTS)
-        try:
-            laws.append(fit_polarity(s, i1, reading(i1, p), i2, reading(i2, p), vt))
-        except FitError as e:
-            raise TemperatureError(f"no fit at {p.temp_c} C: {e}") from None
-    return Laws(*laws)
+    try:
+        record = records.model_trim(p)
+    except FitError as e:
+        raise TemperatureError(f"no fit at {p.temp_c} C: {e}") from None
+    return Laws(record.pos, record.neg)
 
 
 def reading_error(p: Params, laws: Laws) -> tuple[float, float]:

@@ -76,13 +76,13 @@ def test_missing_or_garbled_runs_fail_and_write_nothing(tmp_path):
     run = tmp_path / "spec"
     _write(run / "model" / "tt_0c", params(0.0))
     assert load(run, "tt", 0.0).temp_c == 0.0
-    with pytest.raises(TemperatureError, match="no model parameters"):
+    with pytest.raises(TemperatureError, match="no such model parameter file"):
         load(run, "tt", 27.0)
     _write(run / "model" / "tt_27c", params(0.0))
     with pytest.raises(TemperatureError, match="not 27.0 C"):
         load(run, "tt", 27.0)
     (run / "model" / "tt_27c" / "model_params.json").write_text('{"params": {"temp_c": 27}')
-    with pytest.raises(TemperatureError, match="garbled"):
+    with pytest.raises(TemperatureError, match="not valid JSON"):
         load(run, "tt", 27.0)
     out = tmp_path / "temperature.md"
     assert main([str(run), "--out", str(out)]) == 1
