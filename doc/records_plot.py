@@ -26,7 +26,7 @@ from plots import stamp  # noqa: E402  (doc/, this script's folder)
 OUT = ROOT / "doc" / "records.png"
 SHOWN_MV = (-40, -10, 10, 40)     # steps drawn whole
 ZOOM_MV, ZOOM_S = -20, 0.02       # the sign change drawn in its first 20 ms
-SLOW_MV, SLOW_S = 0, 0.8          # the dead zone crossed at 1.7 pA
+SLOW_MV, SLOW_S = 0, 0.8          # the dead zone crossed at the pA that e leaves on the cell
 
 
 def main(argv=None) -> int:
@@ -82,7 +82,9 @@ def main(argv=None) -> int:
     a3.plot(t, rec.i_true[s][:n] * 1e12, "k--", lw=0.9, label="cell")
     a3.plot(t, rec.i_clean[s][:n] * 1e12, color="C1", lw=1.2, label="decoded, no noise")
     a3.set_ylim(-4, 4)
-    a3.set_xlabel(f"time after the step to {SLOW_MV} mV (s): the dead zone crossed at 1.7 pA")
+    i_end = abs(rec.i_true[s][n - 1]) * 1e12
+    a3.set_xlabel(f"time after the step to {SLOW_MV} mV (s): the dead zone crossed at "
+                  f"{i_end:.1f} pA")
     a3.set_ylabel("current (pA)")
     a3.legend(fontsize=7)
     for a in (a1, a2, a3):

@@ -168,13 +168,14 @@ were made on earlier circuits, as each item says:
 | | residual at 10 pA of the cell current, + / -, % | 0.65 / -0.13 | 0.35 / -0.04 | 0.92 / -0.84 |
 | benches/loop_known.sp (DR4) | known-answer margin: measured - worked by hand, deg | +0.0045 | +0.0045 | +0.0045 |
 
-- R4, benches/powerup_state.sp at ss (from rest, supply ramped in 10 us): at -10 pA the macro
+- R4, benches/powerup_state.sp at ss (schematic, run on a circuit before the one offset; from
+  rest, supply ramped in 10 us): at -10 pA the macro
   settles to -9.97 pA, reading -0.712 V, e 0.031 mV; at -1 pA to -0.985 pA (the 1 GOhm takes
   the rest), reading -0.603 V, e 0.015 mV; the reading moves 0.5 and 2.1 uV over the last 10 %
   of the run. The state at -1 pA exists; the conformity sweep does not reach it (the stretch
   row's 1000 %).
-- R7, make transient-trim at tt: the search with every point read after the tester's wait
-  gives code 32 and m = -0.081164 mV, the DC search code 32 and -0.081166 mV; the fits agree to
+- R7, make transient-trim at tt (schematic, run on a circuit before the one offset): the search
+  with every point read after the tester's wait gives code 32 and m = -0.081164 mV, the DC search code 32 and -0.081166 mV; the fits agree to
   the fourth digit.
 - R6, make crossings: doc/crossings.md, on this circuit (9cabc60, 51ad6f8): every row holds at
   the five crossings (the start-up bench's stop at ff 0 C 3.0 V was the solver's, mended by
