@@ -82,8 +82,8 @@ def corner_conditions() -> tuple[float, float]:
 
 def add_tester_arguments(ap: argparse.ArgumentParser) -> None:
     ap.add_argument("--top", help="top subcircuit gralp (default netlist/gralp.sp)")
-    ap.add_argument("--timeout", type=float, default=1500.0,
-                    help="time-out of one ngspice batch, s (default 1500): a hang guard")
+    ap.add_argument("--timeout", type=float, default=3600.0,
+                    help="time-out of one ngspice batch, s (default 3600): a hang guard")
     ap.add_argument("--read", choices=("dc", "transient"), default="dc",
                     help="dc: DC sweeps, a point read again as a tester reads it where its "
                          "operating point fails; transient: every point read so (design review DR6)")

@@ -375,7 +375,7 @@ class NgspiceTester(Tester):
 
     def __init__(self, header, netlist, workdir, *, temp: float | None = None,
                  vdd: float | None = None, override: bool = False, top=None, fixture=None,
-                 timeout: float = 1500.0, chunk: int = 40, ngspice: str = "ngspice",
+                 timeout: float = 3600.0, chunk: int = 40, ngspice: str = "ngspice",
                  read: str = "dc",
                  name: str = "deck"):
         self.header = Path(header).resolve()

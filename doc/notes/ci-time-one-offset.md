@@ -46,6 +46,14 @@ The next clean-clone run, of 51ad6f8 (the settle bench's final value from its ow
 start-up bench at 0.1 us steps), took 40.8 min: offset samples 72 / 99 / 225 s on average, the
 longest 1301 s at ff.
 
+The clean-clone run of e5147db (the same circuit and benches) failed: that sample's dead-zone read
+at ff (sample 16) passed the tester's hang guard of 1500 s of wall time while the machine also ran
+other simulations, so one of the 90 offset samples gave no value (54 min, SIGNOFF FAIL). The
+guard is in seconds, so the verdict depended on the machine's load. It is now 3600 s
+(gralp/benchio.py, gralp/tester.py), about three times that read's 1140-1300 s on an idle
+machine; no full CI run has been made with it yet. A guard by count (ngspice's own step or
+iteration limits) would not depend on the load; it is not built.
+
 Not done: a cheaper read of the dead zone that stays a read after a settled wait (for example the
 settle transient started from a solved dead-zone state), and finding which node of the well
 stack costs the iterations. Until then CI runs over its aim; signoff/pending lists it (ci_time).
