@@ -193,9 +193,49 @@ were made on earlier circuits, as each item says:
   pin the clamp loop read -18 to -19 deg at ~11.9 MHz; between xp and logel's xp pin its first
   crossing read 93-96 deg near 5 MHz. The outp placement was not run again.
 
+## logref: references for the reading over temperature (first cut, block alone)
+
+netlist/logref.sp is the plan's ratiometric log (architecture, "Reading over temperature"): per
+polarity, copies of the element's own finger in wells from logel's one offset, at Iref and
+K Iref from ibias, buffered on die and read against their common node refc. It is not yet in
+the macro (gralp.sp) and no row judges it. Designed numbers for the readout, ln(|I| / Iref_s) =
+ln K (|R| / 2 - V_s - c_s) / dV_s + ln M_s: K = 30; M_p = 1/2 (144 of MP's fingers), M_n = 1/20
+(20 MNs); Iref_p = Iref_n = ibias / 100; V_p = refp - refc, dV_p = refpk - refp, V_n = refc - refn,
+dV_n = refn - refnk. The P copies run at MP's density at 10 nA and 300 nA (by the kit's junction
+table their source junction would leak ~1 % at 1 nA at 70 C), the N copies at MN's at 1 nA and
+30 nA.
+
+Figures of benches/logref.sp, `signoff sim signoff/gralp.toml logref --corner tt,ss,ff -j 2
+--out build/sim/logref` (schematic, c400a79); the mismatch lines from the same bench with
+`--samples 30` (fixed seeds, every sample measured):
+
+| figure | tt (3.3 V, 27 C) | ss (3.0 V, 0 C) | ff (3.6 V, 70 C) |
+|---|---|---|---|
+| V_p / dV_p, mV | 423.85 / 87.835 | 530.99 / 79.974 | 284.49 / 100.27 |
+| V_n / dV_n, mV | 359.24 / 90.818 | 463.08 / 83.060 | 225.41 / 103.07 |
+| n_p / n_n (dV_s / (VT ln K)) | 0.9984 / 1.0324 | 0.9989 / 1.0375 | 0.9969 / 1.0248 |
+| copies' currents against ibias / 100 and 30 ibias / 100, Iref_p, K Iref_p, Iref_n, K Iref_n, % | +1.45, +1.45, +1.50, +1.47 | +1.51, +1.51, +1.56, +1.54 | +1.54, +1.44, +1.51, +1.48 |
+| the pairs' ratio against K, P / N, % | -0.002 / -0.021 | -0.002 / -0.018 | -0.092 / -0.033 |
+| net junction leakage of each copy's node, % of its current (Iref_p, K Iref_p, Iref_n, K Iref_n) | 0.0007, 0.00002, 0.0042, 0.0001 | < 0.0001, < 0.0001, 0.0017, 0.00005 | 0.094, 0.0033, 0.015, 0.0005 |
+| buffers against refc's, refp, refpk, refn, refnk, mV | -0.040, -0.049, +0.037, +0.048 | -0.057, -0.069, +0.045, +0.053 | -0.034, -0.045, +0.030, +0.045 |
+| supply current of logref, uA | 3.93 | 3.91 | 3.95 |
+| headroom of refpk's buffer source / bodyr, V | 1.03 / 0.43 | 0.38 / 0.52 | 1.80 / 0.32 |
+| mismatch: dV_p sigma, worst sample from nominal, % of dV_p | 0.30, 0.97 | 0.30, 0.97 | 0.28, 0.93 |
+| mismatch: dV_n sigma, worst sample from nominal, % of dV_n | 0.45, 1.21 | 0.44, 1.16 | 0.44, 1.18 |
+| mismatch: Iref_p against ibias / 100, least .. greatest, % | -2.1 .. +4.6 | -2.2 .. +4.8 | -1.8 .. +4.5 |
+
+Against the plan's budget: the copies' leakage at 70 C is under 0.2 % (0.094 % at ff, half of
+it); the nominal ratio residual is 1.5 % (<= 2.5 %), under mismatch up to 5.0 %, most of it the
+bias block's 2u/4u diode against logref's mirror (sigma 1.6 %); the buffers' nominal offsets
+are within 0.13 mV of each other, and the pairs' part of them (pk less p) is 0.01 mV. The scale
+pair's offset is over its 0.9 % under mismatch (doc/notes/logref-scale-pair-offset.md: the
+kit's L mismatch a copy segment, the copies' and the buffers' Vt). Over 3.0-3.6 V at tt
+(`--corner tt --at vdd=3.0,3.6`) the copies' currents move 0.04 % and dV_s 3 uV. Gate area (the
+sum of W L over the netlist) ~0.035 mm^2, half of it the mirrors' unit-count groups.
+
 ## Files
 
-- netlist/: one block a file (ota_pair, ota, cmfb, logel, trimdac, bias), the top gralp.sp,
+- netlist/: one block a file (ota_pair, ota, cmfb, logel, trimdac, bias, logref), the top gralp.sp,
   wires.sp (the estimated wire loads between blocks) and junctions.sp (the replica wells'
   junction to the substrate, beside logel).
 - layout/: ota_pair.py and logel.py, one klayout.db script a drawn cell (GDS into build/layout/,
