@@ -13,6 +13,8 @@
 #   make plots      the datasheet's plots (doc/plots.py) from a sign-off run's folder (RUN=...)
 #   make records    the long step-protocol records on cell model 2 from the model at tt, ss, ff,
 #                   outside CI (results recorded in doc/records.md)
+# bash: its `time` prints a configuration's CPU time
+SHELL := /bin/bash
 PYTHON ?= python3
 # a Python with the klayout module (.ci/run sees to it)
 LAYOUT_PYTHON ?= python3
@@ -36,9 +38,10 @@ pytest:
 layout:
 	@for c in $(CELLS_DRAWN); do $(LAYOUT_PYTHON) layout/$$c.py || exit $$?; done
 
+# each configuration's wall and CPU time (user + sys of signoff and every simulation under it)
 signoff: layout
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; t0=$$(date +%s); signoff run $$c || exit $$?; \
-	  echo "== $$c took $$(( $$(date +%s) - t0 )) s"; done
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; \
+	  TIMEFORMAT="== $$c took %R s wall, %U s user + %S s sys"; time signoff run $$c || exit $$?; done
 	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
 
 trim: layout
@@ -51,10 +54,11 @@ sim: layout
 	signoff sim signoff/gralp.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
 
 review: layout
-	@for b in ota_ac logel loop_known; do for c in tt ss ff; do \
-	  signoff sim signoff/gralp.toml $$b --corner $$c --out build/review/$$b-$$c | head -1 || exit $$?; \
-	done; done
-	signoff sim signoff/gralp.toml powerup_state --corner ss --out build/review/powerup_state-ss | head -1
+	@mkdir -p build/review; for r in ota_ac:tt ota_ac:ss ota_ac:ff logel:tt logel:ss logel:ff \
+	  loop_known:tt loop_known:ss loop_known:ff powerup_state:ss; do b=$${r%:*}; c=$${r#*:}; \
+	  signoff sim signoff/gralp.toml $$b --corner $$c --out build/review/$$b-$$c \
+	    > build/review/$$b-$$c.txt || { cat build/review/$$b-$$c.txt; exit 1; }; \
+	  head -1 build/review/$$b-$$c.txt; done
 
 transient-trim: layout
 	for b in trim_dc trim_transient; do signoff sim signoff/gralp.toml $$b --corner tt --out build/review/$$b || exit $$?; done

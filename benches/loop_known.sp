@@ -1,5 +1,5 @@
-Gralp loop probe, known answer: the clamp-loop bench's method on a two-pole loop worked by hand
-* A loop of ideal elements whose margin is worked by hand below; the probe must read it within 2 deg.
+Gralp loop probe, known answer: the clamp-loop bench's method on a two-pole loop of known margin
+* A loop of ideal elements whose margin is a closed form, below; the probe must read it within 2 deg.
 .param gm1=1m r1=1k c1=100p gm2=0.6m ro=5Meg co=2p rf=10Meg cf=1p cin=10p
 * The loop benches read phase margins with Tian's double injection (loop_probe.inc). This deck
 * runs the same included text on a loop of ideal elements whose return ratio is known in closed
@@ -13,7 +13,7 @@ Gralp loop probe, known answer: the clamp-loop bench's method on a two-pole loop
 *   gm1 = 1 mS, R1 = 1 kOhm, C1 = 100 pF      gm2 = 0.6 mS, Ro = 5 MOhm, Co = 2 pF
 *   Rf = 10 MOhm, Cf = 1 pF, Cin = 10 pF
 *
-* Working by hand. With Z1 = R1/(1 + s R1 C1), Zo = Ro/(1 + s tau), Zf = Rf/(1 + s tau) and
+* The closed form. With Z1 = R1/(1 + s R1 C1), Zo = Ro/(1 + s tau), Zf = Rf/(1 + s tau) and
 * Zi = 1/(s Cin), where tau = Ro Co = Rf Cf = 10 us (chosen equal), the return ratio is
 *   T = gm1 Z1 gm2 (Zo || (Zf + Zi)) Zi/(Zf + Zi) = gm1 Z1 gm2 Zo Zi/(Zo + Zf + Zi)
 *     = gm1 R1 gm2 Ro / ((1 + s/p2)(1 + s/p1))

@@ -1,12 +1,15 @@
 Gralp design review
-==================
+===================
 
-The plan (the architecture as fixed) was reviewed once before any design work, by reviewers
-who had no part in it and who got only the requirements and the plan; a second reading of the
-plan and the specification added two cases (R1, R2). Each row below is a failing case that the
-review could show, its severity, the fix or the reason for none, and the test or run that
-covers it. "Covers" names the file; what each run gave is in the README's table of results
-and in doc/notes/.
+This table was first written on 2026-12-20 (commit 65cc9b0), after the first cut of the
+circuit (d5cdd86), not before design work. Its rows are the cases of the project's design
+review ("Gralp design review": DR1-DR10 on the plan, R1-R2 on a second reading of the plan and
+the specification, R3-R8 on the first landing, R9-R18 on the corners and the drawn core), and
+RV1-RV2 from one review of logel's one-offset wells (R3a's change) made on 2026-12-21 from the
+specification, the plan's sections on the element and the block as built, without the change's
+notes. Each row is a failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. "Covers" names the file or run; what each run gave is in the README's table
+of results and in doc/notes/.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +33,9 @@ and in doc/notes/.
      - A follower whose body sits on a rail has gain ~1/n: Vw moves 25 mV over +100 mV of
        Vclamp, Is ~1 %/mV: +26 % conformity error, -15 % in the protocol.
      - high
-     - Each follower in the well of the element it biases (FN in bodyn's isolated p-well, FP
-       in wellp's n-well), body on source, L = 10 um (netlist/logel.sp).
+     - Each well held from pip by devices in that well, body on source, L = 10 um: FP in
+       wellp's n-well; since R3a, bodyn hangs from wellp by the diodes DA, DB (FN is gone;
+       netlist/logel.sp).
      - benches/logel.sp (track_n_pct, track_p_pct, shift_pct_* at +-10 pA and +-10 nA; make
        review);
        benches/conformity.sp (err_vclamp_m100_pct, _0_, _p100_); planted fault
@@ -52,7 +56,8 @@ and in doc/notes/.
      - Probe between the xp net and logel's xp pin (gralp_core brings both out); cmfb_pm breaks
        the correction wire with the clamp loop closed.
      - benches/loop.sp (rows pm_10p, pm_100n, cmfb_pm); benches/loop_known.sp (an ideal loop
-       whose margin, 39.83 deg, is worked by hand; read within 0.005 deg), run by make review,
+       whose margin, 39.83 deg, is a closed form of its elements, given in the deck's
+       comments; read within 0.005 deg), run by make review,
        not by the rows; both placements run once (README, "Loop probe")
    * - DR5
      - Crossover ~0.55-0.75 MHz into ~6 pF sits on the element's zero at 100 nA: PM 45-54 deg.
@@ -67,7 +72,7 @@ and in doc/notes/.
      - The search runs on the sign of (e(+100 mV) + e(-100 mV))/2 on cell model 1
        (gralp/trim.py); untrimmed figure measured the same way.
      - offset bench (untrimmed_mv and untrimmed0_mv over the 30 samples); tests/test_search.py.
-       The transient trim with the tester's wait per code is not run yet (pending list)
+       The transient trim with the tester's wait per code: make transient-trim (R7)
    * - DR7
      - Protocol hold 1 shorter than 4 tau; the cell starts from 0 V, so hold 1 never reaches
        -0.56 nA and the first step does not reverse the current.
@@ -105,7 +110,8 @@ and in doc/notes/.
      - med
      - Added to the crossings run before the corners close, for the shortest benches and the
        offset bench (Makefile target crossings).
-     - make crossings: not run yet (pending list, crossings)
+     - make crossings (review/crossings.toml): the shortest benches and the offset bench at ff
+       70 C 3.0 V, doc/crossings.md
    * - R3
      - Leakage into pip at 70 C: MP's drain (p+ on pip, reversed by Vw) leaks ~15 pA at ff, so
        +-10 pA decode ~100 % off; conformity 1000 % and protocol 88.8 % at ff.
@@ -194,10 +200,105 @@ and in doc/notes/.
      - benches/startup.sp, benches/cmstep.sp (the project's own rows startup_settle,
        startup_ring, cm_overshoot, cm_settle in signoff/gralp.toml); protocol at ff
 
+   * - RV1
+     - (Review of R3a's change.) The replica wells' junction to the substrate is sized on the
+       nBuLay box (16.90 x 13.76 um a well, netlist/junctions.sp), where the kit's ddnwpsub takes
+       the n-well's outer box (17.70 x 14.56 um as drawn): the substrate term grows from 1.935 to
+       2.080 pA at ff 70 C, and the net into pip at I = 0 from -51.5 to -196.3 fA against +-200
+       (2 % margin); -219.7 fA at tt 70 C and -241.3 fA at ss 70 C; over 30 samples at ff (Vb - Vw
+       mismatch, 14.4 fA a mV) -228.8 .. -133.6 fA, 15 samples outside +-200.
+     - high
+     - Not fixed in this step: the wells to be described by their outer box as the kit does, and
+       the replica sized again with margin at 70 C at every process and under mismatch, with the
+       leakage null that survives junction spread (R11). signoff/pending: logel_well_junction_box.
+     - The review's scratch decks (a copy of logel with each well description on its own node,
+       signoff sim at ff, at tt and ss with --at temp=70, and over 30 samples at ff); not kept in
+       the project; to be repeated by the R11 bench
+   * - RV2
+     - (Review of R3a's change.) After power-up with cell model 1 at vcmd 1.51 V (+10 pA) or
+       1.6 V (+100 pA), the bath up first: xp rises with vdd and pulls pip up through MP (pip to
+       2.68 V at tt, 2.27 V at ss), MN brings it back, and the loop settles with Vlog on the wrong
+       side of the dead zone, which it then crosses at I / Cf: at +10 pA the reading has the wrong
+       sign until 28 ms (tt) / 45 ms (ss) and is within 5 % of the current only at 67 / 102 ms;
+       at +100 pA wrong until 3.5 ms. The start-up row checks outn against 2 vcmd - outp, and
+       outp only at +100 nA, so it cannot see it.
+     - med
+     - Not fixed in this step: it is R12's power-up path (pip driven far above vcmd while the
+       supply ramps); the ordered power-up and a row on pip's excursion and on outp itself at
+       +10 pA and +100 pA after power-up come with R12. signoff/pending: powerup_wrong_side.
+     - The review's scratch power-up decks (cell model 1, 10 us supply ramp, tt and ss, 400 us
+       and 6 ms); not kept in the project; to be repeated by R12's power-up row
+   * - R9, R9a-R9e
+     - The reading is right only at the trim temperature (-39 to -61 % at 37 C, +41 to +90 % at
+       20 C after a 27 C trim at tt); ratios trimmed as voltages return as ln M (T27/T - 1); one
+       PMOS pair cannot scale the MN side; e_pip - dcm is outside the references; reference
+       nodes of 26-39 MOhm; the budget did not close and the reading is one for one in ibias.
+     - high
+     - First cut of logref (netlist/logref.sp): per polarity copies of the element's finger in
+       the one-offset wells at ibias / 100 and 30 ibias / 100 (K = 30, M_p = 1/2, M_n = 1/20),
+       buffered on die against their common node; its bench alone meets the plan's budget on the
+       nominal macro but the scale pair's offset is over 0.9 % under mismatch (0.97 % P, 1.21 %
+       N worst of 30) and the ratio residual reaches 5 % (doc/notes/logref-scale-pair-offset.md).
+       Not built yet: logref in the macro, the ratiometric readout and its trim record, the
+       reading_temp row, the mismatch and ibias runs (signoff/pending: reading_temp).
+     - benches/logref.sp (signoff sim signoff/gralp.toml logref --corner tt,ss,ff, and with
+       --samples 30; README, logref)
+   * - R10
+     - The trimmed reading follows ibias: ibias 10 % off reads -10.5..-11.2 % (I > 0).
+     - high
+     - Not built yet: the ibias bench with logref (signoff/pending: reading_ibias).
+     - (none yet)
+   * - R11, R12, R14, R16, R18
+     - The 70 C null rests on a junction of another kind; pip driven to 2.60 V at power-up; the
+       stretch point at -1 pA prints 1000 %; the common-mode loop's noise is 0.97 of 1.07 pA;
+       product and benches in one package.
+     - high / med / med / med / low
+     - Built by later work (the issue that follows the reading over temperature); R11 takes RV1
+       with it, R12 takes RV2.
+     - (later work)
+   * - R13
+     - CI took 38.6 min on 8 cores and 226 CPU-minutes; the tester's hang guard was 3600 s of
+       wall time, so a verdict depended on the machine's load.
+     - high
+     - The guard is a count: each read's transient stops after 50000 time points (ngspice's
+       stop after) and fails with that reason; no guard in seconds is left in the tester or its
+       tests. The dead-zone reads cost less: no DC try where no dead-zone state exists, the
+       wait by the trapezoidal rule, sweeps from a solved state lead in by 2 steps, not 10
+       (doc/notes/ci-time-dead-zone.md). make test prints each configuration's wall and CPU
+       time, .ci/run the whole.
+     - .ci/run on a clean clone (README, results); tests/test_ngspice.py (the count guard, the
+       dead-zone read, the seeded lead-in)
+   * - R15
+     - The 'tool:' row for logel's leak is only partly the tool's; the extracted figure is not
+       accurate to its own limit.
+     - high
+     - The tool row now says only what the extraction does; the design's share is a row of its
+       own (signoff/pending: logel_drawn_leak), not met. The replica sized on the drawn
+       junctions and the stand-in netlist are later work.
+     - signoff run signoff/logel.toml (the tool row's figures)
+   * - R17
+     - Claims: this table said the review came before design work; stale rows (DR2's FN, DR6 and
+       R2 "not run"); crossings "every row"; "worked by hand"; make review could not fail; the
+       README's run older than its head; "5-7 % above .noise"; temperature.md and the PNGs name
+       no commit.
+     - med
+     - This table's opening, DR2, DR4, DR6 and R2 put right; doc/crossings.md and the README
+       name the six rows run at the crossings; loop_known's margin is called a closed form;
+       make review stops on a failed run (its output to a file, no pipe into head); the
+       datasheet gives the noise figures. Not done in this step: temperature.md and the PNGs
+       regenerated with their commit (make temperature and make plots were not run).
+     - Read at the next review
+
 R3a's fix changed logel's topology (FN and bodyn's sink gave way to the diodes DA, DB and the
-copy MQ, MS). The specification asks the same review, by readers with no part in the change, of
-later work that changes the architecture; that review was not run in this step, and
-signoff/pending lists it (review_one_offset). The cases that the change's own runs covered are in
-doc/notes/one-offset-wells.md: Vb - Vw at every corner, the wells' tracking and headroom, the
-split of wellp's current with the bias block's own source, start-up at ss, and the replica's
-null at 70 C.
+copy MQ, MS). The specification asks the same review of later work that changes the
+architecture; it was made on 2026-12-21 (RV1, RV2 above) from the specification, the plan's
+sections on the element and the block as built. It ran the block bench at tt, ss and ff and at
+sf and fs at 0 and 70 C, the extracted logel_leak, and scratch decks for the leakage terms, Vb - Vw
+under mismatch, the wells' tracking with the bias block's own source, the wells' description, the
+gate's share of the replica's leakage and power-up. Cases it worked that held: Vb - Vw within
+0.5 mV at the corners (sigma 1.6 mV over 30 samples at ff); the wells' tracking within 0.15 %;
+bodyn >= 0.535 V and wellp <= 2.465 V; IC at 100 nA <= 0.89e-3; every junction reversed at ss
+(Vw 0.865 V against abs(Vlog) 0.585 V at 100 nA); the null's terms at ff 70 C (MP's drain +14.55 pA,
+the replica -12.47, MN -0.19, the wells' substrate -1.94) moving by less than 7 fA over pip
+1.4-1.6 V; conformity of the element at sf 70 C 2.57 % at 10 pA; the drawn diffusions matching the
+kit's formula. The change's own runs are in doc/notes/one-offset-wells.md.

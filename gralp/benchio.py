@@ -21,7 +21,7 @@ import numpy as np
 
 from .fit import FitError
 from .record import RECORD_NAME, RecordError, TrimRecord, record_text, write_atomic
-from .tester import NgspiceTester, Point, Result, TesterError
+from .tester import MAX_TIME_POINTS, NgspiceTester, Point, Result, TesterError
 
 ENV_NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
              "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED")
@@ -82,8 +82,10 @@ def corner_conditions() -> tuple[float, float]:
 
 def add_tester_arguments(ap: argparse.ArgumentParser) -> None:
     ap.add_argument("--top", help="top subcircuit gralp (default netlist/gralp.sp)")
-    ap.add_argument("--timeout", type=float, default=3600.0,
-                    help="time-out of one ngspice batch, s (default 3600): a hang guard")
+    ap.add_argument("--max-points", type=int, default=MAX_TIME_POINTS,
+                    help="the most time points of one read's transient (default "
+                         f"{MAX_TIME_POINTS}): a guard by count, so a verdict does not depend on "
+                         "the machine's load")
     ap.add_argument("--read", choices=("dc", "transient"), default="dc",
                     help="dc: DC sweeps, a point read again as a tester reads it where its "
                          "operating point fails; transient: every point read so (design review DR6)")
@@ -94,7 +96,7 @@ def ngspice_tester(workdir: Path, args, *, temp: float, vdd: float,
     """An NgspiceTester on $SIGNOFF_HEADER and $SIGNOFF_NETLIST in the work folder."""
     return NgspiceTester(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), workdir,
                          temp=temp, vdd=vdd, override=override, top=args.top,
-                         timeout=args.timeout, read=args.read)
+                         max_points=args.max_points, read=args.read)
 
 
 def sample(override: bool) -> dict:

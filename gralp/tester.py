@@ -14,7 +14,6 @@ import operator
 import os
 import re
 import shutil
-import signal
 import subprocess
 from abc import ABC, abstractmethod
 from dataclasses import dataclass
@@ -201,10 +200,12 @@ _FAULT = re.compile(r"\berror\b|\baborted\b|\bfatal\b|not available|timestep too
                     r"no such command|is not a valid .* line, ignored|undefined parameter|"
                     r"unable to open input file|too (few|many) parameters for subcircuit|"
                     r"^\s*Message: .*(failed to|cannot open|mismatched)", re.IGNORECASE)
-_VALUE = re.compile(r"^\s*(e|r|i|vdd|eh|ih|rh)_(\d+)\s*=\s*(\S+)", re.MULTILINE)
+_VALUE = re.compile(r"^\s*(e|r|i|vdd|eh|ih|rh|t)_(\d+)\s*=\s*(\S+)", re.MULTILINE)
 _MARK = re.compile(r"^\s*grp_start_(\d+)\s*$", re.MULTILINE)
 _PLOT = re.compile(r"^\s*plot_(\d+)\s+(\S+)\s*$", re.MULTILINE)
 _TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
+# ngspice's word when a transient met its "stop after" count
+_STOPPED = re.compile(r"simulation interrupted|condition met: stop", re.IGNORECASE)
 # a failed op that ngspice silently replaces by a transient one: its end is no DC solution
 _TRAN_OP = re.compile(r"Transient op started", re.IGNORECASE)
 _NAMES = {"e": "e", "r": "reading", "i": "i_true", "vdd": "v(vdd)"}
@@ -212,7 +213,8 @@ _NAMES = {"e": "e", "r": "reading", "i": "i_true", "vdd": "v(vdd)"}
 
 VBATH = 1.5          # V, the fixture's bath; the command source is VBATH + vclamp
 SWEEP_STEP = 0.001    # V, the step of the command sweeps
-LEAD = 10             # steps of each sweep below its lowest point, not reported
+LEAD = 10             # steps of each sweep below its lowest point, not reported (from rest)
+SEEDED_LEAD = 2       # and from a solved state (.nodeset): each step costs ~4 Newton iterations
 DEAD_ZONE_V = 0.02    # V, |Vclamp| below which a cell-model point is read after a wait
 WAIT_S = 3.0          # s, the tester's wait at a dead-zone point
 # s, the wait after power-up at a point whose operating point failed, by cell: cell model 2
@@ -221,6 +223,9 @@ WAIT_S = 3.0          # s, the tester's wait at a dead-zone point
 # 10 ms at 100 pA
 SETTLE_S = {0: 30e-3, 1: 3e-3, 2: 15e-3}
 FALLBACK_S = 100e-6   # s, the transient op of a DC batch (its result is never taken)
+# the most time points that a tester's read may take: a count, not seconds, so that a verdict does
+# not hang on the machine's load; ngspice stops the transient there and the read fails
+MAX_TIME_POINTS = 50000
 SETTLE_FROM_V = 0.02  # V, the Vclamp of the operating point from which a cell-model read starts
 SETTLED_V = 100e-6    # V, the most that e may still move over the second half of the wait
 SETTLED_R_V = 0.5e-3  # V, and the reading: 1 % of the current at n VT = 26 mV
@@ -260,8 +265,9 @@ def sweep_groups(points: Sequence[Point]) -> list[tuple[int, list[Point]]]:
 
 def dead_zone(p: Point) -> bool:
     """A point whose cell draws almost no current (a cell model near Vclamp 0): both elements
-    are nearly off and the null relaxes over seconds. It is swept alone (a sweep across it
-    would cross the dead zone), and where that fails it is read after a wait of WAIT_S."""
+    are nearly off and the null relaxes over seconds. It is solved at its own Vclamp from a
+    dead-zone state of its cell model where there is one; with none, or where that fails, it is
+    read as a tester reads it, after a wait of WAIT_S (doc/notes/ci-time-dead-zone.md)."""
     return p.cell in (1, 2) and abs(p.vclamp) < DEAD_ZONE_V
 
 
@@ -375,7 +381,7 @@ class NgspiceTester(Tester):
 
     def __init__(self, header, netlist, workdir, *, temp: float | None = None,
                  vdd: float | None = None, override: bool = False, top=None, fixture=None,
-                 timeout: float = 3600.0, chunk: int = 40, ngspice: str = "ngspice",
+                 max_points: int = MAX_TIME_POINTS, chunk: int = 40, ngspice: str = "ngspice",
                  read: str = "dc",
                  name: str = "deck"):
         self.header = Path(header).resolve()
@@ -394,7 +400,9 @@ class NgspiceTester(Tester):
         self.workdir = Path(workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.temp, self.vdd, self.override = temp, vdd, override
-        self.timeout, self.chunk, self.name = float(timeout), int(chunk), name
+        self.max_points, self.chunk, self.name = int(max_points), int(chunk), name
+        if self.max_points < 1:
+            raise ValueError(f"max_points is a count of time points, not {max_points!r}")
         if read not in ("dc", "transient"):
             raise ValueError(f"read is 'dc' or 'transient', not {read!r}")
         self.read = read
@@ -411,8 +419,7 @@ class NgspiceTester(Tester):
         return lines
 
     def deck(self, points: Sequence[Point], settle: bool = False,
-             nodeset: Sequence[str] = (), states: dict | None = None,
-             at_point: bool = False) -> str:
+             nodeset: Sequence[str] = (), states: dict | None = None) -> str:
         """The ngspice deck of one batch: one DC sweep a group.
 
         A group of points is a sweep of the command source (sweep_groups); a dead-zone point is
@@ -420,16 +427,23 @@ class NgspiceTester(Tester):
         transient from power-up to its wait (WAIT_S for a dead-zone point, SETTLE_S by cell
         otherwise), whose last point is taken; e, the reading and the current at half the wait are
         kept too, and a point whose e moved by more than SETTLED_V (its reading by SETTLED_R_V,
-        its current by 1%) over the second half fails. nodeset: .nodeset lines, the start of
-        every sweep's operating point; states: group's first index -> file to which ngspice
-        writes the state at the end of that group's sweep; at_point: a dead-zone point is solved
-        at its own Vclamp (from a dead-zone state in nodeset), not swept down to.
+        its current by 1%) over the second half fails; each transient stops after max_points
+        time points, and a read that ends short of its wait fails. nodeset: .nodeset lines, the
+        start of every operating point (a sweep's, or a cell-model read's at SETTLE_FROM_V); a
+        dead-zone point is solved at its own Vclamp, one step down from 1 mV above it, which
+        needs a dead-zone state in nodeset; states: group's first index -> file to which ngspice
+        writes the state at the end of that group's sweep or read.
         """
         lines = self.preamble()
         if not settle:
             # a group whose operating point falls back to a transient op is read again, so its
             # fallback need not settle: a short one (the rows' own is 5 ms, which costs ~30 s)
             lines += [f".option optran=0 0 1 1u {FALLBACK_S!r} 0"]
+        elif all(dead_zone(p) for p in points):
+            # the dead-zone wait by the trapezoidal rule: under gear, Newton failed at steps over
+            # ~1 ms once the null had settled, 100 iterations a try, 9 times the cost at ff; e
+            # agrees to 40 nV (doc/notes/ci-time-dead-zone.md)
+            lines += [".option method=trap"]
         lines += list(nodeset)
         lines += [".control", "set numdgt=10", "set num_threads=1"]
         groups = [(k, [p]) for k, p in enumerate(points)] if settle else sweep_groups(points)
@@ -452,7 +466,9 @@ class NgspiceTester(Tester):
                     lines += [f"alterparam vclamp={SETTLE_FROM_V!r}",
                               "reset",
                               f"alter @vcmd[pwl] = [ 0 {v0!r} 1m {v0!r} 1.01m {v1!r} ]",
-                              f"tran {wait / 1000!r} {wait!r} 0 {wait / 100!r}"]
+                              f"stop after {self.max_points}",
+                              f"tran {wait / 1000!r} {wait!r} 0 {wait / 100!r}",
+                              "delete all"]
                 else:
                     # from power-up: the supply and the reference current ramp together in
                     # 100 us, and the tester waits
@@ -461,7 +477,9 @@ class NgspiceTester(Tester):
                               "let vsup = @vdd[dc]",
                               "alter @vdd[pwl] = [ 0 0 100u $&vsup ]",
                               "alter @iib[pwl] = [ 0 0 100u 2u ]",
-                              f"tran 10u {wait!r} 0 {wait / 100!r} uic"]
+                              f"stop after {self.max_points}",
+                              f"tran 10u {wait!r} 0 {wait / 100!r} uic",
+                              "delete all"]
                 lines += ["let ev = v(pip)-v(vcmd)",
                           "let rv = v(outp)-v(outn)",
                           "let iv = i(vipip)",
@@ -474,25 +492,21 @@ class NgspiceTester(Tester):
                           f"let r_{k} = rv[nl]",
                           f"let i_{k} = iv[nl]",
                           f"let vdd_{k} = vv[nl]",
-                          f"print e_{k} r_{k} i_{k} vdd_{k}",
+                          f"let t_{k} = time[nl]",
+                          f"print e_{k} r_{k} i_{k} vdd_{k} t_{k}",
                           f"echo plot_{k} $curplot"]
                 if states and k in states:
                     lines += [f"wrnodev {self._here(states[k])}"]
                 continue
             lo, hi = min(q.vclamp for q in group), max(q.vclamp for q in group)
-            if dead_zone(p) and at_point:
+            if dead_zone(p):
                 # one step down onto it (a one-point sweep gives scalars, not vectors)
                 start = 1
                 sweep = (f"dc vcmd {VBATH + p.vclamp + SWEEP_STEP!r} {VBATH + p.vclamp!r} "
                          f"{-SWEEP_STEP!r}")
-            elif dead_zone(p):
-                # down into the dead zone from the element MP's side, where Newton converges
-                start = round((SETTLE_FROM_V - p.vclamp) / SWEEP_STEP)
-                sweep = (f"dc vcmd {VBATH + SETTLE_FROM_V!r} {VBATH + p.vclamp!r} "
-                         f"{-SWEEP_STEP!r}")
             else:
-                start = LEAD
-                sweep = f"dc vcmd {VBATH + lo - LEAD * SWEEP_STEP!r} {VBATH + hi!r} {SWEEP_STEP!r}"
+                start = SEEDED_LEAD if nodeset else LEAD
+                sweep = f"dc vcmd {VBATH + lo - start * SWEEP_STEP!r} {VBATH + hi!r} {SWEEP_STEP!r}"
             if first == groups[0][0]:
                 # the deck's first group: its parameters are in the deck's text (below), so
                 # no reset, which costs as much as loading the deck (~0.7 s)
@@ -549,17 +563,21 @@ class NgspiceTester(Tester):
         results: list[Result | None] = [None] * len(points)
         for index in self._runs_of_a_kind(points):
             sub = [points[k] for k in index]
-            dz_seed = self._seed_dead_zone(sub)
-            seed = dz_seed or self._seed(sub) or self._bridge(sub)
-            if seed is None and mn_side(sub[0]):
+            dz = dead_zone(sub[0])
+            seed = self._seed_dead_zone(sub) if dz else self._seed(sub) or self._bridge(sub)
+            if seed is None and dz:
+                # a dead-zone point with no dead-zone state to start from: read as a tester
+                # reads it (a sweep down from +20 mV failed at most corners, 20-35 s a try,
+                # before the same read); its settled end is then the state of the next one
+                lost = list(range(len(sub)))
+            elif seed is None and mn_side(sub[0]):
                 # from rest, the element MN's side failed at ss after ~100 s of gmin and source
                 # stepping and a transient op: read as a tester reads it, ~8 s
                 lost = list(range(len(sub)))
             else:
                 states = {first: self._state_path() for first, _ in sweep_groups(sub)}
                 text, log = self._ngspice(self.deck(sub, nodeset=nodeset_lines(seed.path, True)
-                                                    if seed else (), states=states,
-                                                    at_point=dz_seed is not None),
+                                                    if seed else (), states=states),
                                           self.name, forgive_fallbacks=True)
                 lost = self._fallbacks(text, sub)
                 for k, r in zip(index, self._parse(text, sub, log, skip=lost)):
@@ -567,7 +585,9 @@ class NgspiceTester(Tester):
                 self._keep(sweep_groups(sub), lost, states)
             if lost:
                 again = [sub[j] for j in lost]
-                # the settled end of each read is kept as a state too
+                # the settled end of each read is kept as a state too. Its operating point is
+                # solved from rest: from a solved state's .nodeset (6 digits) the same dead-zone
+                # read at ff took 273 s in place of 86 (doc/notes/ci-time-dead-zone.md)
                 states = {k: self._state_path() for k in range(len(again))}
                 text, log = self._ngspice(self.deck(again, settle=True, states=states),
                                           self.name + "_settle")
@@ -627,11 +647,8 @@ class NgspiceTester(Tester):
     def _seed_dead_zone(self, sub: list[Point]) -> State | None:
         """For a dead-zone point: a solved dead-zone state of its cell model within DEAD_ZONE_V
         (this tester's conditions first, then the nearest Vclamp, the last), from which it is
-        solved at its own Vclamp; None where there is none. (A sweep from +20 mV failed at ff
-        at 70 C even from a state there.)"""
+        solved at its own Vclamp; None where there is none."""
         p = sub[0]
-        if not dead_zone(p):
-            return None
         near = [((s.temp, s.vdd) != (self.temp, self.vdd), abs(s.vclamp - p.vclamp), -n, s)
                 for n, s in enumerate(_STATES.get(self.workdir, []))
                 if s.cell == p.cell and dead_zone(Point(s.vclamp, p.code, s.cell))
@@ -689,11 +706,11 @@ class NgspiceTester(Tester):
 
     def run(self, text: str, name: str) -> str:
         """Run a deck of another bench's own in this tester's work folder; its log's text (any
-        error, a non-zero exit or a time-out raises)."""
+        error or a non-zero exit raises)."""
         return self._ngspice(text, name)[0]
 
     def _ngspice(self, text: str, name: str, forgive_fallbacks: bool = False) -> tuple[str, Path]:
-        """Run one deck; its log's text. Any error, a non-zero exit or a time-out raises; with
+        """Run one deck; its log's text. Any error or a non-zero exit raises; with
         forgive_fallbacks, but for the errors in a group whose operating point fell back to a
         transient op (that group is measured again)."""
         deck, log = self.workdir / f"{name}.sp", self.workdir / f"{name}.log"
@@ -704,13 +721,11 @@ class NgspiceTester(Tester):
                                 cwd=self.workdir, env=env, stdin=subprocess.DEVNULL,
                                 stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                                 start_new_session=True)
-        try:
-            stdout, stderr = proc.communicate(timeout=self.timeout)
-        except subprocess.TimeoutExpired:
-            os.killpg(proc.pid, signal.SIGKILL)   # the run's own process group
-            proc.communicate()
-            raise TesterError(deck, f"ngspice timed out after {self.timeout:g} s") from None
+        stdout, stderr = proc.communicate()
         text = log.read_text(errors="replace") if log.is_file() else ""
+        if _STOPPED.search(text):
+            raise TesterError(log, f"a transient stopped at its limit of {self.max_points} time "
+                                   "points before the end of its wait")
         lines = text.splitlines()
         fell_back = False
         if forgive_fallbacks:
@@ -773,10 +788,22 @@ class NgspiceTester(Tester):
                 continue
             if settle:
                 got = self._values(values, k, "", p, log)
+                wait = WAIT_S if dead_zone(p) else SETTLE_S[p.cell]
+                if p.cell in (1, 2):
+                    wait += 1e-3
+                end = values.get(("t", k))
+                try:
+                    end = float(end)
+                except (TypeError, ValueError):
+                    raise TesterError(log, f"no end time of the read of point {k} "
+                                           f"({p.describe()})") from None
+                if not end >= wait * (1 - 1e-9):
+                    raise TesterError(log, f"the read of point {k} ({p.describe()}) stopped at "
+                                           f"{end:.6g} s of its {wait:g} s: it reached the "
+                                           f"limit of {self.max_points} time points")
                 half = values.get(("eh", k))
                 if half is None or not math.isfinite(float(half)):
                     raise TesterError(log, f"no e at half the wait for point {k} ({p.describe()})")
-                wait = WAIT_S if dead_zone(p) else SETTLE_S[p.cell]
                 if abs(got["e"] - float(half)) > SETTLED_V:
                     raise TesterError(log, f"point {k} ({p.describe()}) had not settled after "
                                            f"{wait:g} s: e moved from {float(half):.6g} V to "

@@ -106,7 +106,7 @@ def test_bad_record_at_the_command_line(tmp_path, model, fault):
     out = tmp_path / "out"
     proc = subprocess.run([sys.executable, "-m", "gralp.trim", "--out", str(out), "--record",
                            str(path), "--temp", "27", "--vdd", "3.3"], cwd=ROOT,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     assert proc.returncode == 1
     assert proc.stdout == ""
     assert message in proc.stderr and str(path) in proc.stderr
@@ -120,7 +120,7 @@ def test_good_record_at_the_command_line(tmp_path, model):
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
     proc = subprocess.run([sys.executable, "-m", "gralp.trim", "--out", str(out), "--record",
                            str(path), "--temp", "27", "--vdd", "3.3"], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     assert proc.returncode == 0, proc.stderr
     figures = dict(line.split(" = ") for line in proc.stdout.splitlines())
     assert figures["code"] == "39"

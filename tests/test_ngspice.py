@@ -207,7 +207,7 @@ def test_failed_fallback_group_is_read_again(tmp_path):
     # error in that group only): that point is read again as a tester reads it, the first kept
     # (the two points are of two kinds, so each is a deck of its own: the fake reads which)
     body = ('case "$2" in\n'
-            '*settle*) printf "e_0 = 1e-4\\nr_0 = 0.5\\ni_0 = 1e-10\\nvdd_0 = 3\\neh_0 = 1e-4\\n'
+            '*settle*) printf "e_0 = 1e-4\\nr_0 = 0.5\\ni_0 = 1e-10\\nvdd_0 = 3\\nt_0 = 10\\neh_0 = 1e-4\\n'
             'ih_0 = 1e-10\\nrh_0 = 0.5\\nplot_0 tran1\\n" > "$4";;\n'
             '*) if grep -q "alterparam vclamp=-0.1" "$2"; then\n'
             'printf "grp_start_0\\nNote: Transient op started\\n'
@@ -225,7 +225,7 @@ def test_failed_fallback_with_exit_status_1_is_read_again(tmp_path):
     # ngspice exits with 1 when the deck's last analysis (here the only group's fallback) failed:
     # the group is read again as a tester reads it
     body = ('case "$2" in\n'
-            '*settle*) printf "e_0 = 1e-4\\nr_0 = 0.5\\ni_0 = 1e-10\\nvdd_0 = 3\\neh_0 = 1e-4\\n'
+            '*settle*) printf "e_0 = 1e-4\\nr_0 = 0.5\\ni_0 = 1e-10\\nvdd_0 = 3\\nt_0 = 10\\neh_0 = 1e-4\\n'
             'ih_0 = 1e-10\\nrh_0 = 0.5\\nplot_0 tran1\\n" > "$4";;\n'
             '*) printf "grp_start_0\\nNote: Transient op started\\n'
             'Error: Transient op failed, timestep too small\\ndc simulation(s) aborted\\n" > "$4";'
@@ -272,10 +272,16 @@ def test_same_op_for_two_points(tmp_path):
         standin_tester(tmp_path, ngspice=exe).measure([Point(0.1, 39, 1), Point(0.1, 38, 1)])
 
 
-def test_timeout(tmp_path):
-    exe = fake_ngspice(tmp_path, "sleep 30")
-    with pytest.raises(TesterError, match="timed out after 1 s"):
-        standin_tester(tmp_path, ngspice=exe, timeout=1).measure(POINTS[:1])
+def test_read_stops_at_its_count_of_time_points(tmp_path):
+    # the guard is a count: a read whose transient needs more time points than max_points stops
+    # there and fails, naming the limit (the same read with the default count passes)
+    point = Point(0.1, 39, 1)
+    with pytest.raises(TesterError, match="limit of 20 time points"):
+        standin_tester(tmp_path / "a", read="transient", max_points=20).measure([point])
+    (r,) = standin_tester(tmp_path / "b", read="transient").measure([point])
+    assert r.e == pytest.approx(standin_e(39, 0.0, 3.0), abs=MM)
+    with pytest.raises(ValueError, match="count of time points"):
+        standin_tester(tmp_path / "c", max_points=0)
 
 
 def test_missing_include_file(tmp_path):
@@ -300,8 +306,7 @@ def signoff_env(tmp_path):
 
 def run(module, tmp_path, *args, env=None):
     proc = subprocess.run([sys.executable, "-m", module, "--top", str(TOP), *args], cwd=ROOT,
-                          env=env or signoff_env(tmp_path), capture_output=True, text=True,
-                          timeout=300)
+                          env=env or signoff_env(tmp_path), capture_output=True, text=True)
     figures = {}
     for line in proc.stdout.splitlines():
         if "=" in line:
@@ -370,8 +375,7 @@ def test_failed_simulation_exits_nonzero(tmp_path):
     top = tmp_path / "top.sp"
     top.write_text(TOP.read_text() + "Bbad bad 0 I = v(bad) > 0.5 ? 1m : -1m\n")
     proc = subprocess.run([sys.executable, "-m", "gralp.function", "--top", str(top)], cwd=ROOT,
-                          env=signoff_env(tmp_path), capture_output=True, text=True,
-                          timeout=300)
+                          env=signoff_env(tmp_path), capture_output=True, text=True)
     assert proc.returncode == 1 and proc.stdout == ""
     assert "gralp.function: error:" in proc.stderr
     assert not (tmp_path / "trim.json").exists()
@@ -393,22 +397,43 @@ def test_read_mode_garbled(tmp_path):
         standin_tester(tmp_path, read="transients")
 
 
-def test_dead_zone_point_swept_down_from_the_mp_side(tmp_path):
-    # a cell-model point at Vclamp 0 is reached from +20 mV down, and read at its own Vclamp: its
-    # current is what the 1 GOhm carries at e (a few pA), not the 20 pA of the sweep's start
+def test_dead_zone_point_is_read_after_its_wait(tmp_path):
+    # a cell-model point at Vclamp 0 with no dead-zone state is read as a tester reads it (3 s
+    # after the command steps there from +20 mV, by the trapezoidal rule), never swept down from
+    # +20 mV; its current is what the 1 GOhm carries at e (a few pA), not the 20 pA of the read's
+    # start. A later dead-zone point of the same cell model is solved at its own Vclamp from the
+    # read's settled end, by one DC step
     tester = standin_tester(tmp_path)
-    deck = tester.deck([POINTS[2]])
-    assert "dc vcmd 1.52 1.5 -0.001" in deck
-    assert "ev[20]" in deck
     (r,) = tester.measure([POINTS[2]])
+    assert not (tmp_path / "deck.sp").exists()
+    settle = (tmp_path / "deck_settle.sp").read_text()
+    assert " 3.001 0 0.03001" in settle and ".option method=trap" in settle
     assert abs(r.i_true) < 5e-12
+    assert r.e == pytest.approx(standin_e(63, 0.0, 3.0), abs=MM)
+    (tmp_path / "deck_settle.sp").unlink()
+    (at, ) = tester.measure([Point(0.0, 60, 1)])
+    assert not (tmp_path / "deck_settle.sp").exists()
+    deck = (tmp_path / "deck.sp").read_text()
+    assert "dc vcmd 1.501 1.5 -0.001" in deck and ".nodeset v(pip)=" in deck
+    assert at.e == pytest.approx(standin_e(60, 0.0, 3.0), abs=MM)
+
+
+def test_seeded_sweep_leads_in_by_two_steps(tmp_path):
+    # from rest a sweep starts 10 steps below its point; from a solved state, 2
+    tester = standin_tester(tmp_path)
+    tester.measure([Point(0.1, 39, 1)])
+    assert "dc vcmd 1.59 1.6 0.001" in (tmp_path / "deck.sp").read_text()
+    (r,) = tester.measure([Point(0.1, 38, 1)])
+    deck = (tmp_path / "deck.sp").read_text()
+    assert "dc vcmd 1.598 1.6 0.001" in deck and "ev[2]" in deck
+    assert r.e == pytest.approx(standin_e(38, 0.0, 3.0), abs=MM)
 
 
 def test_short_fallback_in_dc_decks_only(tmp_path):
     # the DC batch's transient op is short (its groups are read again); a tester's read keeps
     # the configuration's own
     tester = standin_tester(tmp_path)
-    assert ".option optran=0 0 1 1u 0.0001 0" in tester.deck(POINTS[:3])
+    assert ".option optran=0 0 1 1u 0.0001 0" in tester.deck(POINTS[:2])
     assert "optran" not in tester.deck(POINTS[:3], settle=True)
 
 

@@ -166,7 +166,7 @@ were made on earlier circuits, as each item says:
 | | net junction current into pip at I = 0 / +10 pA / -10 pA, fA | -47.5 / -47.5 / -47.5 | -28.7 / -28.7 / -28.7 | -46.1 / -46.2 / -46.0 |
 | | Vb - Vw, mV | +0.16 | -0.10 | +0.49 |
 | | residual at 10 pA of the cell current, + / -, % | 0.65 / -0.13 | 0.35 / -0.04 | 0.92 / -0.84 |
-| benches/loop_known.sp (DR4) | known-answer margin: measured - worked by hand, deg | +0.0045 | +0.0045 | +0.0045 |
+| benches/loop_known.sp (DR4) | known-answer margin: measured - closed form, deg | +0.0045 | +0.0045 | +0.0045 |
 
 - R4, benches/powerup_state.sp at ss (schematic, run on a circuit before the one offset; from
   rest, supply ramped in 10 us): at -10 pA the macro
@@ -177,8 +177,9 @@ were made on earlier circuits, as each item says:
 - R7, make transient-trim at tt (schematic, run on a circuit before the one offset): the search
   with every point read after the tester's wait gives code 32 and m = -0.081164 mV, the DC search code 32 and -0.081166 mV; the fits agree to
   the fourth digit.
-- R6, make crossings: doc/crossings.md, on this circuit (9cabc60, 51ad6f8): every row holds at
-  the five crossings (the start-up bench's stop at ff 0 C 3.0 V was the solver's, mended by
+- R6, make crossings: doc/crossings.md, on this circuit (9cabc60, 51ad6f8): the six rows run
+  there (conformity, pm_10p, pm_100n, cmfb_pm, startup_settle, startup_ring) hold at the five
+  crossings, the other rows were not run there (the start-up bench's stop at ff 0 C 3.0 V was the solver's, mended by
   0.1 us steps); the offset bench at ff 70 C 3.0 V over 30 samples reads a worst of 0.474 mV,
   every sample measured.
 - logel.sp drives the element alone with ideal sources and stands in for the wells' current

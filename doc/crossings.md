@@ -34,7 +34,7 @@ and hot at 3.0 V (design review R2), below.
 | Gcm per output, mS (budget >= 0.4) | 0.391 | 0.482 | 0.405 | 0.464 | 0.409 |
 | supply of OTA, cmfb, bias, DAC, uA | 113.3 | 113.5 | 113.8 | 112.9 | 115.2 |
 
-What it shows: every row holds at every crossing; the replica's null holds from 0 to 70 C and at
+What it shows: the six rows run there (conformity, pm_10p, pm_100n, cmfb_pm, startup_settle, startup_ring), and the offset row at ff 70 C 3.0 V below, hold at every crossing where they ran; the other rows (noise, settle, supply, function, protocol, model, cm_overshoot, cm_settle) were not run at the crossings; the replica's null holds from 0 to 70 C and at
 3.0 V, now with Vb - Vw under 0.5 mV everywhere (it was -13 to +15 mV before the one offset);
 cmfb_pm keeps 15 deg over its limit. The start-up bench first stopped at ff_cold_lv on
 "timestep too small" at the replica wells' substrate diode, 24 us into the power-up, as pip came

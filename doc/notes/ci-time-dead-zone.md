@@ -1,0 +1,67 @@
+# The dead-zone reads: Newton's failed tries, and the tester's guard by count
+
+Failure: the offset bench's samples at ff took 72 to 1140 s each (signoff sim of the offset bench at
+ff, 16 samples, 8 cores: 22.6 min wall, 59 CPU-minutes), and CI ran at 41 min and ~226
+CPU-minutes against its aim of 30 min and 150. The tester's hang guard was 3600 s of wall time,
+so a slow read on a loaded machine could fail a sample (the clean-clone run of e5147db did).
+
+Where the time went, read from ngspice's own counts (rusage) on copies of the samples' decks:
+- Each sample read three dead-zone points (cell models at Vclamp 0): twice at the trimmed code
+  (cell models 1 and 2) and once at code 32 (cell model 1). Each first tried a DC sweep from
+  +20 mV, whose operating point failed at ff and fell back (20-35 s a try), and was then read
+  after the tester's 3 s wait, from an operating point at +20 mV solved from rest by gmin stepping
+  (1852 Newton iterations, 2.6 s). In a fast sample (ff sample 1, 122 CPU-s) these were 71 s.
+- The 3 s wait itself: ff sample 3's read took 1928 tries of a time point, 470 of them rejected,
+  and 58505 Newton iterations (104 s); sample 6's 9220 tries, 2297 rejected, 266865 iterations
+  (481 s). ngspice raises every Newton limit below 100 to 100 (niiter.c), so each failed try costs
+  100 iterations: most of the iterations are failed tries, not accepted points.
+- The waveform of sample 6's read (all nodes written out): from 1 s on, with every node quiet to
+  its tolerance, the step grows 114, 227, 455, 909 us, fails near 1.8 ms and is cut by 8, over and
+  over; the step is held by Newton failing at large steps once the null has settled, not by the
+  truncation error.
+
+Which part of the circuit costs the iterations (sample 3, each a scratch copy):
+| change | iterations | s | e, mV |
+|---|---|---|---|
+| as built | 58505 | 104 | 0.477623 |
+| abstol 1e-14 (1e-12) | 21983 (13489) | 38 (26) | 0.477602 (0.477604) |
+| vntol 1e-4 | 48799 | 80 | 0.477607 |
+| reltol 1e-3 | 46252 | 77 | 0.477607 |
+| the replica wells' substrate diodes left out | 1118 | 5 | 0.493718 |
+| the same diodes' 1.935 pA from an ideal current source | 71426 | 148 | 0.477615 |
+| method=trap | 33044 | 68 | 0.477605 |
+
+No tolerance takes the tries under 23 iterations each, so no single unknown's tolerance holds
+them. Leaving the substrate diodes out is fast only because it moves the net leakage into pip by
+1.9 pA and so takes the element out of the dead zone; their current from an ideal source is as
+slow as the diodes (so are 1e-12 S shunts on every node, which do the same). The cost is the dead
+zone's state itself, where both elements carry femtoamperes and the OTA's gain of ~5000 turns a
+microvolt at pip into millivolts at xp: Newton converges on it only at small steps. No single node
+was isolated: ngspice names a node only when the step reaches its minimum (delmin); two runs of
+sample 6's read with delmin raised to 0.4 and 0.8 ms had not stopped after 8 minutes and were
+ended, so they named none.
+
+Fix (gralp/tester.py):
+1. A dead-zone point with no dead-zone state of its cell model to start from is read as a tester
+   reads it, after its wait, at once: the DC sweep down from +20 mV that came first failed at ff
+   before the same read (8792 Newton iterations, 27 s, in sample 1).
+2. A dead-zone point that has a dead-zone state of its cell model to start from is still solved
+   at its own Vclamp by one DC step (as before): where that ran at ff (samples 2, 6, 8, code 32)
+   it agreed with the 3 s read of the same point to 14, 2 and 0 nV.
+3. The read's operating point at +20 mV stays solved from rest. Started from the nearest solved
+   state (.nodeset, which wrnodev writes to 6 digits), ff sample 3's first read took 273 s in
+   place of 86 (the same deck run alone, both ways): the read's cost follows the start's last digits, not its distance.
+4. The dead-zone wait is integrated by the trapezoidal rule (.option method=trap in that deck
+   alone; every other deck keeps gear). Sample 6: 15677 iterations, 634 tries, 39-52 s (was
+   481 s), e 0.113836 mV against gear's 0.113871; sample 16: 212 s (its gear read took 1140-1300 s
+   in the clean-clone runs), e 0.768280 mV.
+5. A sweep that starts from a solved state leads in by 2 steps of 1 mV, not 10 (still 10 from
+   rest): 57 Newton iterations a typical deck of the search, was 73.
+6. The hang guard is a count: every read's transient stops after MAX_TIME_POINTS time points
+   (ngspice's `stop after`), and a read that stops short of its wait fails with that reason. The
+   slowest read seen took 12580 points; the limit is 50000. No guard in seconds is left.
+
+A first version read every dead-zone point after its wait: the figures of ff samples 1, 4 and 7
+stayed the same to the nanovolt but untrimmed0_mv (the e(0) read at code 32, which had been a DC
+step): 0.043121 / -0.566592 / 0.230962 mV, were 0.0431688 / -0.566593 / 0.231. It was not kept,
+since a read costs more than that DC step where the step converges.
