@@ -75,7 +75,8 @@ crossings: layout
 TEMPERATURE_CORNERS := $(foreach p,tt ss ff,$(foreach t,0 27 35 70,$(p)_$(t)c))
 temperature: layout
 	signoff sim review/temperature.toml model --corner $(subst $(space),$(comma),$(TEMPERATURE_CORNERS)) -j 4 --out build/temperature
-	$(PYTHON) -m gralp.temperature build/temperature/spec --out doc/temperature.md
+	$(PYTHON) -m gralp.temperature build/temperature/spec --out doc/temperature.md \
+	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- netlist benches gralp signoff || echo +changes)"
 
 # from the last signoff run of gralp.toml by default, or a signoff sim's spec folder (the plots of
 # benches that it did not run are left as they were); the script needs matplotlib

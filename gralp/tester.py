@@ -265,9 +265,9 @@ def sweep_groups(points: Sequence[Point]) -> list[tuple[int, list[Point]]]:
 
 def dead_zone(p: Point) -> bool:
     """A point whose cell draws almost no current (a cell model near Vclamp 0): both elements
-    are nearly off and the null relaxes over seconds. It is solved at its own Vclamp from a
-    dead-zone state of its cell model where there is one; with none, or where that fails, it is
-    read as a tester reads it, after a wait of WAIT_S (doc/notes/ci-time-dead-zone.md)."""
+    are nearly off and the null relaxes over seconds. It is swept alone (a sweep across it
+    would cross the dead zone), or solved at its own Vclamp from a dead-zone state of its cell
+    model where there is one; where that fails it is read after a wait of WAIT_S."""
     return p.cell in (1, 2) and abs(p.vclamp) < DEAD_ZONE_V
 
 
@@ -419,7 +419,8 @@ class NgspiceTester(Tester):
         return lines
 
     def deck(self, points: Sequence[Point], settle: bool = False,
-             nodeset: Sequence[str] = (), states: dict | None = None) -> str:
+             nodeset: Sequence[str] = (), states: dict | None = None,
+             at_point: bool = False, give_up: bool = False) -> str:
         """The ngspice deck of one batch: one DC sweep a group.
 
         A group of points is a sweep of the command source (sweep_groups); a dead-zone point is
@@ -429,16 +430,19 @@ class NgspiceTester(Tester):
         kept too, and a point whose e moved by more than SETTLED_V (its reading by SETTLED_R_V,
         its current by 1%) over the second half fails; each transient stops after max_points
         time points, and a read that ends short of its wait fails. nodeset: .nodeset lines, the
-        start of every operating point (a sweep's, or a cell-model read's at SETTLE_FROM_V); a
-        dead-zone point is solved at its own Vclamp, one step down from 1 mV above it, which
-        needs a dead-zone state in nodeset; states: group's first index -> file to which ngspice
-        writes the state at the end of that group's sweep or read.
+        start of every sweep's operating point; states: group's first index -> file to which
+        ngspice writes the state at the end of that group's sweep or read; at_point: a dead-zone
+        point is solved at its own Vclamp (from a dead-zone state in nodeset), not swept down to
+        from SETTLE_FROM_V; give_up: where Newton fails, the deck gives up at once (no gmin or
+        source stepping), so that the read that follows costs no more than it must.
         """
         lines = self.preamble()
         if not settle:
             # a group whose operating point falls back to a transient op is read again, so its
             # fallback need not settle: a short one (the rows' own is 5 ms, which costs ~30 s)
             lines += [f".option optran=0 0 1 1u {FALLBACK_S!r} 0"]
+            if give_up:
+                lines += [".option gminsteps=0 srcsteps=0"]
         elif all(dead_zone(p) for p in points):
             # the dead-zone wait by the trapezoidal rule: under gear, Newton failed at steps over
             # ~1 ms once the null had settled, 100 iterations a try, 9 times the cost at ff; e
@@ -499,10 +503,15 @@ class NgspiceTester(Tester):
                     lines += [f"wrnodev {self._here(states[k])}"]
                 continue
             lo, hi = min(q.vclamp for q in group), max(q.vclamp for q in group)
-            if dead_zone(p):
+            if dead_zone(p) and at_point:
                 # one step down onto it (a one-point sweep gives scalars, not vectors)
                 start = 1
                 sweep = (f"dc vcmd {VBATH + p.vclamp + SWEEP_STEP!r} {VBATH + p.vclamp!r} "
+                         f"{-SWEEP_STEP!r}")
+            elif dead_zone(p):
+                # down into the dead zone from the element MP's side, where Newton converges
+                start = round((SETTLE_FROM_V - p.vclamp) / SWEEP_STEP)
+                sweep = (f"dc vcmd {VBATH + SETTLE_FROM_V!r} {VBATH + p.vclamp!r} "
                          f"{-SWEEP_STEP!r}")
             else:
                 start = SEEDED_LEAD if nodeset else LEAD
@@ -563,12 +572,10 @@ class NgspiceTester(Tester):
         results: list[Result | None] = [None] * len(points)
         for index in self._runs_of_a_kind(points):
             sub = [points[k] for k in index]
-            dz = dead_zone(sub[0])
-            seed = self._seed_dead_zone(sub) if dz else self._seed(sub) or self._bridge(sub)
-            if seed is None and dz:
-                # a dead-zone point with no dead-zone state to start from: read as a tester
-                # reads it (a sweep down from +20 mV failed at most corners, 20-35 s a try,
-                # before the same read); its settled end is then the state of the next one
+            dz_seed = self._seed_dead_zone(sub) if dead_zone(sub[0]) else None
+            seed = dz_seed or self._seed(sub) or self._bridge(sub)
+            if seed is None and dead_zone(sub[0]):
+                # a dead-zone point with no state at all to sweep from: read after its wait
                 lost = list(range(len(sub)))
             elif seed is None and mn_side(sub[0]):
                 # from rest, the element MN's side failed at ss after ~100 s of gmin and source
@@ -576,8 +583,15 @@ class NgspiceTester(Tester):
                 lost = list(range(len(sub)))
             else:
                 states = {first: self._state_path() for first, _ in sweep_groups(sub)}
+                # where Newton fails in the dead zone, or on the element MN's side from a state
+                # of other conditions, gmin and source stepping failed too (8800 and 36000
+                # iterations at ff) before the same read: such a deck gives up at once (~800)
+                give_up = dead_zone(sub[0]) or (mn_side(sub[0]) and seed is not None and (
+                    (seed.temp, seed.vdd) != (self.temp, self.vdd)))
                 text, log = self._ngspice(self.deck(sub, nodeset=nodeset_lines(seed.path, True)
-                                                    if seed else (), states=states),
+                                                    if seed else (), states=states,
+                                                    at_point=dz_seed is not None,
+                                                    give_up=give_up),
                                           self.name, forgive_fallbacks=True)
                 lost = self._fallbacks(text, sub)
                 for k, r in zip(index, self._parse(text, sub, log, skip=lost)):
@@ -649,6 +663,8 @@ class NgspiceTester(Tester):
         (this tester's conditions first, then the nearest Vclamp, the last), from which it is
         solved at its own Vclamp; None where there is none."""
         p = sub[0]
+        if not dead_zone(p):
+            return None
         near = [((s.temp, s.vdd) != (self.temp, self.vdd), abs(s.vclamp - p.vclamp), -n, s)
                 for n, s in enumerate(_STATES.get(self.workdir, []))
                 if s.cell == p.cell and dead_zone(Point(s.vclamp, p.code, s.cell))

@@ -397,25 +397,42 @@ def test_read_mode_garbled(tmp_path):
         standin_tester(tmp_path, read="transients")
 
 
-def test_dead_zone_point_is_read_after_its_wait(tmp_path):
-    # a cell-model point at Vclamp 0 with no dead-zone state is read as a tester reads it (3 s
-    # after the command steps there from +20 mV, by the trapezoidal rule), never swept down from
-    # +20 mV; its current is what the 1 GOhm carries at e (a few pA), not the 20 pA of the read's
-    # start. A later dead-zone point of the same cell model is solved at its own Vclamp from the
-    # read's settled end, by one DC step
+def test_dead_zone_point_swept_down_from_the_mp_side(tmp_path):
+    # a cell-model point at Vclamp 0 is reached from +20 mV down, from the MP side's state at
+    # the tester's own conditions, and read at its own Vclamp: its current is what the 1 GOhm
+    # carries at e (a few pA), not the 20 pA of the sweep's start. Its deck gives up at once
+    # where Newton fails (no gmin or source stepping); with no such state it is read after its
+    # wait at once; a later dead-zone point of the same cell model is solved at its own Vclamp
+    # from a dead-zone state
     tester = standin_tester(tmp_path)
+    deck = tester.deck([POINTS[2]])
+    assert "dc vcmd 1.52 1.5 -0.001" in deck and "ev[20]" in deck
+    assert ".option gminsteps=0 srcsteps=0" in tester.deck([POINTS[2]], give_up=True)
+    assert "gminsteps" not in deck
+    (read,) = standin_tester(tmp_path / "fresh").measure([POINTS[2]])
+    assert not (tmp_path / "fresh" / "deck.sp").exists()
+    assert (tmp_path / "fresh" / "deck_settle.sp").is_file()
+    tester.measure([Point(0.1, 63, 1)])
     (r,) = tester.measure([POINTS[2]])
-    assert not (tmp_path / "deck.sp").exists()
-    settle = (tmp_path / "deck_settle.sp").read_text()
-    assert " 3.001 0 0.03001" in settle and ".option method=trap" in settle
+    swept = (tmp_path / "deck.sp").read_text()
+    assert "dc vcmd 1.52 1.5 -0.001" in swept and ".option gminsteps=0 srcsteps=0" in swept
     assert abs(r.i_true) < 5e-12
     assert r.e == pytest.approx(standin_e(63, 0.0, 3.0), abs=MM)
-    (tmp_path / "deck_settle.sp").unlink()
-    (at, ) = tester.measure([Point(0.0, 60, 1)])
-    assert not (tmp_path / "deck_settle.sp").exists()
-    deck = (tmp_path / "deck.sp").read_text()
-    assert "dc vcmd 1.501 1.5 -0.001" in deck and ".nodeset v(pip)=" in deck
+    assert read.e == pytest.approx(r.e, abs=MM)
+    (at,) = tester.measure([Point(0.0, 60, 1)])
+    assert "dc vcmd 1.501 1.5 -0.001" in (tmp_path / "deck.sp").read_text()
     assert at.e == pytest.approx(standin_e(60, 0.0, 3.0), abs=MM)
+
+
+def test_dead_zone_read_by_the_trapezoidal_rule(tmp_path):
+    # a dead-zone point read as a tester reads it: 3 s after the command steps there from
+    # +20 mV, by the trapezoidal rule; a deck of other points keeps the configuration's method
+    tester = standin_tester(tmp_path)
+    settle = tester.deck([POINTS[2]], settle=True)
+    assert " 3.001 0 0.03001" in settle and ".option method=trap" in settle
+    assert "method=trap" not in tester.deck(POINTS[:3], settle=True)
+    (r,) = standin_tester(tmp_path / "b", read="transient").measure([POINTS[2]])
+    assert r.e == pytest.approx(standin_e(63, 0.0, 3.0), abs=MM)
 
 
 def test_seeded_sweep_leads_in_by_two_steps(tmp_path):

@@ -149,3 +149,24 @@ def test_a_run_with_no_plots_bench_fails(tmp_path, capsys):
     (tmp_path / "run" / "ota_ac").mkdir(parents=True)
     assert plots.main([str(tmp_path / "run")]) == 1
     assert "holds none of the benches" in capsys.readouterr().err
+
+
+def test_stamp_names_the_run_commit(tmp_path):
+    # a run folder inside a git checkout: the stamp names its commit, and '+changes' where a
+    # tracked file differs from it; outside a checkout it says so
+    import subprocess
+    outside = tmp_path / "outside"
+    outside.mkdir()
+    assert plots.run_commit(outside) == "no commit"
+    repo = tmp_path / "repo"
+    (repo / "build" / "run").mkdir(parents=True)
+    git = ["git", "-C", str(repo), "-c", "user.name=t", "-c", "user.email=t@t"]
+    subprocess.run(git[:3] + ["init", "-q"], check=True)
+    (repo / "a.txt").write_text("a\n")
+    subprocess.run(git + ["add", "a.txt"], check=True)
+    subprocess.run(git + ["commit", "-q", "-m", "one"], check=True)
+    head = subprocess.run(git[:3] + ["rev-parse", "--short", "HEAD"], capture_output=True,
+                          text=True, check=True).stdout.strip()
+    assert plots.run_commit(repo / "build" / "run") == head
+    (repo / "a.txt").write_text("b\n")
+    assert plots.run_commit(repo / "build" / "run") == head + "+changes"

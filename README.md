@@ -131,9 +131,12 @@ Drawn cells (signoff run of each configuration, same run; extracted):
 | logel (113.8 x 67.6 um) | 0 | match | net leakage into pip at I = 0, fA (+-200) | -418 | -707 | -1831 | SIGNOFF OPEN (tool:) |
 | | | | the same on the schematic (signoff sim --schematic) | -50.3 | -33.8 | -47.5 | |
 
-The extracted logel leaks too much because the extraction gives a diffusion net's whole area to
-one device and none to the rest, which the kit's model reads as "not given"
-(doc/notes/logel-extraction-junction-areas.md); the macro's rows use logel's schematic.
+The extracted logel reads far over its limit. The tool's part: the extraction gives 29 of the
+replica's 30 fingers as = ps = 0, and the kit's sg13_hv_pmos wrapper then replaces their as, ad,
+ps and pd by its default geometry (2.7 times the replica's drawn area, 3.0 times its perimeter;
+signoff/pending, tool:). The design's own part is a row of its own, not met (signoff/pending,
+logel_drawn_leak; doc/notes/logel-extraction-junction-areas.md). The macro's rows use logel's
+schematic.
 
 ![ota_pair](doc/ota_pair.png)
 ![logel](doc/logel.png)

@@ -41,27 +41,41 @@ was isolated: ngspice names a node only when the step reaches its minimum (delmi
 sample 6's read with delmin raised to 0.4 and 0.8 ms had not stopped after 8 minutes and were
 ended, so they named none.
 
-Fix (gralp/tester.py):
-1. A dead-zone point with no dead-zone state of its cell model to start from is read as a tester
-   reads it, after its wait, at once: the DC sweep down from +20 mV that came first failed at ff
-   before the same read (8792 Newton iterations, 27 s, in sample 1).
-2. A dead-zone point that has a dead-zone state of its cell model to start from is still solved
-   at its own Vclamp by one DC step (as before): where that ran at ff (samples 2, 6, 8, code 32)
-   it agreed with the 3 s read of the same point to 14, 2 and 0 nV.
-3. The read's operating point at +20 mV stays solved from rest. Started from the nearest solved
-   state (.nodeset, which wrnodev writes to 6 digits), ff sample 3's first read took 273 s in
-   place of 86 (the same deck run alone, both ways): the read's cost follows the start's last digits, not its distance.
-4. The dead-zone wait is integrated by the trapezoidal rule (.option method=trap in that deck
+Fix (gralp/tester.py). Costs below are Newton iterations summed over one offset sample's decks
+(ngspice's rusage, a scratch copy of the bench that counts them; counts do not move with the
+machine's load, seconds do):
+1. A deck of dead-zone points gives up at once where Newton fails (.option gminsteps=0
+   srcsteps=0 in that deck alone): at tt the sweep into the dead zone converges by Newton alone
+   (112 iterations), at ff sample 1 its failure cost 10496 iterations with gmin and source
+   stepping (both failed) and 798 without. Not mended: where the sweep fails at a later step
+   (ff sample 3, a transient op at vcmd 1.502 V ending in "timestep too small" at the replica
+   wells' diode) the failure still costs ~36000 iterations.
+2. A dead-zone point with no solved state at all is read after its wait at once.
+3. The dead-zone wait is integrated by the trapezoidal rule (.option method=trap in that deck
    alone; every other deck keeps gear). Sample 6: 15677 iterations, 634 tries, 39-52 s (was
-   481 s), e 0.113836 mV against gear's 0.113871; sample 16: 212 s (its gear read took 1140-1300 s
-   in the clean-clone runs), e 0.768280 mV.
+   266865 and 481 s), e 0.113836 mV against gear's 0.113871; sample 16: 212 s (its gear read took
+   1140-1300 s in the clean-clone runs), e 0.768280 mV.
+4. The read's operating point at +20 mV stays solved from rest. Started from the nearest solved
+   state (.nodeset, which wrnodev writes to 6 digits), ff sample 3's first read took 273 s in
+   place of 86 (the same deck run alone, both ways): the read's cost follows the start's last
+   digits, not its distance.
 5. A sweep that starts from a solved state leads in by 2 steps of 1 mV, not 10 (still 10 from
    rest): 57 Newton iterations a typical deck of the search, was 73.
 6. The hang guard is a count: every read's transient stops after MAX_TIME_POINTS time points
    (ngspice's `stop after`), and a read that stops short of its wait fails with that reason. The
    slowest read seen took 12580 points; the limit is 50000. No guard in seconds is left.
 
-A first version read every dead-zone point after its wait: the figures of ff samples 1, 4 and 7
-stayed the same to the nanovolt but untrimmed0_mv (the e(0) read at code 32, which had been a DC
-step): 0.043121 / -0.566592 / 0.230962 mV, were 0.0431688 / -0.566593 / 0.231. It was not kept,
-since a read costs more than that DC step where the step converges.
+Whole samples, iterations, before and after: tt sample 1 7673 -> 7211; ss sample 1 -> 13650; ff
+samples 8 and 1 16638 (not finished) -> 9868 and ~39000 (one trapezoidal read of 28081).
+
+Tried and not kept (each on whole samples, the same counts):
+- Every dead-zone point read after its wait, no sweep first: tt sample 1 12909 iterations
+  against 7673 (at tt the sweep converges); the figures stayed the same to the nanovolt but
+  untrimmed0_mv (ff samples 1, 4, 7: 0.043121 / -0.566592 / 0.230962 mV, were 0.0431688 /
+  -0.566593 / 0.231).
+- No sweep into the dead zone from a state of other conditions (the 27 C trim's): ss sample 1
+  over 50000 iterations against 13650 (at ss that sweep converges; the read at 0 C is slow).
+- The corner's points of each cell model in the order +100 mV, 0, -100 mV, so that the sweep
+  starts from a state at the corner's own conditions: ss sample 1 15700 against 13650, and ff
+  sample 3's sweep still failed at its later step (37941 iterations).
+- A seed from the nearest state for the read's operating point (item 4).
