@@ -583,11 +583,11 @@ class NgspiceTester(Tester):
                 lost = list(range(len(sub)))
             else:
                 states = {first: self._state_path() for first, _ in sweep_groups(sub)}
-                # where Newton fails in the dead zone, or on the element MN's side from a state
-                # of other conditions, gmin and source stepping failed too (8800 and 36000
-                # iterations at ff) before the same read: such a deck gives up at once (~800)
-                give_up = dead_zone(sub[0]) or (mn_side(sub[0]) and seed is not None and (
-                    (seed.temp, seed.vdd) != (self.temp, self.vdd)))
+                # a sweep down into the dead zone that fails at ff fails after gmin and source
+                # stepping too (10500 iterations), before the same read: it gives up at once
+                # (~800). A dead-zone point solved at its own Vclamp keeps them: at tt gmin
+                # stepping solves it (~2100 iterations), where the read costs a minute
+                give_up = dead_zone(sub[0]) and dz_seed is None
                 text, log = self._ngspice(self.deck(sub, nodeset=nodeset_lines(seed.path, True)
                                                     if seed else (), states=states,
                                                     at_point=dz_seed is not None,

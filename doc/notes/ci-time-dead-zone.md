@@ -44,10 +44,13 @@ ended, so they named none.
 Fix (gralp/tester.py). Costs below are Newton iterations summed over one offset sample's decks
 (ngspice's rusage, a scratch copy of the bench that counts them; counts do not move with the
 machine's load, seconds do):
-1. A deck of dead-zone points gives up at once where Newton fails (.option gminsteps=0
-   srcsteps=0 in that deck alone): at tt the sweep into the dead zone converges by Newton alone
-   (112 iterations), at ff sample 1 its failure cost 10496 iterations with gmin and source
-   stepping (both failed) and 798 without. Not mended: where the sweep fails at a later step
+1. A sweep down into the dead zone gives up at once where Newton fails (.option gminsteps=0
+   srcsteps=0 in that deck alone): at tt it converges by Newton alone (112 iterations), at ff
+   sample 1 its failure cost 10496 iterations with gmin and source stepping (both failed) and
+   798 without. A dead-zone point solved at its own Vclamp from a dead-zone state keeps gmin
+   stepping: at tt sample 3 it solved the code-32 point in 2088 iterations, where giving up led
+   to a read of ~2 minutes (a first version gave up there too, and tt samples took up to 237 s
+   in a clean-clone run, which was stopped). Not mended: where the sweep fails at a later step
    (ff sample 3, a transient op at vcmd 1.502 V ending in "timestep too small" at the replica
    wells' diode) the failure still costs ~36000 iterations.
 2. A dead-zone point with no solved state at all is read after its wait at once.
