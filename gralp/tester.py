@@ -420,7 +420,7 @@ class NgspiceTester(Tester):
 
     def deck(self, points: Sequence[Point], settle: bool = False,
              nodeset: Sequence[str] = (), states: dict | None = None,
-             at_point: bool = False, give_up: bool = False) -> str:
+             at_point: bool = False) -> str:
         """The ngspice deck of one batch: one DC sweep a group.
 
         A group of points is a sweep of the command source (sweep_groups); a dead-zone point is
@@ -433,16 +433,13 @@ class NgspiceTester(Tester):
         start of every sweep's operating point; states: group's first index -> file to which
         ngspice writes the state at the end of that group's sweep or read; at_point: a dead-zone
         point is solved at its own Vclamp (from a dead-zone state in nodeset), not swept down to
-        from SETTLE_FROM_V; give_up: where Newton fails, the deck gives up at once (no gmin or
-        source stepping), so that the read that follows costs no more than it must.
+        from SETTLE_FROM_V.
         """
         lines = self.preamble()
         if not settle:
             # a group whose operating point falls back to a transient op is read again, so its
             # fallback need not settle: a short one (the rows' own is 5 ms, which costs ~30 s)
             lines += [f".option optran=0 0 1 1u {FALLBACK_S!r} 0"]
-            if give_up:
-                lines += [".option gminsteps=0 srcsteps=0"]
         elif all(dead_zone(p) for p in points):
             # the dead-zone wait by the trapezoidal rule: under gear, Newton failed at steps over
             # ~1 ms once the null had settled, 100 iterations a try, 9 times the cost at ff; e
@@ -583,15 +580,9 @@ class NgspiceTester(Tester):
                 lost = list(range(len(sub)))
             else:
                 states = {first: self._state_path() for first, _ in sweep_groups(sub)}
-                # a sweep down into the dead zone that fails at ff fails after gmin and source
-                # stepping too (10500 iterations), before the same read: it gives up at once
-                # (~800). A dead-zone point solved at its own Vclamp keeps them: at tt gmin
-                # stepping solves it (~2100 iterations), where the read costs a minute
-                give_up = dead_zone(sub[0]) and dz_seed is None
                 text, log = self._ngspice(self.deck(sub, nodeset=nodeset_lines(seed.path, True)
                                                     if seed else (), states=states,
-                                                    at_point=dz_seed is not None,
-                                                    give_up=give_up),
+                                                    at_point=dz_seed is not None),
                                           self.name, forgive_fallbacks=True)
                 lost = self._fallbacks(text, sub)
                 for k, r in zip(index, self._parse(text, sub, log, skip=lost)):

@@ -400,22 +400,19 @@ def test_read_mode_garbled(tmp_path):
 def test_dead_zone_point_swept_down_from_the_mp_side(tmp_path):
     # a cell-model point at Vclamp 0 is reached from +20 mV down, from the MP side's state at
     # the tester's own conditions, and read at its own Vclamp: its current is what the 1 GOhm
-    # carries at e (a few pA), not the 20 pA of the sweep's start. Its deck gives up at once
-    # where Newton fails (no gmin or source stepping); with no such state it is read after its
-    # wait at once; a later dead-zone point of the same cell model is solved at its own Vclamp
-    # from a dead-zone state
+    # carries at e (a few pA), not the 20 pA of the sweep's start. With no state at all it is
+    # read after its wait at once; a later dead-zone point of the same cell model is solved at
+    # its own Vclamp from a dead-zone state
     tester = standin_tester(tmp_path)
     deck = tester.deck([POINTS[2]])
     assert "dc vcmd 1.52 1.5 -0.001" in deck and "ev[20]" in deck
-    assert ".option gminsteps=0 srcsteps=0" in tester.deck([POINTS[2]], give_up=True)
-    assert "gminsteps" not in deck
     (read,) = standin_tester(tmp_path / "fresh").measure([POINTS[2]])
     assert not (tmp_path / "fresh" / "deck.sp").exists()
     assert (tmp_path / "fresh" / "deck_settle.sp").is_file()
     tester.measure([Point(0.1, 63, 1)])
     (r,) = tester.measure([POINTS[2]])
     swept = (tmp_path / "deck.sp").read_text()
-    assert "dc vcmd 1.52 1.5 -0.001" in swept and ".option gminsteps=0 srcsteps=0" in swept
+    assert "dc vcmd 1.52 1.5 -0.001" in swept and ".nodeset v(pip)=" in swept
     assert abs(r.i_true) < 5e-12
     assert r.e == pytest.approx(standin_e(63, 0.0, 3.0), abs=MM)
     assert read.e == pytest.approx(r.e, abs=MM)

@@ -41,37 +41,42 @@ was isolated: ngspice names a node only when the step reaches its minimum (delmi
 sample 6's read with delmin raised to 0.4 and 0.8 ms had not stopped after 8 minutes and were
 ended, so they named none.
 
-Fix (gralp/tester.py). Costs below are Newton iterations summed over one offset sample's decks
-(ngspice's rusage, a scratch copy of the bench that counts them; counts do not move with the
-machine's load, seconds do):
-1. A sweep down into the dead zone gives up at once where Newton fails (.option gminsteps=0
-   srcsteps=0 in that deck alone): at tt it converges by Newton alone (112 iterations), at ff
-   sample 1 its failure cost 10496 iterations with gmin and source stepping (both failed) and
-   798 without. A dead-zone point solved at its own Vclamp from a dead-zone state keeps gmin
-   stepping: at tt sample 3 it solved the code-32 point in 2088 iterations, where giving up led
-   to a read of ~2 minutes (a first version gave up there too, and tt samples took up to 237 s
-   in a clean-clone run, which was stopped). Not mended: where the sweep fails at a later step
-   (ff sample 3, a transient op at vcmd 1.502 V ending in "timestep too small" at the replica
-   wells' diode) the failure still costs ~36000 iterations.
+Fix (gralp/tester.py), as kept:
+1. The dead-zone wait is integrated by the trapezoidal rule (.option method=trap in that deck
+   alone; every other deck keeps gear). ff sample 6: 15677 iterations, 634 tries, 39-52 s (was
+   266865 and 481 s), e 0.113836 mV against gear's 0.113871; ff sample 16: 212 s (its gear read
+   took 1140-1300 s in the clean-clone runs), e 0.768280 mV. It does not win everywhere: a read
+   at tt (sample 27) took 20053 iterations against gear's 18225.
 2. A dead-zone point with no solved state at all is read after its wait at once.
-3. The dead-zone wait is integrated by the trapezoidal rule (.option method=trap in that deck
-   alone; every other deck keeps gear). Sample 6: 15677 iterations, 634 tries, 39-52 s (was
-   266865 and 481 s), e 0.113836 mV against gear's 0.113871; sample 16: 212 s (its gear read took
-   1140-1300 s in the clean-clone runs), e 0.768280 mV.
-4. The read's operating point at +20 mV stays solved from rest. Started from the nearest solved
+3. The read's operating point at +20 mV stays solved from rest. Started from the nearest solved
    state (.nodeset, which wrnodev writes to 6 digits), ff sample 3's first read took 273 s in
    place of 86 (the same deck run alone, both ways): the read's cost follows the start's last
    digits, not its distance.
-5. A sweep that starts from a solved state leads in by 2 steps of 1 mV, not 10 (still 10 from
+4. A sweep that starts from a solved state leads in by 2 steps of 1 mV, not 10 (still 10 from
    rest): 57 Newton iterations a typical deck of the search, was 73.
-6. The hang guard is a count: every read's transient stops after MAX_TIME_POINTS time points
+5. The hang guard is a count: every read's transient stops after MAX_TIME_POINTS time points
    (ngspice's `stop after`), and a read that stops short of its wait fails with that reason. The
    slowest read seen took 12580 points; the limit is 50000. No guard in seconds is left.
 
-Whole samples, iterations, before and after: tt sample 1 7673 -> 7211; ss sample 1 -> 13650; ff
-samples 8 and 1 16638 (not finished) -> 9868 and ~39000 (one trapezoidal read of 28081).
+Controlled runs, the offset bench alone on 16 samples with 8 cores (signoff sim ... --samples 16
+-j 8; bash's time, user + sys of every process under it), the code before this change against
+the code as kept:
+| corner | before, CPU-s | as kept, CPU-s |
+|---|---|---|
+| tt | 1413 | 1289 (-9 %) |
+| ss | 1726 | 1706 (-1 %) |
+ff was not run so: the per-sample counts above (reads of 5 to 9 times less at samples 6 and 16)
+are its record.
 
-Tried and not kept (each on whole samples, the same counts):
+Tried and not kept (iterations summed over one sample's decks, unless said):
+- A sweep down into the dead zone that gives up at once where Newton fails (.option
+  gminsteps=0 srcsteps=0 in that deck): at ff sample 1 its failure cost 798 iterations, not
+  10496, but at ss the sweep that gmin stepping would have solved became a read at 0 C: the
+  offset bench on 16 ss samples took 2274 CPU-s against 1706 without it; and where the sweep
+  fails at a later step (ff sample 3, a transient op at vcmd 1.502 V ending in "timestep too
+  small" at the replica wells' diode) its failure cost ~36000 iterations either way (not mended).
+  The same for a dead-zone point solved from a dead-zone state: at tt gmin stepping solves it
+  (2088 iterations, sample 3), and giving up led to a read of ~2 minutes.
 - Every dead-zone point read after its wait, no sweep first: tt sample 1 12909 iterations
   against 7673 (at tt the sweep converges); the figures stayed the same to the nanovolt but
   untrimmed0_mv (ff samples 1, 4, 7: 0.043121 / -0.566592 / 0.230962 mV, were 0.0431688 /
@@ -81,4 +86,4 @@ Tried and not kept (each on whole samples, the same counts):
 - The corner's points of each cell model in the order +100 mV, 0, -100 mV, so that the sweep
   starts from a state at the corner's own conditions: ss sample 1 15700 against 13650, and ff
   sample 3's sweep still failed at its later step (37941 iterations).
-- A seed from the nearest state for the read's operating point (item 4).
+- A seed from the nearest state for the read's operating point (item 3).
