@@ -225,7 +225,7 @@ SETTLE_S = {0: 30e-3, 1: 3e-3, 2: 15e-3}
 FALLBACK_S = 100e-6   # s, the transient op of a DC batch (its result is never taken)
 # the most time points that a tester's read may take: a count, not seconds, so that a verdict does
 # not hang on the machine's load; ngspice stops the transient there and the read fails
-MAX_TIME_POINTS = 50000
+MAX_TIME_POINTS = 100000
 SETTLE_FROM_V = 0.02  # V, the Vclamp of the operating point from which a cell-model read starts
 SETTLED_V = 100e-6    # V, the most that e may still move over the second half of the wait
 SETTLED_R_V = 0.5e-3  # V, and the reading: 1 % of the current at n VT = 26 mV
@@ -440,11 +440,6 @@ class NgspiceTester(Tester):
             # a group whose operating point falls back to a transient op is read again, so its
             # fallback need not settle: a short one (the rows' own is 5 ms, which costs ~30 s)
             lines += [f".option optran=0 0 1 1u {FALLBACK_S!r} 0"]
-        elif all(dead_zone(p) for p in points):
-            # the dead-zone wait by the trapezoidal rule: under gear, Newton failed at steps over
-            # ~1 ms once the null had settled, 100 iterations a try, 9 times the cost at ff; e
-            # agrees to 40 nV (doc/notes/ci-time-dead-zone.md)
-            lines += [".option method=trap"]
         lines += list(nodeset)
         lines += [".control", "set numdgt=10", "set num_threads=1"]
         groups = [(k, [p]) for k, p in enumerate(points)] if settle else sweep_groups(points)

@@ -421,13 +421,12 @@ def test_dead_zone_point_swept_down_from_the_mp_side(tmp_path):
     assert at.e == pytest.approx(standin_e(60, 0.0, 3.0), abs=MM)
 
 
-def test_dead_zone_read_by_the_trapezoidal_rule(tmp_path):
+def test_dead_zone_read(tmp_path):
     # a dead-zone point read as a tester reads it: 3 s after the command steps there from
-    # +20 mV, by the trapezoidal rule; a deck of other points keeps the configuration's method
+    # +20 mV, by the configuration's own integration method
     tester = standin_tester(tmp_path)
     settle = tester.deck([POINTS[2]], settle=True)
-    assert " 3.001 0 0.03001" in settle and ".option method=trap" in settle
-    assert "method=trap" not in tester.deck(POINTS[:3], settle=True)
+    assert " 3.001 0 0.03001" in settle and "method=" not in settle
     (r,) = standin_tester(tmp_path / "b", read="transient").measure([POINTS[2]])
     assert r.e == pytest.approx(standin_e(63, 0.0, 3.0), abs=MM)
 

@@ -42,33 +42,36 @@ sample 6's read with delmin raised to 0.4 and 0.8 ms had not stopped after 8 min
 ended, so they named none.
 
 Fix (gralp/tester.py), as kept:
-1. The dead-zone wait is integrated by the trapezoidal rule (.option method=trap in that deck
-   alone; every other deck keeps gear). ff sample 6: 15677 iterations, 634 tries, 39-52 s (was
-   266865 and 481 s), e 0.113836 mV against gear's 0.113871; ff sample 16: 212 s (its gear read
-   took 1140-1300 s in the clean-clone runs), e 0.768280 mV. It does not win everywhere: a read
-   at tt (sample 27) took 20053 iterations against gear's 18225.
-2. A dead-zone point with no solved state at all is read after its wait at once.
-3. The read's operating point at +20 mV stays solved from rest. Started from the nearest solved
+1. A dead-zone point with no solved state at all is read after its wait at once.
+2. The read's operating point at +20 mV stays solved from rest. Started from the nearest solved
    state (.nodeset, which wrnodev writes to 6 digits), ff sample 3's first read took 273 s in
-   place of 86 (the same deck run alone, both ways): the read's cost follows the start's last
+   place of 86 (the same deck run alone both ways, by the trapezoidal rule): the read's cost follows the start's last
    digits, not its distance.
-4. A sweep that starts from a solved state leads in by 2 steps of 1 mV, not 10 (still 10 from
+3. A sweep that starts from a solved state leads in by 2 steps of 1 mV, not 10 (still 10 from
    rest): 57 Newton iterations a typical deck of the search, was 73.
-5. The hang guard is a count: every read's transient stops after MAX_TIME_POINTS time points
+4. The hang guard is a count: every read's transient stops after MAX_TIME_POINTS time points
    (ngspice's `stop after`), and a read that stops short of its wait fails with that reason. The
-   slowest read seen took 12580 points; the limit is 50000. No guard in seconds is left.
+   slowest read seen took 12580 points; the limit is 100000. No guard in seconds is left.
 
-Controlled runs, the offset bench alone on 16 samples with 8 cores (signoff sim ... --samples 16
+Controlled runs (with the trapezoidal wait, since dropped), the offset bench alone on 16 samples
+with 8 cores (signoff sim ... --samples 16
 -j 8; bash's time, user + sys of every process under it), the code before this change against
 the code as kept:
 | corner | before, CPU-s | as kept, CPU-s |
 |---|---|---|
 | tt | 1413 | 1289 (-9 %) |
 | ss | 1726 | 1706 (-1 %) |
-ff was not run so: the per-sample counts above (reads of 5 to 9 times less at samples 6 and 16)
-are its record.
+ff was not run so.
 
 Tried and not kept (iterations summed over one sample's decks, unless said):
+- The dead-zone wait integrated by the trapezoidal rule (.option method=trap in that deck alone).
+  ff sample 6: 15677 iterations, 634 tries, 39-52 s (gear: 266865 and 481 s), e 0.113836 mV
+  against gear's 0.113871; ff sample 16: 212 s (its gear read took 1140-1300 s in the clean-clone
+  runs); but a read at tt (sample 27) took 20053 iterations against gear's 18225, and in the
+  clean-clone run of e1cb7f0 (tt samples 98 s on average, at most 173; ss 102, at most 273; ff
+  183, at most 409) ff sample 21's first dead-zone read was still running after 27 minutes, near
+  the sign-off's 30 minutes for one run, when that run was stopped. Its cost is as little
+  predictable as gear's, and its worst was worse.
 - A sweep down into the dead zone that gives up at once where Newton fails (.option
   gminsteps=0 srcsteps=0 in that deck): at ff sample 1 its failure cost 798 iterations, not
   10496, but at ss the sweep that gmin stepping would have solved became a read at 0 C: the
@@ -86,4 +89,4 @@ Tried and not kept (iterations summed over one sample's decks, unless said):
 - The corner's points of each cell model in the order +100 mV, 0, -100 mV, so that the sweep
   starts from a state at the corner's own conditions: ss sample 1 15700 against 13650, and ff
   sample 3's sweep still failed at its later step (37941 iterations).
-- A seed from the nearest state for the read's operating point (item 3).
+- A seed from the nearest state for the read's operating point (item 2).
