@@ -260,12 +260,14 @@ of results and in doc/notes/.
      - CI took 38.6 min on 8 cores and 226 CPU-minutes; the tester's hang guard was 3600 s of
        wall time, so a verdict depended on the machine's load.
      - high
-     - The guard is a count: each read's transient stops after 50000 time points (ngspice's
+     - The guard is a count: each read's transient stops after 100000 time points (ngspice's
        stop after) and fails with that reason; no guard in seconds is left in the tester or its
-       tests. The dead-zone reads cost less: no DC try where no dead-zone state exists, the
-       wait by the trapezoidal rule, sweeps from a solved state lead in by 2 steps, not 10
-       (doc/notes/ci-time-dead-zone.md). make test prints each configuration's wall and CPU
-       time, .ci/run the whole.
+       tests. Where the dead-zone reads' time goes was measured and six attempts recorded with
+       their Newton iteration counts; kept: a dead-zone point with no state read at once, and
+       sweeps from a solved state lead in by 2 steps, not 10 (doc/notes/ci-time-dead-zone.md).
+       make test prints each configuration's wall and CPU time, .ci/run the whole. Not met:
+       the clean-clone run of 0d8e479 took 50.2 min and 312 CPU-minutes; no run pinned to 2
+       cores was made (signoff/pending, ci_time).
      - .ci/run on a clean clone (README, results); tests/test_ngspice.py (the count guard, the
        dead-zone read, the seeded lead-in)
    * - R15

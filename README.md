@@ -68,12 +68,19 @@ ota_pair.toml).
 
 ## Results
 
-Run: `.ci/run` in a clean clone of commit 51ad6f8 (2026-12-21, a mktemp folder) with an empty
-HOME, 8 cores: exit 0 in 40.8 min (pytest 167 passed); `signoff run signoff/gralp.toml` took
-2395 s (rows 2242 s, the offset bench's samples 72 / 99 / 225 s on average at tt / ss / ff, the
-longest 1301 s; the two circuit faults 140 s) and reads SIGNOFF PASS; logel.toml 11 s, SIGNOFF
-OPEN (tool:, below); ota_pair.toml 19 s, SIGNOFF PASS. The run is over the specification's aim
-of 30 minutes (signoff/pending, ci_time; doc/notes/ci-time-one-offset.md). Every figure of the
+Run: `.ci/run` in a clean clone of commit 0d8e479 (2026-12-21, a mktemp folder beside a copy of
+the shared folder) with an empty HOME, 8 cores: exit 0 in 50.2 min, 18424 s user + 273 s sys
+(312 CPU-minutes; pytest 170 passed); `signoff run signoff/gralp.toml` took 2943 s wall and
+18240 s user (rows 2783 s, the offset bench's samples 92 / 94 / 215 s on average at tt / ss / ff,
+the longest 1705 s, ff sample 16; the two circuit faults 159 s) and reads SIGNOFF PASS;
+logel.toml 13 s, SIGNOFF OPEN (tool:, below); ota_pair.toml 22 s, SIGNOFF PASS. CI is over the
+specification's aim of 30 minutes and 150 CPU-minutes (signoff/pending, ci_time;
+doc/notes/ci-time-dead-zone.md); no run pinned to 2 cores was made. After that run only the
+offset bench's time-out in signoff/gralp.toml (minutes = 60: its slowest sample took 28.4 of the
+sign-off's 30 minutes a run) and the documents changed. The clean-clone run of e5147db, before
+this step, failed (exit 2 after 54 min): one ff offset sample's dead-zone read passed the
+tester's hang guard of 1500 s of wall time while the machine was loaded; the guard is now a count
+of time points. Every figure of the
 macro is from the schematic with the input pair's extracted layout (ota_pair, drawn; its
 extraction is what every row simulates); logel is its schematic (signoff/pending, tool:); the
 other blocks are schematics with estimated wire loads (netlist/wires.sp). The model row compares
@@ -82,7 +89,7 @@ schematic. Offset over 30 fixed-seed mismatch samples a corner, all 90 measured.
 
 | row | limit | tt (3.3 V, 27 C) | ss (3.0 V, 0 C) | ff (3.6 V, 70 C) | status |
 |---|---|---|---|---|---|
-| conformity, % | <= 5 | 1.08 | 1.19 | 0.53 | met |
+| conformity, % | <= 5 | 1.08 | 1.18 | 0.53 | met |
 | conformity_1p (stretch), % | <= 10 | 1000 (failing figure) | - | - | missed, printed |
 | offset (trimmed, +-100 nA included), worst of 30, mV | <= 1.0 | 0.38 | 0.42 | 0.48 | met |
 | offset_untrimmed (printed), sigma, mV | - | 0.71 | 0.69 | 0.73 | printed |
@@ -92,7 +99,7 @@ schematic. Offset over 30 fixed-seed mismatch samples a corner, all 90 measured.
 | pm_100n, deg | >= 45 | 85.0 | 81.8 | 90.0 | met |
 | cmfb_pm, deg | >= 45 | 62.3 | 62.5 | 62.5 | met |
 | supply, uA | <= 150 | 114.0 | - | - | met |
-| function, % | <= 5 | 1.07 | - | - | met |
+| function, % | <= 5 | 1.09 | - | - | met |
 | protocol, % | <= 5 | 2.74 | 2.71 | 2.72 | met |
 | model (model against schematic), mV | <= 3 | 0.29 | 0.47 | 0.49 | met |
 | startup_settle (own), us | <= 100 | 59.0 | 57.4 | 49.6 | met |
@@ -109,17 +116,17 @@ its first). Margins a designer would watch: the offset at ff uses 48 % of its li
 loop's noise on outn (the model's breakdown in doc/datasheet.md); the conformity residual is
 worst at -10 pA (leakage and the fit's extrapolation).
 
-What changed in this step, and why (each with its note in doc/notes/): logel's wells come from
-one offset (design review R3a): FP's Vsg sets wellp = pip + Vsg, and two diodes of FP's size hang
-bodyn = pip - Vsg from wellp, so the replica's reverse bias tracks MP's drain's to 0.5 mV at every
-corner (it was -2 / -13 / +14 mV); the replica was sized again for the net of the junctions on
-pip (doc/notes/one-offset-wells.md). Conformity at ff went 0.64 -> 0.53 %, the model row 0.59 / 0.90 / 0.92 -> 0.29 / 0.47 / 0.49 mV; the offset bench's samples
-became ~60 % slower (doc/notes/ci-time-one-offset.md). The settle bench takes its final value
-from its own settled transient: two DC points from rest had given it a false one at ss (62 us
-read for 140 us; doc/notes/settle-false-final-value.md). The model takes the amplifier's noise and
-the capacitances at pip from runs of its bench, and the records too long for CI are made from
-it (doc/temperature.md, doc/records.md); the noise, settle and loop benches keep their
-waveforms for the datasheet's plots.
+What changed in this step, and why (each with its note in doc/notes/): the tester's hang guard
+is a count of time points (ngspice's `stop after`, 100000 a read), not 3600 s of wall time, so a
+verdict no longer hangs on the machine's load; a dead-zone point with no solved state is read at
+once, and a sweep from a solved state leads in by 2 steps, not 10. Where the dead-zone reads'
+time goes was measured (Newton failing at large steps once the null has settled, 100 iterations a
+failed try) and six attempts to cut it are recorded with their counts, two of them kept
+(doc/notes/ci-time-dead-zone.md); CI's time is not yet inside its aim. The rows' figures are
+those of the run before (51ad6f8) to the table's rounding (conformity at ss reads 1.185 %), but
+function, 1.09 % (was 1.07; its trim's sweeps now lead in by 2 steps): the circuit did not change. logref is built as a first cut on its own bench (below). The
+review of logel's one-offset wells found two faults (doc/design_review.rst, RV1 and RV2), both
+pending.
 
 Drawn cells (signoff run of each configuration, same run; extracted):
 
@@ -210,7 +217,7 @@ table their source junction would leak ~1 % at 1 nA at 70 C), the N copies at MN
 30 nA.
 
 Figures of benches/logref.sp, `signoff sim signoff/gralp.toml logref --corner tt,ss,ff -j 2
---out build/sim/logref` (schematic, c400a79); the mismatch lines from the same bench with
+--out build/sim/logref` (schematic, dfad96e); the mismatch lines from the same bench with
 `--samples 30` (fixed seeds, every sample measured):
 
 | figure | tt (3.3 V, 27 C) | ss (3.0 V, 0 C) | ff (3.6 V, 70 C) |

@@ -26,14 +26,16 @@ Supply 3.0-3.6 V, 0-70 C; bath 1.5 V; Vclamp -100 .. +100 mV; cell current 10 pA
 sign; 5 pF at the pipette (10 pF for the stability rows); trim at 27 C and 3.3 V.
 
 ## Results
-Source: the clean-clone `.ci/run` of commit 51ad6f8 (signoff run signoff/gralp.toml, SIGNOFF
+Source: the clean-clone `.ci/run` of commit 0d8e479 (signoff run signoff/gralp.toml, SIGNOFF
 PASS), schematic with the input pair's extracted layout; logel's schematic (its
-extraction overstates the replica's junctions, signoff/pending, tool:). The model row compares
+extraction overstates the replica's junctions, signoff/pending, tool:). The noise, settle and
+Bode plots and the model's noise figures below are from the earlier run of 51ad6f8, whose rows
+read the same (the circuit did not change). The model row compares
 the model (gralp/model.py) with that schematic. tt 3.3 V 27 C, ss 3.0 V 0 C, ff 3.6 V 70 C.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| conformity 10 pA - 100 nA, % | <= 5 | 1.08 | 1.19 | 0.53 | schematic |
+| conformity 10 pA - 100 nA, % | <= 5 | 1.08 | 1.18 | 0.53 | schematic |
 | offset after the 27 C trim, worst of 30 samples, mV | <= 1.0 | 0.38 | 0.42 | 0.48 | schematic, mismatch |
 | untrimmed offset sigma, mV | printed | 0.71 | 0.69 | 0.73 | schematic, mismatch |
 | input noise 1 Hz - 5 kHz at 100 pA, 5 pF, pA rms | <= 2 | 1.07 | 1.18 | 1.02 | schematic (.noise) |
@@ -43,7 +45,7 @@ the model (gralp/model.py) with that schematic. tt 3.3 V 27 C, ss 3.0 V 0 C, ff 
 | clamp-loop margin at 100 nA, deg | >= 45 | 85.0 | 81.8 | 90.0 | schematic |
 | common-mode loop margin, deg | >= 45 | 62.3 | 62.5 | 62.5 | schematic |
 | supply current, uA | <= 150 | 114.0 | - | - | schematic |
-| trimmed reading against the true current, % | <= 5 | 1.07 | - | - | schematic |
+| trimmed reading against the true current, % | <= 5 | 1.09 | - | - | schematic |
 | protocol on cell model 2, % | <= 5 | 2.74 | 2.71 | 2.72 | schematic |
 | model's outp against the transistors, mV | <= 3 | 0.29 | 0.47 | 0.49 | model vs schematic |
 | start-up settling (own row), us | <= 100 | 59.0 | 57.4 | 49.6 | schematic |

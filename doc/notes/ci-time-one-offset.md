@@ -54,6 +54,6 @@ guard is in seconds, so the verdict depended on the machine's load. It is now 36
 machine; no full CI run has been made with it yet. A guard by count (ngspice's own step or
 iteration limits) would not depend on the load; it is not built.
 
-Done next (doc/notes/ci-time-dead-zone.md): where the iterations of the dead-zone reads go, no
-DC try before a read that has no dead-zone state to start from, the wait by the trapezoidal
-rule, and the hang guard by a count of time points in place of seconds.
+Done next (doc/notes/ci-time-dead-zone.md): where the iterations of the dead-zone reads go, the
+attempts to cut them with their counts, and the hang guard by a count of time points in place of
+seconds.
