@@ -564,7 +564,7 @@ class NgspiceTester(Tester):
         results: list[Result | None] = [None] * len(points)
         for index in self._runs_of_a_kind(points):
             sub = [points[k] for k in index]
-            dz_seed = self._seed_dead_zone(sub) if dead_zone(sub[0]) else None
+            dz_seed = self._seed_dead_zone(sub)
             seed = dz_seed or self._seed(sub) or self._bridge(sub)
             if seed is None and dead_zone(sub[0]):
                 # a dead-zone point with no state at all to sweep from: read after its wait
@@ -587,7 +587,8 @@ class NgspiceTester(Tester):
                 again = [sub[j] for j in lost]
                 # the settled end of each read is kept as a state too. Its operating point is
                 # solved from rest: from a solved state's .nodeset (6 digits) the same dead-zone
-                # read at ff took 273 s in place of 86 (doc/notes/ci-time-dead-zone.md)
+                # read at ff took 273 s in place of 86, both by the trapezoidal rule
+                # (doc/notes/ci-time-dead-zone.md)
                 states = {k: self._state_path() for k in range(len(again))}
                 text, log = self._ngspice(self.deck(again, settle=True, states=states),
                                           self.name + "_settle")

@@ -15,7 +15,9 @@ Where the time went, read from ngspice's own counts (rusage) on copies of the sa
   and 58505 Newton iterations (104 s); sample 6's 9220 tries, 2297 rejected, 266865 iterations
   (481 s). ngspice raises every Newton limit below 100 to 100 (niiter.c), so each failed try costs
   100 iterations: most of the iterations are failed tries, not accepted points.
-- The waveform of sample 6's read (all nodes written out): from 1 s on, with every node quiet to
+- The waveform of sample 6's read (all nodes written out, and e, the reading and xn plotted): one
+  overshoot of ~50 us after the command's step at 1 ms, then flat, no ring; over the second half
+  of the wait e moves 2.4 nV, the reading 12 uV and xn 6 uV. From 1 s on, with every node quiet to
   its tolerance, the step grows 114, 227, 455, 909 us, fails near 1.8 ms and is cut by 8, over and
   over; the step is held by Newton failing at large steps once the null has settled, not by the
   truncation error.
