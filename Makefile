@@ -1,6 +1,8 @@
 # Gralp: one channel of a log-feedback patch-clamp front end on IHP SG13G2.
 #   make test       Python tests, then the sign-off of every configuration in signoff/
-#   make trim       the production trim procedure against the simulated macro at tt
+#   make trim       the production trim procedure (with the references) against the simulated
+#                   macro at tt, then readings decoded with the references
+#   make reading    the reading over temperature under mismatch and with ibias off its trim value
 #   make sim BENCH=noise CORNER=ss   one bench at one corner, while designing
 #   make layout     draws the drawn cells (klayout.db scripts) into build/layout/*.gds
 #   make review     the design-review runs outside the rows (OTA open loop, logel alone, the loop
@@ -26,7 +28,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= conformity
 CORNER ?= tt
 
-.PHONY: test pytest layout signoff trim sim review transient-trim crossings temperature plots records clean
+.PHONY: test pytest layout signoff trim reading sim review transient-trim crossings temperature plots records clean
 
 test: pytest signoff
 
@@ -45,10 +47,16 @@ signoff: layout
 	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
 
 trim: layout
-	signoff sim signoff/gralp.toml function --corner tt --out build/trim
-	@echo "== trim record"; cat build/trim/spec/function/tt/trim.json
-	@echo "== readings at Vclamp 0 against true currents"
-	@$(PYTHON) -c "import csv; rows = [r for r in csv.DictReader(open('build/trim/spec/function/tt/function_points.csv')) if r.get('stage') == 'read' and float(r['vclamp']) == 0.0]; [print(f\"  I = {float(r['i_true']):+.4e} A   reading = {float(r['reading']):+.5f} V   read {float(r['i_read']):+.4e} A   error {float(r['err_pct']):+.2f} %\") for r in rows[::4]]"
+	signoff sim signoff/gralp.toml reading_temp --corner tt --out build/trim
+	@echo "== trim record"; cat build/trim/spec/reading_temp/tt/trim.json
+	@echo "== readings at Vclamp 0 against true currents, decoded with the references read with them"
+	@$(PYTHON) -c "import csv; rows = [r for r in csv.DictReader(open('build/trim/spec/reading_temp/tt/reading_temp_points.csv')) if r.get('stage') == 'read' and float(r['vclamp']) == 0.0]; [print(f\"  I = {float(r['i_true']):+.4e} A   reading = {float(r['reading']):+.5f} V   V_s = {float(r['v_p'] if float(r['reading']) > 0 else r['v_n']):.5f} V   read {float(r['i_read']):+.4e} A   error {float(r['err_pct']):+.2f} %\") for r in rows[::4]]"
+
+# the reading over temperature outside CI: 10 fixed-seed mismatch samples at ss and ff (each trimmed
+# at 27 C), and the readings with ibias 0.3 % off the trim's (design review R9, R10; doc/reading.md)
+reading: layout
+	signoff sim signoff/gralp.toml reading_temp --corner ss,ff --samples 10 -j 8 --out build/reading/mismatch
+	signoff sim signoff/gralp.toml reading_ibias_hi reading_ibias_lo --corner tt,ss,ff -j 6 --out build/reading/ibias
 
 sim: layout
 	signoff sim signoff/gralp.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)

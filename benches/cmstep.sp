@@ -2,6 +2,7 @@ Gralp common-mode step: outn's error when the command steps by 100 mV, up and ba
 * Conditions: supply and 2 uA reference ramp from rest (uic) in 10 us; cell 0 at +10 pA; Vclamp 0
 .include ../netlist/gralp.sp
 .include fixture.inc
+Xdut vdd 0 vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5 gralp_channel
 .param vdd=3.3
 .control
 set num_threads=1

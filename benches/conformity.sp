@@ -2,6 +2,7 @@ Gralp log conformity: residual of the two-point fit per polarity, +-10 pA .. +-1
 * DC sweeps of a tester's current source from 100 nA down, both signs, Vclamp -100, 0, +100 mV.
 .include ../netlist/gralp.sp
 .include fixture.inc
+Xdut vdd 0 vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5 gralp_channel
 * The source sets the target less what its 1 GOhm (returned to vcmd) takes; the true current is the
 * 0 V source in the pip wire. One sweep a group, 4 points a decade, each point from the last, on
 * to 1 pA (the stretch row's point); gralp.conformity fits and judges points.txt.

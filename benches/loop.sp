@@ -31,7 +31,7 @@ Gralp loop stability: clamp-loop and common-mode-loop phase margins by Tian's do
 * supply and the macro
 Vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 Xdut vdd 0 vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5 xp xpl vcmfb vcmfbo
-+ gralp_core
++ vbp vbnc gralp_core
 
 * DC holds of xp, outn and pip: sources set by the control block below, through 1 Ohm (1e30,
 * open, until the control block closes them) and 1e18 H, which keeps them out of every ac run

@@ -2,6 +2,9 @@ Gralp state after power-up at a small current: the macro's own equilibrium at -1
 * From rest (supply, reference ramped in 10 us) at a fixed current; the last 10 %'s drift shows it settled.
 .include ../netlist/gralp.sp
 .include fixture.inc
+Xdut vdd 0 vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5
++ refp refpk refn refnk refc gralp
+Xrl refp refpk refn refnk refc refs_load
 .param vdd=3.3
 .control
 set numdgt=10

@@ -2,6 +2,7 @@ Gralp settling after the input reverses from +10 nA to -10 nA, 5 pF at pip
 * The source steps from +10 nA to -10 nA with a 1 us edge at 20 us; Vclamp 0; code 32.
 .include ../netlist/gralp.sp
 .include fixture.inc
+Xdut vdd 0 vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5 gralp_channel
 * The final value and the band come from the same run: the reading at 690 us (its drift over the
 * last 90 us before must be under a tenth of the band), and its change when the current then steps
 * by a further 5 %, to -10.5 nA, read at 1 ms. (Two DC operating points at -10 and -10.5 nA from

@@ -2,6 +2,9 @@ Gralp supply current at 3.3 V, typical corner
 * Mean vdd current plus ibias over the last 100 us of 500 us from rest, at 0 and +-100 nA; worst.
 .include ../netlist/gralp.sp
 .include fixture.inc
+Xdut vdd 0 vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5
++ refp refpk refn refnk refc gralp
+Xrl refp refpk refn refnk refc refs_load
 * Vclamp 0, code 32. Each transient starts from rest (uic) with the supply ramped in 10 us, so
 * the figure also shows that the macro starts up; no operating point is solved (at I = 0 the
 * element sits in its dead zone, where ngspice falls back to a slow transient of its own). The

@@ -20,8 +20,9 @@ from typing import Callable, Iterable, Sequence
 import numpy as np
 
 from .fit import FitError
+from .readout import ReadoutError
 from .record import RECORD_NAME, RecordError, TrimRecord, record_text, write_atomic
-from .tester import MAX_TIME_POINTS, NgspiceTester, Point, Result, TesterError
+from .tester import IBIAS_A, MAX_TIME_POINTS, REF_COLUMNS, NgspiceTester, Point, Result, TesterError
 
 ENV_NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
              "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED")
@@ -67,12 +68,20 @@ def clear(folder: Path, *names: str) -> None:
         (folder / name).unlink(missing_ok=True)
 
 
-def bench_arguments(module: str, doc: str, argv=None) -> argparse.Namespace:
-    """The command line of a bench that the sign-off runs: --out and the tester's options."""
+def bench_arguments(module: str, doc: str, argv=None,
+                    extra: Callable[[argparse.ArgumentParser], None] | None = None
+                    ) -> argparse.Namespace:
+    """The command line of a bench that the sign-off runs: --out and the tester's options, and
+    the bench's own (extra)."""
     ap = argparse.ArgumentParser(prog=f"python3 -m {module}", description=doc.split("\n")[0])
     ap.add_argument("--out", help="work folder (default $SIGNOFF_DIR)")
     add_tester_arguments(ap)
-    return ap.parse_args(argv)
+    if extra is not None:
+        extra(ap)
+    args = ap.parse_args(argv)
+    if getattr(args, "ibias_scale", 1.0) <= 0:
+        ap.error("--ibias-scale is a ratio above 0")
+    return args
 
 
 def corner_conditions() -> tuple[float, float]:
@@ -92,11 +101,12 @@ def add_tester_arguments(ap: argparse.ArgumentParser) -> None:
 
 
 def ngspice_tester(workdir: Path, args, *, temp: float, vdd: float,
-                   override: bool) -> NgspiceTester:
-    """An NgspiceTester on $SIGNOFF_HEADER and $SIGNOFF_NETLIST in the work folder."""
+                   override: bool, refs: bool = False, ibias: float = IBIAS_A) -> NgspiceTester:
+    """An NgspiceTester on $SIGNOFF_HEADER and $SIGNOFF_NETLIST in the work folder; with refs,
+    on the whole macro, reading logref's references at every point; ibias into the macro, A."""
     return NgspiceTester(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), workdir,
                          temp=temp, vdd=vdd, override=override, top=args.top,
-                         max_points=args.max_points, read=args.read)
+                         max_points=args.max_points, read=args.read, refs=refs, ibias=ibias)
 
 
 def sample(override: bool) -> dict:
@@ -125,9 +135,16 @@ def worst(values: Sequence[float]) -> int:
 
 
 def point_rows(rows: Iterable[tuple[Point, Result]], **extra) -> list[dict]:
-    """Tester points with their results as CSV rows (SI units), with extra columns."""
-    return [dict(extra, vclamp=p.vclamp, code=p.code, cell=p.cell, iin=p.iin, e=r.e,
-                 reading=r.reading, i_true=r.i_true) for p, r in rows]
+    """Tester points with their results as CSV rows (SI units), with extra columns; the
+    references' columns where the tester read them."""
+    out = []
+    for p, r in rows:
+        row = dict(extra, vclamp=p.vclamp, code=p.code, cell=p.cell, iin=p.iin, e=r.e,
+                   reading=r.reading, i_true=r.i_true)
+        if r.refs is not None:
+            row.update(zip(REF_COLUMNS, (r.refs.v_p, r.refs.dv_p, r.refs.v_n, r.refs.dv_n)))
+        out.append(row)
+    return out
 
 
 def points_text(rows: list[dict]) -> str:
@@ -158,7 +175,8 @@ def run_cli(prog: str, body: Callable[[], None]) -> int:
     """Run a bench; a failure goes to stderr and gives exit status 1."""
     try:
         body()
-    except (TesterError, FitError, RecordError, SignoffError, OSError, ValueError) as exc:
+    except (TesterError, FitError, RecordError, ReadoutError, SignoffError, OSError,
+            ValueError) as exc:
         sys.stdout.flush()
         print(f"{prog}: error: {exc}", file=sys.stderr)
         return 1

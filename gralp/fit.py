@@ -6,6 +6,13 @@ With readings R1, R2 at the applied currents |I1| = 100 pA and |I2| = 10 nA of o
 
 and n = n VT / VT at the trim temperature. The constant part of the reading, 2 (e - dcm), falls
 out of n VT and goes into Is, so the readout |I| = Is exp(|R| / (2 n VT)) holds it.
+
+Where the tester reads logref's references, the same two points also give the referenced law's
+constant (gralp.references): at each point k,
+
+    c_k = |R_k| / 2 - V_s,k - dV_s,k (ln(|I_k| / Iref_s) - ln M_s) / ln K,
+
+and c_s is their mean; V_s and dV_s go into the record as the means of their two readings.
 """
 from __future__ import annotations
 
@@ -14,8 +21,9 @@ from dataclasses import dataclass
 
 from scipy.constants import Boltzmann, elementary_charge, zero_Celsius
 
-from .record import Polarity
-from .tester import Point, Tester
+from . import references
+from .record import Polarity, Reference
+from .tester import Point, References, Tester
 
 FIT_VCLAMP = 0.0       # V
 FIT_CELL = 0           # current source with 1 GOhm returned to vcmd
@@ -41,6 +49,7 @@ class PolarityFit:
     i2: float
     r2: float
     law: Polarity
+    ref: Reference | None = None
 
 
 def fit_points(code: int) -> list[Point]:
@@ -66,8 +75,35 @@ def fit_polarity(sign: int, i1: float, r1: float, i2: float, r2: float,
     return Polarity(n=nvt / vt, nvt_v=nvt, is_a=is_a)
 
 
+def fit_reference(name: str, points: list[tuple[float, float, References]],
+                  iref_a: float = references.iref()) -> Reference:
+    """The referenced law of polarity name ('pos' or 'neg') from points (applied current A,
+    reading V, references read there), with the designed K, M_s and this Iref_s."""
+    sign = dict(POLARITIES)[name]
+    k, ln_m = references.K, references.ln_m(name)
+    if not points:
+        raise FitError(f"no fit points for the {name} references")
+    cs, vs, dvs = [], [], []
+    for i, r, refs in points:
+        if refs is None:
+            raise FitError(f"the tester read no references at the {name} fit point {i:.4g} A")
+        if math.copysign(1, i) != sign or i == 0 or math.copysign(1, r) != sign or r == 0:
+            raise FitError(f"the {name} fit point {i:.4g} A, {r:.6g} V has the wrong sign")
+        v, dv = refs.of(sign)
+        if not (v > 0 and dv > 0):
+            raise FitError(f"the {name} references V_s {v:.6g} V, dV_s {dv:.6g} V are not both "
+                           "positive")
+        cs.append(abs(r) / 2 - v - dv * (math.log(abs(i) / iref_a) - ln_m) / math.log(k))
+        vs.append(v)
+        dvs.append(dv)
+    n = len(points)
+    return Reference(k=k, ln_m=ln_m, iref_a=iref_a, c_v=sum(cs) / n, v_v=sum(vs) / n,
+                     dv_v=sum(dvs) / n)
+
+
 def fit(tester: Tester, code: int, temp_c: float) -> dict[str, PolarityFit]:
-    """Measure the fit points with the trimmed code and fit each polarity.
+    """Measure the fit points with the trimmed code and fit each polarity; with the references
+    too where the tester read them at every fit point.
 
     Uses the currents the tester reports as applied (i_true), not the nominal ones.
     """
@@ -77,5 +113,9 @@ def fit(tester: Tester, code: int, temp_c: float) -> dict[str, PolarityFit]:
     for k, (name, sign) in enumerate(POLARITIES):
         a, b = results[2 * k], results[2 * k + 1]
         law = fit_polarity(sign, a.i_true, a.reading, b.i_true, b.reading, vt)
-        fits[name] = PolarityFit(a.i_true, a.reading, b.i_true, b.reading, law)
+        ref = None
+        if a.refs is not None or b.refs is not None:
+            ref = fit_reference(name, [(a.i_true, a.reading, a.refs),
+                                       (b.i_true, b.reading, b.refs)])
+        fits[name] = PolarityFit(a.i_true, a.reading, b.i_true, b.reading, law, ref)
     return fits

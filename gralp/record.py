@@ -1,6 +1,10 @@
-"""The trim record: the code, the log law per polarity and the conditions of the trim, as JSON.
+"""The trim record: the code, the log law and the references per polarity, and the conditions of
+the trim, as JSON.
 
 A record is written whole or not at all: to a temporary file in the same folder, then renamed.
+Its "format" names its version: gralp-trim-2 adds the references (logref's V_s and dV_s read at
+the fit points, and the fitted c_s); an older record is refused, so that a reading is never
+decoded without the references that the trim took.
 """
 from __future__ import annotations
 
@@ -12,7 +16,8 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 RECORD_NAME = "trim.json"
-FORMAT = "gralp-trim-1"
+FORMAT = "gralp-trim-2"
+OLDER_FORMATS = ("gralp-trim-1",)
 
 
 class RecordError(Exception):
@@ -33,13 +38,29 @@ class Polarity:
     is_a: float   # Is, A
 
 
+@dataclass(frozen=True)
+class Reference:
+    """One polarity's referenced law, ln(|I| / iref_a) = ln k (|R| / 2 - V_s - c_v) / dV_s + ln_m:
+    the designed numbers k, ln_m and iref_a (A) it was trimmed with, the fitted c_v (V), and V_s,
+    dV_s as read at the trim's fit points (v_v, dv_v, V; their mean)."""
+
+    k: float
+    ln_m: float
+    iref_a: float
+    c_v: float
+    v_v: float
+    dv_v: float
+
+
 @dataclass
 class TrimRecord:
     """The result of the production trim.
 
     code: trim code 0..63; m_v: m(code) = (e(+100 mV) + e(-100 mV)) / 2 on cell model 1, V;
-    pos, neg: log law for I > 0 and I < 0; conditions: temperature, supply, Vclamp points,
-    currents; search: each measured code with m and e(+100 mV), e(-100 mV), in order.
+    pos, neg: log law for I > 0 and I < 0 at the trim's conditions; ref: the referenced law of
+    each polarity ({"pos": Reference, "neg": Reference}), or None for a trim on a tester that
+    reads no references; conditions: temperature, supply, Vclamp points, currents; search: each
+    measured code with m and e(+100 mV), e(-100 mV), in order.
     """
 
     code: int
@@ -48,18 +69,24 @@ class TrimRecord:
     neg: Polarity
     conditions: dict = field(default_factory=dict)
     search: list = field(default_factory=list)
+    ref: dict | None = None
 
     def to_json(self) -> dict:
         return {"format": FORMAT,
                 "code": self.code,
                 "m_v": self.m_v,
                 "polarity": {"pos": asdict(self.pos), "neg": asdict(self.neg)},
+                "reference": None if self.ref is None
+                else {s: asdict(self.ref[s]) for s in ("pos", "neg")},
                 "conditions": self.conditions,
                 "search": self.search}
 
     @classmethod
     def from_json(cls, data, source="trim record") -> "TrimRecord":
         try:
+            if data.get("format") in OLDER_FORMATS:
+                raise RecordError(source, f"a {data['format']} record, older than {FORMAT}: it "
+                                          "holds no references; trim again")
             if data.get("format") != FORMAT:
                 raise RecordError(source, f"not a {FORMAT} record")
             pol = {}
@@ -69,8 +96,20 @@ class TrimRecord:
                 if not (pol[s].nvt_v > 0 and pol[s].is_a > 0 and math.isfinite(pol[s].nvt_v)
                         and math.isfinite(pol[s].is_a)):
                     raise RecordError(source, f"polarity {s}: n VT and Is must be positive")
+            ref = None
+            if data["reference"] is not None:
+                ref = {}
+                for s in ("pos", "neg"):
+                    r = data["reference"][s]
+                    ref[s] = Reference(*(float(r[k]) for k in
+                                         ("k", "ln_m", "iref_a", "c_v", "v_v", "dv_v")))
+                    bad = [k for k, x in asdict(ref[s]).items() if not math.isfinite(x)]
+                    if bad or not (ref[s].k > 1 and ref[s].iref_a > 0 and ref[s].v_v > 0
+                                   and ref[s].dv_v > 0):
+                        raise RecordError(source, f"reference {s}: k > 1, Iref, V_s and dV_s > 0 "
+                                                  "and finite numbers are needed")
             return cls(int(data["code"]), float(data["m_v"]), pol["pos"], pol["neg"],
-                       dict(data.get("conditions", {})), list(data.get("search", [])))
+                       dict(data.get("conditions", {})), list(data.get("search", [])), ref)
         except RecordError:
             raise
         except (KeyError, TypeError, ValueError, AttributeError) as exc:

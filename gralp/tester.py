@@ -67,13 +67,35 @@ class Point:
                 f"iin {self.iin:.6g} A")
 
 
+# the references' columns of a tester record (V), where the tester reads logref's pins
+REF_COLUMNS = ("v_p", "dv_p", "v_n", "dv_n")
+
+
+@dataclass(frozen=True)
+class References:
+    """logref's references as a tester reads them at a point, magnitudes in V:
+    V_p = refp - refc, dV_p = refpk - refp (the P copies at Iref and K Iref),
+    V_n = refc - refn, dV_n = refn - refnk (the N copies)."""
+
+    v_p: float
+    dv_p: float
+    v_n: float
+    dv_n: float
+
+    def of(self, sign: int) -> tuple[float, float]:
+        """V_s and dV_s of the polarity with this sign (+1: P, MP's kind; -1: N)."""
+        return (self.v_p, self.dv_p) if sign > 0 else (self.v_n, self.dv_n)
+
+
 @dataclass(frozen=True)
 class Result:
-    """What the tester measured at a point: e (V), reading (V), i_true (A, out of pip)."""
+    """What the tester measured at a point: e (V), reading (V), i_true (A, out of pip), and
+    logref's references where the tester reads them (None where it does not)."""
 
     e: float
     reading: float
     i_true: float
+    refs: References | None = None
 
 
 class Tester(ABC):
@@ -159,8 +181,10 @@ class FileTester(Tester):
     """Replays a tester record: a CSV or JSON file of points with their results.
 
     Columns (CSV header or JSON keys): vclamp (V), code, cell, iin (A), e (V), reading (V),
-    i_true (A); others are ignored. JSON is a list of objects or {"points": [...]}. A point is
-    found by code and cell, and by vclamp within 1 nV and iin within 1 ppm.
+    i_true (A), and logref's references v_p, dv_p, v_n, dv_n (V) in a record of a tester that
+    reads them (all four or none); others are ignored. JSON is a list of objects or
+    {"points": [...]}. A point is found by code and cell, and by vclamp within 1 nV and iin
+    within 1 ppm.
     """
 
     def __init__(self, path):
@@ -173,7 +197,16 @@ class FileTester(Tester):
                 point = Point(v["vclamp"], v["code"], v["cell"], v["iin"])
             except ValueError as exc:
                 raise TesterError(self.path, f"{where}: {exc}") from None
-            self.rows.append((point, Result(v["e"], v["reading"], v["i_true"])))
+            present = [c for c in REF_COLUMNS if c in row and row[c] not in (None, "")]
+            refs = None
+            if present:
+                missing = [c for c in REF_COLUMNS if c not in present]
+                if missing:
+                    raise TesterError(self.path, f"{where}: a reference without the others: "
+                                      "missing " + ", ".join(repr(c) for c in missing))
+                refs = References(*(_number(row[c], f"{where}, column {c!r}", self.path)
+                                    for c in REF_COLUMNS))
+            self.rows.append((point, Result(v["e"], v["reading"], v["i_true"], refs)))
         if not self.rows:
             raise TesterError(self.path, "the record holds no points")
 
@@ -200,7 +233,7 @@ _FAULT = re.compile(r"\berror\b|\baborted\b|\bfatal\b|not available|timestep too
                     r"no such command|is not a valid .* line, ignored|undefined parameter|"
                     r"unable to open input file|too (few|many) parameters for subcircuit|"
                     r"^\s*Message: .*(failed to|cannot open|mismatched)", re.IGNORECASE)
-_VALUE = re.compile(r"^\s*(e|r|i|vdd|eh|ih|rh|t)_(\d+)\s*=\s*(\S+)", re.MULTILINE)
+_VALUE = re.compile(r"^\s*(e|r|i|vdd|eh|ih|rh|t|vp|dvp|vn|dvn)_(\d+)\s*=\s*(\S+)", re.MULTILINE)
 _MARK = re.compile(r"^\s*grp_start_(\d+)\s*$", re.MULTILINE)
 _PLOT = re.compile(r"^\s*plot_(\d+)\s+(\S+)\s*$", re.MULTILINE)
 _TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
@@ -209,9 +242,21 @@ _STOPPED = re.compile(r"simulation interrupted|condition met: stop", re.IGNORECA
 # a failed op that ngspice silently replaces by a transient one: its end is no DC solution
 _TRAN_OP = re.compile(r"Transient op started", re.IGNORECASE)
 _NAMES = {"e": "e", "r": "reading", "i": "i_true", "vdd": "v(vdd)"}
+_REF_NAMES = {"vp": "V_p", "dvp": "dV_p", "vn": "V_n", "dvn": "dV_n"}
+# the references as magnitudes, from logref's pins (References)
+_REF_LETS = (("vp", "v(refp)-v(refc)"), ("dvp", "v(refpk)-v(refp)"),
+             ("vn", "v(refc)-v(refn)"), ("dvn", "v(refn)-v(refnk)"))
+# the macro on the fixture's nets: the channel alone, or the whole macro with its references
+# loaded as the fixture loads them (benches/fixture.inc)
+_DUT_CHANNEL = ["Xdut vdd 0 vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5 "
+                "gralp_channel"]
+_DUT_WHOLE = ["Xdut vdd 0 vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5 "
+              "refp refpk refn refnk refc gralp",
+              "Xrl refp refpk refn refnk refc refs_load"]
 
 
 VBATH = 1.5          # V, the fixture's bath; the command source is VBATH + vclamp
+IBIAS_A = 2e-6       # A, the fixture's reference current into ibias
 SWEEP_STEP = 0.001    # V, the step of the command sweeps
 LEAD = 10             # steps of each sweep below its lowest point, not reported (from rest)
 SEEDED_LEAD = 2       # and from a solved state (.nodeset): each step costs ~4 Newton iterations
@@ -234,18 +279,28 @@ NODESET_SPAN_V = 0.25  # V, the farthest Vclamp from which a solved state seeds 
 NODESET_DECADES = 1.0  # and the farthest current through the element, in decades
 BRIDGE_DECADES = 3.0   # a current source's point farther than that from every state: a DC sweep
 BRIDGE_STEPS = 50      # of the source from the nearest state's current, in this many steps
+# a run of current-source points at one Vclamp whose currents lie on a grid of LOG_STEP decades
+# is one DC sweep of the fixture's log source (10^v(lgi) A), from LOG_LEAD steps above its largest
+# current down to its smallest: each point solved from its neighbour, as the conformity bench
+# sweeps, in place of a deck and an operating point a current
+LOG_STEP = 0.25
+LOG_LEAD = 1
 
 
 def sweep_groups(points: Sequence[Point]) -> list[tuple[int, list[Point]]]:
     """Runs of consecutive points that differ only in vclamp, on the sweep's 1 mV grid and on
-    the same side of Vclamp 0 (with a cell model, a sweep across it would cross the dead zone).
+    the same side of Vclamp 0 (with a cell model, a sweep across it would cross the dead zone);
+    or current-source points that differ only in their current, of one sign, on a grid of
+    LOG_STEP decades (current groups).
 
     Each group is one DC sweep of the command source, from LEAD steps below its lowest Vclamp to
     its highest (a dead-zone point: from SETTLE_FROM_V, on the element MP's side, down to it),
     so that every reported point is solved by Newton from its neighbour's solution
     (near I = 0, the dead zone, and on the element MN's side at ss, an operating point solved from
-    rest is ill-conditioned). The lead-in points are never reported; a group in which ngspice
-    needed its transient fallback anywhere is read again (NgspiceTester._run).
+    rest is ill-conditioned); a current group is one sweep of the log source from LOG_LEAD steps
+    above its largest current down to its smallest. The lead-in points are never reported; a
+    group in which ngspice needed its transient fallback anywhere is read again
+    (NgspiceTester._run).
     """
     groups: list[tuple[int, list[Point]]] = []
     for k, p in enumerate(points):
@@ -259,8 +314,37 @@ def sweep_groups(points: Sequence[Point]) -> list[tuple[int, list[Point]]]:
                     and all(abs(p.vclamp - r.vclamp) > 1e-12 for r in group):
                 group.append(p)
                 continue
+            if _joins_currents(group, p):
+                group.append(p)
+                continue
         groups.append((k, [p]))
     return groups
+
+
+def _joins_currents(group: Sequence[Point], p: Point) -> bool:
+    """Whether p extends group as a current group: cell 0, the group's code and Vclamp, a
+    current of the group's sign on its LOG_STEP grid, not yet in it."""
+    q = group[0]
+    if p.cell != 0 or q.cell != 0 or p.code != q.code or p.iin == 0 or q.iin == 0:
+        return False
+    if abs(p.vclamp - q.vclamp) > 1e-12 or (p.iin > 0) != (q.iin > 0):
+        return False
+    if len(group) > 1 and not current_group(group):
+        return False
+    steps = (math.log10(abs(p.iin)) - math.log10(abs(q.iin))) / LOG_STEP
+    return abs(steps - round(steps)) < 1e-6 and all(
+        abs(math.log10(abs(p.iin)) - math.log10(abs(r.iin))) > 1e-6 for r in group)
+
+
+def current_group(group: Sequence[Point]) -> bool:
+    """A group of current-source points at one Vclamp that differ in current (a log sweep)."""
+    return len(group) > 1 and group[0].cell == 0 and group[1].iin != group[0].iin
+
+
+def _log_top(group: Sequence[Point]) -> float:
+    """log10 of the current at which a current group's sweep starts (LOG_LEAD steps above its
+    largest)."""
+    return max(math.log10(abs(q.iin)) for q in group) + LOG_LEAD * LOG_STEP
 
 
 def dead_zone(p: Point) -> bool:
@@ -292,11 +376,30 @@ def kind(p: Point) -> tuple:
     return (p.cell, p.iin, "dead zone" if dead_zone(p) else p.vclamp > 0)
 
 
+def group_kind(group: Sequence[Point]) -> tuple:
+    """kind() of a group's first point; for a current group, its sign of current."""
+    if current_group(group):
+        return (0, "log sweep", group[0].iin > 0)
+    return kind(group[0])
+
+
 def sweep_start(group: Sequence[Point]) -> float:
     """The Vclamp at which a group's sweep starts (its operating point)."""
     if dead_zone(group[0]):
         return SETTLE_FROM_V
+    if current_group(group):
+        return group[0].vclamp
     return min(q.vclamp for q in group) - LEAD * SWEEP_STEP
+
+
+def start_point(group: Sequence[Point]) -> Point:
+    """The point at which a group's sweep starts: its Vclamp, and for a current group its
+    current (LOG_LEAD steps above the largest)."""
+    p = group[0]
+    iin = p.iin
+    if current_group(group):
+        iin = math.copysign(10 ** _log_top(group), p.iin)
+    return Point(sweep_start(group), p.code, p.cell, iin)
 
 
 _IC = re.compile(r"^\.ic\s+(v\([^)\s]+\))\s*=\s*(\S+)\s*$")
@@ -382,7 +485,7 @@ class NgspiceTester(Tester):
     def __init__(self, header, netlist, workdir, *, temp: float | None = None,
                  vdd: float | None = None, override: bool = False, top=None, fixture=None,
                  max_points: int = MAX_TIME_POINTS, chunk: int = 40, ngspice: str = "ngspice",
-                 read: str = "dc",
+                 read: str = "dc", refs: bool = False, ibias: float = IBIAS_A,
                  name: str = "deck"):
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
@@ -406,9 +509,15 @@ class NgspiceTester(Tester):
         if read not in ("dc", "transient"):
             raise ValueError(f"read is 'dc' or 'transient', not {read!r}")
         self.read = read
+        self.refs = bool(refs)
+        if not (math.isfinite(ibias) and ibias > 0):
+            raise ValueError(f"ibias is a current above 0 A, not {ibias!r}")
+        self.ibias = float(ibias)
 
     def preamble(self, title: str = "gralp tester batch") -> list[str]:
-        """A deck's title and includes (header, leaf cells, top, fixture), then the override."""
+        """A deck's title and includes (header, leaf cells, top, fixture), the override, then the
+        macro on the fixture (gralp with its references loaded where this tester reads them, else
+        the channel alone, gralp_channel)."""
         lines = [f"* {title}",
                  f'.include "{self.header}"',
                  f'.include "{self.netlist}"',
@@ -416,7 +525,9 @@ class NgspiceTester(Tester):
                  f'.include "{self.fixture}"']
         if self.override:
             lines += [f".temp {self.temp!r}", f".param vdd={self.vdd!r}"]
-        return lines
+        if self.ibias != IBIAS_A:
+            lines += [f".param ibias_a={self.ibias!r}"]
+        return lines + (_DUT_WHOLE if self.refs else _DUT_CHANNEL)
 
     def deck(self, points: Sequence[Point], settle: bool = False,
              nodeset: Sequence[str] = (), states: dict | None = None,
@@ -472,7 +583,7 @@ class NgspiceTester(Tester):
                               "reset",
                               "let vsup = @vdd[dc]",
                               "alter @vdd[pwl] = [ 0 0 100u $&vsup ]",
-                              "alter @iib[pwl] = [ 0 0 100u 2u ]",
+                              f"alter @iib[pwl] = [ 0 0 100u {self.ibias!r} ]",
                               f"stop after {self.max_points}",
                               f"tran 10u {wait!r} 0 {wait / 100!r} uic",
                               "delete all"]
@@ -489,13 +600,24 @@ class NgspiceTester(Tester):
                           f"let i_{k} = iv[nl]",
                           f"let vdd_{k} = vv[nl]",
                           f"let t_{k} = time[nl]",
-                          f"print e_{k} r_{k} i_{k} vdd_{k} t_{k}",
+                          f"print e_{k} r_{k} i_{k} vdd_{k} t_{k}"]
+                lines += self._ref_lines(k, "[nl]")
+                lines += [
                           f"echo plot_{k} $curplot"]
                 if states and k in states:
                     lines += [f"wrnodev {self._here(states[k])}"]
                 continue
             lo, hi = min(q.vclamp for q in group), max(q.vclamp for q in group)
-            if dead_zone(p) and at_point:
+            iin, ilog = p.iin, 0
+            if current_group(group):
+                # down the log source's decades from above the largest current; Iin carries 0
+                top = _log_top(group)
+                bottom = min(math.log10(abs(q.iin)) for q in group)
+                iin, ilog = 0.0, (1 if p.iin > 0 else -1)
+                sweep = f"dc vlgi {top!r} {bottom!r} {-LOG_STEP!r}"
+                index = {j: round((top - math.log10(abs(q.iin))) / LOG_STEP)
+                         for j, q in enumerate(group)}
+            elif dead_zone(p) and at_point:
                 # one step down onto it (a one-point sweep gives scalars, not vectors)
                 start = 1
                 sweep = (f"dc vcmd {VBATH + p.vclamp + SWEEP_STEP!r} {VBATH + p.vclamp!r} "
@@ -508,15 +630,20 @@ class NgspiceTester(Tester):
             else:
                 start = SEEDED_LEAD if nodeset else LEAD
                 sweep = f"dc vcmd {VBATH + lo - start * SWEEP_STEP!r} {VBATH + hi!r} {SWEEP_STEP!r}"
+            if not current_group(group):
+                index = {j: start + round((q.vclamp - lo) / SWEEP_STEP)
+                         for j, q in enumerate(group)}
             if first == groups[0][0]:
                 # the deck's first group: its parameters are in the deck's text (below), so
                 # no reset, which costs as much as loading the deck (~0.7 s)
-                params = [f".param vclamp={lo!r} code={p.code} cell={p.cell} iin={p.iin!r}"]
+                params = [f".param vclamp={lo!r} code={p.code} cell={p.cell} iin={iin!r} "
+                          f"ilog={ilog}"]
             else:
                 lines += [f"alterparam vclamp={lo!r}",
                           f"alterparam code={p.code}",
                           f"alterparam cell={p.cell}",
-                          f"alterparam iin={p.iin!r}",
+                          f"alterparam iin={iin!r}",
+                          f"alterparam ilog={ilog}",
                           "reset"]
             lines += [sweep,
                       "let ev = v(pip)-v(vcmd)",
@@ -525,12 +652,14 @@ class NgspiceTester(Tester):
                       "let vv = v(vdd)"]
             for j, q in enumerate(group):
                 k = first + j
-                at = f"[{start + round((q.vclamp - lo) / SWEEP_STEP)}]"
+                at = f"[{index[j]}]"
                 lines += [f"let e_{k} = ev{at}",
                           f"let r_{k} = rv{at}",
                           f"let i_{k} = iv{at}",
                           f"let vdd_{k} = vv{at}",
-                          f"print e_{k} r_{k} i_{k} vdd_{k}",
+                          f"print e_{k} r_{k} i_{k} vdd_{k}"]
+                lines += self._ref_lines(k, at)
+                lines += [
                           f"echo plot_{k} $curplot"]
             if states and first in states:
                 lines += [f"wrnodev {self._here(states[first])}"]
@@ -539,6 +668,16 @@ class NgspiceTester(Tester):
             at = lines.index(".control")
             lines[at:at] = params
         return "\n".join(lines)
+
+    def _ref_lines(self, k: int, at: str) -> list[str]:
+        """The control lines that print the references of point k (index `at` of the analysis's
+        vectors); none where this tester does not read them."""
+        if not self.refs:
+            return []
+        lines = []
+        for name, expr in _REF_LETS:
+            lines += [f"let {name}w = {expr}", f"let {name}_{k} = {name}w{at}"]
+        return lines + ["print " + " ".join(f"{name}_{k}" for name, _ in _REF_LETS)]
 
     def measure(self, points: Sequence[Point]) -> list[Result]:
         points = list(points)
@@ -605,10 +744,10 @@ class NgspiceTester(Tester):
         runs: list[list[int]] = []
         last = None
         for first, group in sweep_groups(points):
-            if not runs or kind(group[0]) != last:
+            if not runs or group_kind(group) != last:
                 runs.append([])
             runs[-1] += range(first, first + len(group))
-            last = kind(group[0])
+            last = group_kind(group)
         return runs
 
     def _here(self, path: Path) -> str:
@@ -630,9 +769,9 @@ class NgspiceTester(Tester):
         same sign (or both in the dead zone) within NODESET_DECADES, Vclamp within
         NODESET_SPAN_V; at this tester's conditions before others, then the nearest current,
         the nearest Vclamp, the last."""
-        first = sweep_groups(sub)[0][1]
-        v0, p = sweep_start(first), first[0]
-        i0 = element_current(Point(v0, p.code, p.cell, p.iin))
+        start = start_point(sweep_groups(sub)[0][1])
+        v0, p = start.vclamp, start
+        i0 = element_current(start)
         near = []
         for n, s in enumerate(_STATES.get(self.workdir, [])):
             i1 = element_current(Point(s.vclamp, p.code, s.cell, s.iin))
@@ -665,8 +804,8 @@ class NgspiceTester(Tester):
         that writes its end state; None where there is no such state or the sweep fell back.
         (A cell model's sweep of the command across the dead zone from the other side's state
         fell back at ss and took longer than the point's own fallback.)"""
-        first = sweep_groups(sub)[0][1]
-        v0, p = sweep_start(first), first[0]
+        p = start_point(sweep_groups(sub)[0][1])
+        v0 = p.vclamp
         if p.cell != 0 or p.iin == 0:
             return None
         near = []
@@ -704,8 +843,12 @@ class NgspiceTester(Tester):
             if first in lost or not path.is_file() or not _usable(path):
                 continue
             end = group[0].vclamp if dead_zone(group[0]) else max(q.vclamp for q in group)
+            iin = group[0].iin
+            if current_group(group):
+                # the log sweep ends at its smallest current
+                iin = min((q.iin for q in group), key=abs)
             _STATES.setdefault(self.workdir, []).append(
-                State(group[0].cell, group[0].iin, end, self.temp, self.vdd, path))
+                State(group[0].cell, iin, end, self.temp, self.vdd, path))
 
     def run(self, text: str, name: str) -> str:
         """Run a deck of another bench's own in this tester's work folder; its log's text (any
@@ -777,6 +920,26 @@ class NgspiceTester(Tester):
             got[name] = x
         return got
 
+    def _references(self, values: dict, k: int, p: Point, log: Path) -> References | None:
+        """The references of point k as numbers; None where this tester does not read them."""
+        if not self.refs:
+            return None
+        got = []
+        for name in _REF_NAMES:
+            raw = values.get((name, k))
+            if raw is None:
+                raise TesterError(log, f"no value of {_REF_NAMES[name]} for point {k} "
+                                       f"({p.describe()})")
+            try:
+                x = float(raw)
+            except ValueError:
+                x = math.nan
+            if not (math.isfinite(x) and x > 0):
+                raise TesterError(log, f"{_REF_NAMES[name]} of point {k} ({p.describe()}) is "
+                                       f"not a positive number: {raw!r}")
+            got.append(x)
+        return References(*got)
+
     def _parse(self, text: str, points: list[Point], log: Path, skip: Sequence[int] = (),
                settle: bool = False) -> list[Result | None]:
         """The results of the points (None for those in skip, which are measured again)."""
@@ -829,7 +992,8 @@ class NgspiceTester(Tester):
             if self.vdd is not None and abs(got["vdd"] - self.vdd) > 1e-6:
                 raise TesterError(log, f"point {k} ran at vdd {got['vdd']:g} V, the tester is "
                                        f"set to {self.vdd:g} V")
-            results.append(Result(got["e"], got["r"], got["i"]))
+            results.append(Result(got["e"], got["r"], got["i"],
+                                  self._references(values, k, p, log)))
         groups = [(k, [p]) for k, p in enumerate(points)] if settle else sweep_groups(points)
         groups = [(first, group) for first, group in groups if first not in skip]
         seen = [plots.get(first) for first, _ in groups]

@@ -95,10 +95,14 @@ def trim(tester: Tester, temp_c: float, vdd_v: float, conditions: dict | None = 
                     "currents_a": {k: [f.i1, f.i2] for k, f in fits.items()},
                     "readings_v": {k: [f.r1, f.r2] for k, f in fits.items()}}}
     cond.update(conditions or {})
+    ref = None
+    if all(f.ref is not None for f in fits.values()):
+        ref = {k: f.ref for k, f in fits.items()}
     return TrimRecord(code=s.code, m_v=s.m(s.code), pos=fits["pos"].law, neg=fits["neg"].law,
                       conditions=cond,
                       search=[{"code": c, "m_v": m, "e_v": [ep, en]}
-                              for c, (m, ep, en) in s.figures.items()])
+                              for c, (m, ep, en) in s.figures.items()],
+                      ref=ref)
 
 
 def produce(tester: Tester, temp_c: float, vdd_v: float, out_dir,
@@ -117,6 +121,12 @@ def print_record(record: TrimRecord) -> None:
         benchio.figure(f"nvt_{name}_v", law.nvt_v)
         benchio.figure(f"is_{name}_a", law.is_a)
     benchio.figure("m_mv", record.m_v * 1e3)
+    if record.ref is not None:
+        for name in ("pos", "neg"):
+            r = record.ref[name]
+            benchio.figure(f"c_{name}_mv", r.c_v * 1e3)
+            benchio.figure(f"v_{name}_mv", r.v_v * 1e3)
+            benchio.figure(f"dv_{name}_mv", r.dv_v * 1e3)
 
 
 def main(argv=None) -> int:

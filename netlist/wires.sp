@@ -52,3 +52,13 @@ Xc8 wellp vss cparasitic c=5f
 Xc9 idac vss cparasitic c=10f
 Xc10 idacc vss cparasitic c=10f
 .ends wires_gralp
+
+* logref: its five buffered outputs run from logref beside the channel to the macro's edge
+* (~150 um each)
+.subckt wires_logref refp refpk refn refnk refc vss
+Xc1 refp vss cparasitic c=12f
+Xc2 refpk vss cparasitic c=12f
+Xc3 refn vss cparasitic c=12f
+Xc4 refnk vss cparasitic c=12f
+Xc5 refc vss cparasitic c=12f
+.ends wires_logref

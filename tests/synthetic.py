@@ -5,7 +5,11 @@
     I       = (Vclamp + e) / 1 GOhm (cell 1),  gain iin + e / 1 GOhm (cell 0),
               (Vclamp + e) / 125 MOhm (cell 2)
 
-gain stands for a tester whose applied current differs from the nominal one.
+gain stands for a tester whose applied current differs from the nominal one. With refs, the
+tester also reads logref's references, from copies that follow the element's law exactly at the
+designed numbers (gralp.references) but for a ratio error delta_s of each copy's current:
+
+    V_s = nVT_s ln(Iref (1 + delta_s) M_s / Is_s),   dV_s = nVT_s ln K
 """
 from __future__ import annotations
 
@@ -13,7 +17,8 @@ import math
 
 import numpy as np
 
-from gralp.tester import Point, Result, Tester
+from gralp import references
+from gralp.tester import Point, References, Result, Tester
 
 NVT = {+1: 0.038, -1: 0.034}      # V
 IS = {+1: 1e-16, -1: 3e-16}       # A
@@ -21,10 +26,19 @@ IS = {+1: 1e-16, -1: 3e-16}       # A
 
 class ModelTester(Tester):
     def __init__(self, e0=1.3e-3, dac=-0.18e-3, table=None, slope=0.0, dcm=0.0, gain=1.0,
-                 nvt=NVT, is_a=IS):
+                 nvt=NVT, is_a=IS, refs=False, delta=None):
         self.e0, self.dac, self.table, self.slope = e0, dac, table, slope
         self.dcm, self.gain, self.nvt, self.is_a = dcm, gain, dict(nvt), dict(is_a)
+        self.refs, self.delta = refs, dict(delta or {+1: 0.0, -1: 0.0})
         self.batches: list[list[Point]] = []
+
+    def references(self) -> References:
+        v = {}
+        for s, name in ((+1, "pos"), (-1, "neg")):
+            iref = references.iref() * (1 + self.delta[s])
+            v[s] = (self.nvt[s] * math.log(iref * references.M[name] / self.is_a[s]),
+                    self.nvt[s] * math.log(references.K))
+        return References(v[+1][0], v[+1][1], v[-1][0], v[-1][1])
 
     def e_code(self, c: int) -> float:
         return self.table[c] if self.table is not None else self.e0 + self.dac * (c - 32)
@@ -42,7 +56,8 @@ class ModelTester(Tester):
              2: (p.vclamp + e) / 125e6}[p.cell]
         s = 1 if i > 0 else -1
         vlog = s * self.nvt[s] * math.log(abs(i) / self.is_a[s]) if i != 0 else 0.0
-        return Result(e=e, reading=2 * (vlog + e - self.dcm), i_true=i)
+        return Result(e=e, reading=2 * (vlog + e - self.dcm), i_true=i,
+                      refs=self.references() if self.refs else None)
 
     def measure(self, points):
         points = list(points)

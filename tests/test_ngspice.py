@@ -532,3 +532,52 @@ def test_states_in_a_folder_with_capitals(tmp_path):
     assert list((work / "states").glob("*.ic"))
     tester.measure([Point(0.09, 20, 1)])
     assert ".nodeset v(pip)=" in (work / "deck.sp").read_text()
+
+
+def standin_refs():
+    """The stand-in's references (tests/cases/standin_gralp.sp): copies that follow its law at the
+    designed numbers, V_s = nVT_s ln(Iref M_s / Is_s), dV_s = nVT_s ln 30."""
+    return (NVT[1] * math.log(20e-9 * 0.5 / IS[1]), NVT[1] * math.log(30),
+            NVT[-1] * math.log(20e-9 * 0.05 / IS[-1]), NVT[-1] * math.log(30))
+
+
+def test_references_are_read_at_every_point(tmp_path):
+    results = standin_tester(tmp_path, refs=True).measure(POINTS)
+    check(POINTS, results, 0.0, 3.0)
+    for r in results:
+        got = (r.refs.v_p, r.refs.dv_p, r.refs.v_n, r.refs.dv_n)
+        assert got == pytest.approx(standin_refs(), rel=1e-9)
+    deck = (tmp_path / "deck.sp").read_text()
+    assert "refp refpk refn refnk refc gralp" in deck and "refs_load" in deck
+    channel = standin_tester(tmp_path / "c").measure(POINTS[:2])
+    assert all(r.refs is None for r in channel)
+    assert "gralp_channel" in (tmp_path / "c" / "deck.sp").read_text()
+
+
+def test_trim_with_references_on_the_standin(tmp_path):
+    """The trim through ngspice: c_s is the stand-in's reading constant (e - dcm, signed as the
+    polarity's |R| / 2 holds it), and the referenced readout returns the applied currents."""
+    from gralp.readout import current_referenced
+    t = standin_tester(tmp_path, temp=27.0, vdd=3.3, override=True, refs=True)
+    record = trim(t, 27.0, 3.3)
+    d = standin_e(record.code, 27.0, 3.3) - DCM
+    assert record.ref["pos"].c_v == pytest.approx(d, abs=1e-7)
+    assert record.ref["neg"].c_v == pytest.approx(-d, abs=1e-7)
+    pts = [Point(0.0, record.code, 0, i) for i in (1e-11, -1e-11, 1e-7, -1e-7)]
+    for p, r in zip(pts, t.measure(pts)):
+        assert current_referenced(r.reading, r.refs, record) == pytest.approx(r.i_true, rel=1e-5)
+
+
+def test_a_run_of_currents_is_one_log_sweep(tmp_path):
+    """Currents of one sign at one Vclamp on the quarter-decade grid: one DC sweep of the log
+    source, from above the largest down, each point where the stand-in puts it."""
+    from gralp.function import MAGNITUDES
+    pts = [Point(0.1, 36, 0, s * i) for s in (1, -1) for i in MAGNITUDES]
+    results = standin_tester(tmp_path, temp=0.0, vdd=3.0).measure(pts)
+    check(pts, results, 0.0, 3.0)
+    for p, r in zip(pts, results):
+        assert r.i_true == pytest.approx(p.iin + r.e / 1e9, rel=1e-8)
+    decks = sorted(tmp_path.glob("deck*.sp"))
+    text = "\n".join(d.read_text() for d in decks)
+    assert text.count("dc vlgi") == 1   # the last deck: the negative sweep
+    assert "dc vlgi -6.75 -11.0 -0.25" in text

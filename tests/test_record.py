@@ -42,8 +42,9 @@ def test_failed_write_keeps_the_old_file(tmp_path):
 
 @pytest.mark.parametrize("text, fault", [
     ("{", "not valid JSON"),
-    ('{"format": "other"}', "not a gralp-trim-1 record"),
-    ('{"format": "gralp-trim-1", "code": 3}', "malformed"),
+    ('{"format": "other"}', "not a gralp-trim-2 record"),
+    ('{"format": "gralp-trim-2", "code": 3}', "malformed"),
+    ('{"format": "gralp-trim-1", "code": 3}', "older than gralp-trim-2: it holds no references"),
 ])
 def test_bad_record_is_a_clear_error(tmp_path, text, fault):
     path = tmp_path / "trim.json"

@@ -1,5 +1,5 @@
-* Stand-in for the top subcircuit gralp, for the tester plumbing tests: ideal elements with a
-* known pipette error and reading, on the macro's 13 pins.
+* Stand-in for the macro, for the tester plumbing tests: ideal elements with a known pipette
+* error, reading and references; gralp_channel on the channel's 13 pins, gralp with the references.
 *   e       = E0 + TC (T - 27 C) + KV (vdd - 3.3 V) - STEP (code - 32) + MM
 *   reading = 2 (Vlog + e - DCM),  Vlog = nVT_s asinh(I / (2 Is_s)), s = sign(I)
 * where I is the current out of pip, code is read back from the trim pins (bit k = vdd or 0;
@@ -10,7 +10,7 @@
 .param standin_mm='1n*agauss(0, 1, 1)'
 .param standin_nvtp=38m standin_isp=1e-16 standin_nvtn=34m standin_isn=3e-16 standin_dcm=0.2
 
-.subckt gralp vdd vss vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5
+.subckt gralp_channel vdd vss vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5
 * the reference current input: 2 uA into 300 kOhm
 Rib ibias vss 300k
 * the trim code read back from the pins
@@ -40,4 +40,23 @@ Bn outn0 vss V = min(v(vdd,vss)/2.5, 1) * (1.5 - (v(vlog,vss) + v(pip,vcmd) - st
 * from power-up); at DC no current flows in them
 Rop outp0 outp 1k
 Ron outn0 outn 1k
+.ends gralp_channel
+
+* the references of copies that follow the stand-in's law exactly, at the designed numbers:
+*   V_s = nVT_s ln(Iref M_s / Is_s), dV_s = nVT_s ln K, Iref = 20 nA, K = 30, M_p = 1/2, M_n = 1/20,
+* about refc = 1.2 V, so that the referenced readout's c_s is e - DCM
+.param standin_iref=20n standin_k=30 standin_mp=0.5 standin_mn=0.05
+.subckt gralp vdd vss vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5
++ refp refpk refn refnk refc
+Xch vdd vss vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5 gralp_channel
+Brc rc0 vss V = 1.2
+Brp rp0 vss V = 1.2 + standin_nvtp*ln(standin_iref*standin_mp/standin_isp)
+Brpk rpk0 vss V = 1.2 + standin_nvtp*(ln(standin_iref*standin_mp/standin_isp) + ln(standin_k))
+Brn rn0 vss V = 1.2 - standin_nvtn*ln(standin_iref*standin_mn/standin_isn)
+Brnk rnk0 vss V = 1.2 - standin_nvtn*(ln(standin_iref*standin_mn/standin_isn) + ln(standin_k))
+Rrc rc0 refc 1k
+Rrp rp0 refp 1k
+Rrpk rpk0 refpk 1k
+Rrn rn0 refn 1k
+Rrnk rnk0 refnk 1k
 .ends gralp

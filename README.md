@@ -37,6 +37,18 @@ replica of that junction, in wells of its own on pip and reversed by the same of
 same current out (doc/notes/logel-leakage-70c.md, doc/notes/one-offset-wells.md). vcmd drives gates and the CMFB's 21 pF sense
 cap, which the common-mode loop keeps at vcmd, so that it carries next to no current.
 
+## Pins
+
+| pin | role |
+|---|---|
+| vdd, vss | supply, 3.0-3.6 V |
+| vcmd | command: bath (1.5 V) + Vclamp; gate loads and the CMFB's sense cap |
+| pip | pipette node |
+| outp, outn | the reading outp - outn (2 pF outside) |
+| ibias | 2 uA reference current in; within 0.3 % over 0-70 C and the same current at the tester and in the system, since the referenced reading scales with it one for one (logref's Iref_s = ibias / 100) |
+| trim0..trim5 | static offset code, 0 or vdd |
+| refp, refpk, refn, refnk, refc | logref's buffered references (V_p = refp - refc, dV_p = refpk - refp, V_n = refc - refn, dV_n = refn - refnk) and their common node; DC, read by the tester and the converter; no pad on an unbuffered node |
+
 ## Setting up and using a fresh machine
 
 Two commands, from a clone (the machine needs ngspice 45 with the IHP SG13G2 kit under
@@ -46,9 +58,10 @@ have them):
     bash .ci/run      # installs what the checks use, then runs the tests: make test
     make trim         # the main job: the production trim procedure against the simulated macro
 
-`make trim` runs the trim procedure (code search, two-point fit per polarity) on the macro's
-transistors at the typical corner, prints the trim record and a few readings against the true
-currents. `make test` runs the Python tests, draws the two drawn cells (`make layout`: klayout.db
+`make trim` runs the trim procedure (code search, two-point fit per polarity with logref's
+references read at the fit points) on the macro's transistors at the typical corner, prints the
+trim record (format gralp-trim-2, with the references and c_s) and a few readings decoded with the
+references read with them, against the true currents. `make test` runs the Python tests, draws the two drawn cells (`make layout`: klayout.db
 scripts in layout/, GDS into build/layout/), then `signoff run` on every configuration in
 signoff/ with its time, then prints signoff/pending. `make sim BENCH=noise CORNER=ss` runs one
 bench at one corner while designing; `make review`, `make transient-trim` and `make crossings`

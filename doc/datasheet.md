@@ -15,11 +15,14 @@ turns a reading back into a current. It has no logic.
 | pin | direction | what |
 |---|---|---|
 | vdd, vss | supply | 3.0-3.6 V |
-| ibias | in | 2 uA reference current |
+| ibias | in | 2 uA reference current, within 0.3 % over 0-70 C and the same current at the tester and in the system: the referenced reading scales with it one for one (logref's Iref_s = ibias / 100) |
 | vcmd | in | command: bath + Vclamp |
 | pip | in/out | pipette node |
 | outp, outn | out | the reading outp - outn (2 pF load outside) |
 | trim0..trim5 | in | static offset code, 0 or vdd |
+| refp, refpk | out | logref's P references, buffered: V_p = refp - refc (a copy of MP's finger at Iref_p), dV_p = refpk - refp (the copy at 30 Iref_p); DC, read by the tester and the converter (1.1 pF each in the benches) |
+| refn, refnk | out | the N references: V_n = refc - refn, dV_n = refn - refnk |
+| refc | out | the references' common node, buffered, against which all four are read |
 
 ## Operating conditions
 Supply 3.0-3.6 V, 0-70 C; bath 1.5 V; Vclamp -100 .. +100 mV; cell current 10 pA .. 100 nA either
