@@ -46,11 +46,12 @@ signoff: layout
 	  TIMEFORMAT="== $$c took %R s wall, %U s user + %S s sys"; time signoff run $$c || exit $$?; done
 	@echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending
 
+TRIMDIR := build/trim/spec/reading_temp/tt
 trim: layout
 	signoff sim signoff/gralp.toml reading_temp --corner tt --out build/trim
-	@echo "== trim record"; cat build/trim/spec/reading_temp/tt/trim.json
+	@echo "== trim record"; cat $(TRIMDIR)/trim.json
 	@echo "== readings at Vclamp 0 against true currents, decoded with the references read with them"
-	@$(PYTHON) -c "import csv; rows = [r for r in csv.DictReader(open('build/trim/spec/reading_temp/tt/reading_temp_points.csv')) if r.get('stage') == 'read' and float(r['vclamp']) == 0.0]; [print(f\"  I = {float(r['i_true']):+.4e} A   reading = {float(r['reading']):+.5f} V   V_s = {float(r['v_p'] if float(r['reading']) > 0 else r['v_n']):.5f} V   read {float(r['i_read']):+.4e} A   error {float(r['err_pct']):+.2f} %\") for r in rows[::4]]"
+	@$(PYTHON) -c "import csv; rows = [r for r in csv.DictReader(open('$(TRIMDIR)/reading_temp_points.csv')) if r.get('stage') == 'read' and float(r['vclamp']) == 0.0]; [print(f\"  I = {float(r['i_true']):+.4e} A   reading = {float(r['reading']):+.5f} V   V_s = {float(r['v_p'] if float(r['reading']) > 0 else r['v_n']):.5f} V   read {float(r['i_read']):+.4e} A   error {float(r['err_pct']):+.2f} %\") for r in rows[::4]]"
 
 # the reading over temperature outside CI: 10 fixed-seed mismatch samples at ss and ff (each trimmed
 # at 27 C), and the readings with ibias 0.3 % off the trim's (design review R9, R10; doc/reading.md)

@@ -2,9 +2,7 @@ Gralp voltage-clamp protocol on cell model 2 from a supply ramp
 * Cell model 2 with 5 pF; Vclamp -70, +30, -70 mV for 12 ms each; decoded with the deck's own fit.
 .include ../netlist/gralp.sp
 .include fixture.inc
-Xdut vdd 0 vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5
-+ refp refpk refn refnk refc gralp
-Xrl refp refpk refn refnk refc refs_load
+Xdut vdd 0 vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5 gralp_channel
 * The supply and the 2 uA reference ramp from 0 in 10 us while the cell starts at its -70 mV
 * state (Cm's initial voltage, uic); 10 us edges; code 32. The fit: DC points at +-100 pA and
 * +-10 nA from a current source at Vclamp 0, swept down from 100 nA, before the transient.

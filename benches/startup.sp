@@ -2,9 +2,7 @@ Gralp power-up: the outputs' settling and any ring left after a 10 us supply ram
 * Conditions: supply and 2 uA reference ramp from rest (uic) in 10 us; cell 0 at 0, +10 pA, +100 nA
 .include ../netlist/gralp.sp
 .include fixture.inc
-Xdut vdd 0 vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5
-+ refp refpk refn refnk refc gralp
-Xrl refp refpk refn refnk refc refs_load
+Xdut vdd 0 vcmd pip outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5 gralp_channel
 .param vdd=3.3
 .control
 set num_threads=1

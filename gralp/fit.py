@@ -8,11 +8,13 @@ and n = n VT / VT at the trim temperature. The constant part of the reading, 2 (
 out of n VT and goes into Is, so the readout |I| = Is exp(|R| / (2 n VT)) holds it.
 
 Where the tester reads logref's references, the same two points also give the referenced law's
-constant (gralp.references): at each point k,
+two constants (gralp.references): with L_k = (ln(|I_k| / Iref_s) - ln M_s) / ln K at point k,
 
-    c_k = |R_k| / 2 - V_s,k - dV_s,k (ln(|I_k| / Iref_s) - ln M_s) / ln K,
+    |R_k| / 2 - V_s,k - L_k dV_s,k = c_s - L_k d_s,
 
-and c_s is their mean; V_s and dV_s go into the record as the means of their two readings.
+c_s a voltage (the copies' Vt against the element's, e - dcm at 27 C) and d_s the scale pair's
+offset (volts, constant over temperature, so the readout's scale is dV_s - d_s): two points give
+both. V_s and dV_s go into the record as the means of their two readings.
 """
 from __future__ import annotations
 
@@ -78,12 +80,13 @@ def fit_polarity(sign: int, i1: float, r1: float, i2: float, r2: float,
 def fit_reference(name: str, points: list[tuple[float, float, References]],
                   iref_a: float = references.iref()) -> Reference:
     """The referenced law of polarity name ('pos' or 'neg') from points (applied current A,
-    reading V, references read there), with the designed K, M_s and this Iref_s."""
+    reading V, references read there), with the designed K, M_s and this Iref_s: c_s and the
+    scale pair's offset d_s, least squares over the points (exact for two)."""
     sign = dict(POLARITIES)[name]
     k, ln_m = references.K, references.ln_m(name)
-    if not points:
-        raise FitError(f"no fit points for the {name} references")
-    cs, vs, dvs = [], [], []
+    if len(points) < 2:
+        raise FitError(f"the {name} references need two fit points, not {len(points)}")
+    ls, ys, vs, dvs = [], [], [], []
     for i, r, refs in points:
         if refs is None:
             raise FitError(f"the tester read no references at the {name} fit point {i:.4g} A")
@@ -93,12 +96,21 @@ def fit_reference(name: str, points: list[tuple[float, float, References]],
         if not (v > 0 and dv > 0):
             raise FitError(f"the {name} references V_s {v:.6g} V, dV_s {dv:.6g} V are not both "
                            "positive")
-        cs.append(abs(r) / 2 - v - dv * (math.log(abs(i) / iref_a) - ln_m) / math.log(k))
+        el = (math.log(abs(i) / iref_a) - ln_m) / math.log(k)
+        ls.append(el)
+        ys.append(abs(r) / 2 - v - el * dv)
         vs.append(v)
         dvs.append(dv)
     n = len(points)
-    return Reference(k=k, ln_m=ln_m, iref_a=iref_a, c_v=sum(cs) / n, v_v=sum(vs) / n,
-                     dv_v=sum(dvs) / n)
+    lm, ym = sum(ls) / n, sum(ys) / n
+    sxx = sum((x - lm) ** 2 for x in ls)
+    if not sxx > 1e-6:
+        raise FitError(f"the {name} fit points are at one current: no scale to fit")
+    # y_k = c - L_k d: the slope of y against L is -d
+    d = -sum((x - lm) * (y - ym) for x, y in zip(ls, ys)) / sxx
+    c = ym + lm * d
+    return Reference(k=k, ln_m=ln_m, iref_a=iref_a, c_v=c, v_v=sum(vs) / n,
+                     dv_v=sum(dvs) / n, d_v=d)
 
 
 def fit(tester: Tester, code: int, temp_c: float) -> dict[str, PolarityFit]:

@@ -40,9 +40,11 @@ class Polarity:
 
 @dataclass(frozen=True)
 class Reference:
-    """One polarity's referenced law, ln(|I| / iref_a) = ln k (|R| / 2 - V_s - c_v) / dV_s + ln_m:
-    the designed numbers k, ln_m and iref_a (A) it was trimmed with, the fitted c_v (V), and V_s,
-    dV_s as read at the trim's fit points (v_v, dv_v, V; their mean)."""
+    """One polarity's referenced law,
+    ln(|I| / iref_a) = ln k (|R| / 2 - V_s - c_v) / (dV_s - d_v) + ln_m:
+    the designed numbers k, ln_m and iref_a (A) it was trimmed with, the fitted c_v and d_v (V;
+    d_v the scale pair's offset), and V_s, dV_s as read at the trim's fit points (v_v, dv_v, V;
+    their mean)."""
 
     k: float
     ln_m: float
@@ -50,6 +52,36 @@ class Reference:
     c_v: float
     v_v: float
     dv_v: float
+    d_v: float = 0.0
+
+
+REFERENCE_KEYS = ("k", "ln_m", "iref_a", "c_v", "v_v", "dv_v", "d_v")
+# the largest fitted constants a record may hold: c_s is the copies' Vt against the element's
+# and e - dcm (mV); d_s the scale pair's offset (the plan's budget is 0.9 % of dV_s)
+C_MAX_V = 0.05
+D_MAX_OF_DV = 0.05
+
+
+def check_reference(name: str, r: Reference, source="trim record") -> None:
+    """A record's reference must carry the macro's designed numbers (gralp.references) for its
+    polarity and fitted constants of a sensible size; else RecordError."""
+    from . import references
+    bad = [k for k, x in asdict(r).items() if not math.isfinite(x)]
+    if bad:
+        raise RecordError(source, f"reference {name}: {', '.join(bad)} not a finite number")
+    if abs(r.k - references.K) > 1e-9 * references.K:
+        raise RecordError(source, f"reference {name}: K {r.k!r}, the macro's is {references.K!r}")
+    if abs(r.ln_m - references.ln_m(name)) > 1e-9:
+        raise RecordError(source, f"reference {name}: ln M {r.ln_m!r}, the macro's for {name} is "
+                                  f"{references.ln_m(name)!r}")
+    if abs(r.iref_a / references.iref() - 1) > 1e-9:
+        raise RecordError(source, f"reference {name}: Iref {r.iref_a!r} A, the macro's is "
+                                  f"{references.iref()!r} A")
+    if not (r.v_v > 0 and r.dv_v > 0):
+        raise RecordError(source, f"reference {name}: V_s and dV_s must be above 0")
+    if abs(r.c_v) > C_MAX_V or abs(r.d_v) > D_MAX_OF_DV * r.dv_v:
+        raise RecordError(source, f"reference {name}: c {r.c_v!r} V or d {r.d_v!r} V is out of "
+                                  f"size (at most {C_MAX_V} V and {D_MAX_OF_DV:.0%} of dV_s)")
 
 
 @dataclass
@@ -101,13 +133,8 @@ class TrimRecord:
                 ref = {}
                 for s in ("pos", "neg"):
                     r = data["reference"][s]
-                    ref[s] = Reference(*(float(r[k]) for k in
-                                         ("k", "ln_m", "iref_a", "c_v", "v_v", "dv_v")))
-                    bad = [k for k, x in asdict(ref[s]).items() if not math.isfinite(x)]
-                    if bad or not (ref[s].k > 1 and ref[s].iref_a > 0 and ref[s].v_v > 0
-                                   and ref[s].dv_v > 0):
-                        raise RecordError(source, f"reference {s}: k > 1, Iref, V_s and dV_s > 0 "
-                                                  "and finite numbers are needed")
+                    ref[s] = Reference(*(float(r[k]) for k in REFERENCE_KEYS))
+                    check_reference(s, ref[s], source)
             return cls(int(data["code"]), float(data["m_v"]), pol["pos"], pol["neg"],
                        dict(data.get("conditions", {})), list(data.get("search", [])), ref)
         except RecordError:

@@ -93,23 +93,26 @@ def test_a_ratio_error_returns_as_ln_ratio_times_t27_over_t_less_1():
 
 
 def test_unequal_references_each_polarity_its_own_in_both_orders():
-    """V_P and V_N differ: a positive reading decodes with V_P, dV_P, a negative one with
-    V_N, dV_N; swapping the two pairs moves each decode by its own known amount."""
+    """V_P and V_N differ: a positive reading decodes with V_P, dV_P only, a negative one with
+    V_N, dV_N only; moving one polarity's V_s by 1 mV moves that polarity's decode alone, by
+    exp(-ln K 1 mV / dV_s), in either order; the two pairs swapped are refused."""
     ref = record_at(27.0)
     reading, refs = die(27.0)
     assert refs.v_p != pytest.approx(refs.v_n, rel=0.05)
+    moved_p = References(refs.v_p + 1e-3, refs.dv_p, refs.v_n, refs.dv_n)
+    moved_n = References(refs.v_p, refs.dv_p, refs.v_n + 1e-3, refs.dv_n)
+    for first, second in ((moved_p, moved_n), (moved_n, moved_p)):
+        for moved in (first, second):
+            for i in (1e-9, -1e-9):
+                s = 1 if i > 0 else -1
+                got = current_referenced(reading(i), moved, Record(ref))
+                mine = (moved is moved_p) == (s > 0)
+                dv = refs.of(s)[1]
+                want = i * math.exp(-math.log(references.K) * 1e-3 / dv) if mine else i
+                assert got == pytest.approx(want, rel=1e-9)
     swapped = References(refs.v_n, refs.dv_n, refs.v_p, refs.dv_p)
-    for i in (1e-9, -1e-9):
-        right = current_referenced(reading(i), refs, Record(ref))
-        wrong = current_referenced(reading(i), swapped, Record(ref))
-        assert right == pytest.approx(i, rel=1e-9)
-        s, name = (1, "pos") if i > 0 else (-1, "neg")
-        v, dv = refs.of(s)
-        v2, dv2 = swapped.of(s)
-        law = ref[name]
-        x = math.log(law.k) * (abs(reading(i)) / 2 - v2 - law.c_v) / dv2 + law.ln_m
-        assert wrong == pytest.approx(s * law.iref_a * math.exp(x), rel=1e-12)
-        assert abs(wrong / i - 1) > 0.5
+    with pytest.raises(ReadoutError, match="swapped"):
+        current_referenced(reading(1e-9), swapped, Record(ref))
 
 
 def test_a_wrong_ln_m_is_seen_as_its_ratio():
@@ -129,7 +132,7 @@ def test_decode_refuses_missing_references():
         current_referenced(reading(1e-9), None, Record(ref))
     with pytest.raises(ReadoutError, match="holds no references"):
         current_referenced(reading(1e-9), refs, Record(None))
-    with pytest.raises(ReadoutError, match="not both positive"):
+    with pytest.raises(ReadoutError, match="not all positive"):
         current_referenced(reading(1e-9), References(-0.7, 0.1, 0.5, 0.1), Record(ref))
 
 
@@ -138,7 +141,11 @@ def test_fit_refuses_a_point_without_references():
     with pytest.raises(FitError, match="read no references"):
         fit_reference("pos", [(1e-10, reading(1e-10), refs), (1e-8, reading(1e-8), None)])
     with pytest.raises(FitError, match="wrong sign"):
-        fit_reference("neg", [(1e-10, reading(1e-10), refs)])
+        fit_reference("neg", [(1e-10, reading(1e-10), refs), (1e-8, reading(1e-8), refs)])
+    with pytest.raises(FitError, match="two fit points"):
+        fit_reference("pos", [(1e-10, reading(1e-10), refs)])
+    with pytest.raises(FitError, match="one current"):
+        fit_reference("pos", [(1e-10, reading(1e-10), refs), (1e-10, reading(1e-10), refs)])
 
 
 def test_trim_with_references_round_trips(tmp_path):
@@ -155,7 +162,7 @@ def test_trim_with_references_round_trips(tmp_path):
     assert load_record(path) == record
     data = json.loads(path.read_text())
     assert data["format"] == "gralp-trim-2"
-    assert set(data["reference"]["pos"]) == {"k", "ln_m", "iref_a", "c_v", "v_v", "dv_v"}
+    assert set(data["reference"]["pos"]) == {"k", "ln_m", "iref_a", "c_v", "v_v", "dv_v", "d_v"}
 
 
 def test_trim_without_references_writes_none(tmp_path):
@@ -171,6 +178,65 @@ def test_trim_without_references_writes_none(tmp_path):
     (lambda d: d.pop("reference"), "malformed"),
 ])
 def test_garbled_reference_field_is_refused(tmp_path, change, fault):
+    record = trim(ModelTester(refs=True), 27.0, 3.3)
+    path = write_record(record, tmp_path / "trim.json")
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(RecordError, match=fault):
+        load_record(path)
+
+
+def die_with_pair_offset(temp_c, offset, d=0.4e-3):
+    """die(), with the scale pair's offset (volts, the same at every temperature) on dV_s."""
+    reading, refs = die(temp_c, d=d)
+    return reading, References(refs.v_p, refs.dv_p + offset[+1], refs.v_n, refs.dv_n + offset[-1])
+
+
+def test_the_scale_pair_offset_is_trimmed():
+    """A pair offset of 0.8 mV (the plan's 0.9 % of dV_s) on dV_p and -0.8 mV on dV_n: the trim
+    finds it as d_s, and the decode is exact at 27 C and at 0 and 70 C (the offset is constant
+    in volts). With d_s left out, the same reading is ~4 % off at 10 pA."""
+    offset = {+1: 0.8e-3, -1: -0.8e-3}
+    reading, refs = die_with_pair_offset(27.0, offset)
+    ref = {name: fit_reference(name, [(s * i, reading(s * i), refs) for i in (100e-12, 10e-9)])
+           for name, s in (("pos", 1), ("neg", -1))}
+    assert ref["pos"].d_v == pytest.approx(0.8e-3, abs=1e-12)
+    assert ref["neg"].d_v == pytest.approx(-0.8e-3, abs=1e-12)
+    assert ref["pos"].c_v == pytest.approx(0.4e-3, abs=1e-12)
+    for temp_c in (27.0, 0.0, 70.0):
+        reading, refs = die_with_pair_offset(temp_c, offset)
+        for i in (10e-12, -10e-12, 100e-9, -100e-9):
+            assert current_referenced(reading(i), refs, Record(ref)) == pytest.approx(i, rel=1e-9)
+    reading, refs = die_with_pair_offset(27.0, offset)
+    no_d = {k: type(r)(**{**r.__dict__, "d_v": 0.0}) for k, r in ref.items()}
+    assert abs(current_referenced(reading(10e-12), refs, Record(no_d)) / 10e-12 - 1) > 0.03
+
+
+@pytest.mark.parametrize("reading_v, refs_scale, fault", [
+    (math.nan, 1.0, "not a number"),
+    (3.3, 1.0, "beyond the law's range"),
+    (None, 1000.0, "over a die's 0-70 C"),      # the references in mV, not V
+])
+def test_decode_refuses_garbage(reading_v, refs_scale, fault):
+    ref = record_at(27.0)
+    reading, refs = die(27.0)
+    r = reading(1e-9) if reading_v is None else reading_v
+    refs = References(*(x * refs_scale for x in (refs.v_p, refs.dv_p, refs.v_n, refs.dv_n)))
+    with pytest.raises(ReadoutError, match=fault):
+        current_referenced(r, refs, Record(ref))
+
+
+@pytest.mark.parametrize("change, fault", [
+    (lambda d: d["reference"].update(pos=d["reference"]["neg"], neg=d["reference"]["pos"]),
+     "ln M"),                                        # the two polarities' blocks swapped
+    (lambda d: d["reference"]["pos"].update(k=1.0001), "K 1.0001"),
+    (lambda d: d["reference"]["neg"].update(ln_m=50.0), "ln M"),
+    (lambda d: d["reference"]["pos"].update(iref_a=2e-6), "Iref"),
+    (lambda d: d["reference"]["pos"].update(c_v=7.0), "out of size"),
+    (lambda d: d["reference"]["neg"].update(d_v=0.02), "out of size"),
+])
+def test_record_with_wrong_designed_numbers_is_refused(tmp_path, change, fault):
     record = trim(ModelTester(refs=True), 27.0, 3.3)
     path = write_record(record, tmp_path / "trim.json")
     data = json.loads(path.read_text())

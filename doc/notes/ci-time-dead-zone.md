@@ -92,3 +92,32 @@ Tried and not kept (iterations summed over one sample's decks, unless said):
   starts from a state at the corner's own conditions: ss sample 1 15700 against 13650, and ff
   sample 3's sweep still failed at its later step (37941 iterations).
 - A seed from the nearest state for the read's operating point (item 2).
+
+## Later attempts (after the clean-clone run of 0d8e479)
+
+Where the rest of a sample's time goes (scratch profiler: each deck's Newton iterations from
+ngspice's rusage, and its CPU time; the offset bench alone on one sample): tt sample 1, 32 DC
+decks, 3867 iterations, 46 CPU-s; ff sample 1, 34 decks, 19986 iterations, 95 CPU-s, of which
+two sweeps into the dead zone that failed (8792 and 7139 iterations) and three dead-zone reads
+(9301). A deck of the search costs ~1.3-1.6 s for 34-60 iterations: loading the deck is 0.9 s
+(0.45 s of it the corner's model libraries, 0.5 s subcircuit and parameter expansion), an
+iteration ~2 ms. Within one ngspice run every analysis starts again from its junctions'
+initial values (a second identical dc sweep took the same 2193 iterations as the first), so
+only a deck's .nodeset carries a state; alter without reset kept ~50 iterations an analysis
+from the deck's seed.
+
+6. The dead-zone read's largest step capped (tran's tmax), on the slowest read seen (ff sample
+   16, code 32, cell model 1, Vclamp 0), each the same deck run alone: as built (tmax 30 ms)
+   1502 s, 16760 time points, 4180 rejected, 479912 iterations, e 0.768280 mV; tmax 3 ms 736 s;
+   tmax 1 ms 347 s, 6003 points, 892 rejected, 120050 iterations, e 0.768258 mV; tmax 0.3 ms
+   954 s (17998 points, 2492 rejected: Newton fails at small steps too); gear of order 1
+   (maxord 1) 706 s. On a typical read (ff sample 1's, 13.3 s, 220 points, 3846 iterations) tmax
+   1 ms took 384 s: the cap makes the typical read thirty times slower for a slow read four times
+   faster. Not kept.
+7. Current-source points at one Vclamp as one DC sweep of a log source (the fixture's Bilog,
+   ilog 10^v(lgi) A, swept in quarter decades from above the largest current down): the
+   function bench's 102 readings are 6 sweeps, not 102 decks: 58 s at tt in place of 214 s,
+   reading_err_pct 1.067 % (1.09 % before, the same points solved from their neighbours). Kept
+   (gralp/tester.py, current groups). The offset bench gains little (its fit points only).
+8. logref's ~170 devices kept out of the benches that measure the channel alone
+   (doc/notes/logref-in-the-macro.md): the whole macro costs 1.75 times the channel.

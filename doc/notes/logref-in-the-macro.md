@@ -26,11 +26,14 @@ Fix (as kept):
   output wires; gralp_channel is the same channel without logref.
 - The fixture no longer instantiates the macro: each deck does (benches/fixture.inc names both
   ways). The whole macro, with its references loaded (refs_load, 1.1 pF each), in the benches
-  where the macro's totals or its references count: supply, startup, protocol, powerup_state, and
-  the tester that reads the references (reading_temp, the production trim of make trim). The
-  channel alone in the benches of the channel's own figures: the tester of the offset, function,
-  model and noise benches, conformity, settle and cmstep; loop.sp keeps gralp_core.
-- Not run: the transient benches (settle, cmstep) on the whole macro against the channel alone.
-  logref adds gate capacitance to the bias lines (~0.3 pF, against their ~20 fF of wire and the
-  bias block's own gates), which matters only when the bias lines move, i.e. at power-up, and the
-  power-up benches run on the whole macro.
+  where the macro's totals or its references count: supply (its current, and that the whole
+  macro starts up from rest), powerup_state, and the tester that reads the references
+  (reading_temp, the production trim of make trim). The channel alone in the benches of the
+  channel's own figures: the tester of the offset, function, model and noise benches,
+  conformity, settle, cmstep, startup and protocol; loop.sp keeps gralp_core.
+- The start-up bench at tt on the whole macro (signoff sim, schematic, before it moved to the
+  channel): startup_settle 59.20 us, startup_ring 8.4e-5 mV, where the clean-clone run of 0d8e479
+  read 59.0 us and 8e-5 mV on the channel; 463 s on a loaded machine against 210 s. logref adds
+  gate capacitance to the bias lines (~0.3 pF, against their ~20 fF of wire and the bias block's
+  own gates), which matters only when the bias lines move, at power-up.
+- Not run: settle, cmstep and protocol on the whole macro (their bias lines do not move).
