@@ -7,7 +7,8 @@ review ("Gralp design review": DR1-DR10 on the plan, R1-R2 on a second reading o
 the specification, R3-R8 on the first landing, R9-R18 on the corners and the drawn core), and
 RV1-RV2 from one review of logel's one-offset wells (R3a's change) made on 2026-12-21 from the
 specification, the plan's sections on the element and the block as built, without the change's
-notes. Each row is a failing case, its severity, the fix or the reason for none, and the test or
+notes, and RV3-RV6 from one review of logref and the referenced readout made the same way on
+2026-12-21 from the specification and the plan's section "Reading over temperature". Each row is a failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. "Covers" names the file or run; what each run gave is in the README's table
 of results and in doc/notes/.
 
@@ -228,26 +229,84 @@ of results and in doc/notes/.
        +10 pA and +100 pA after power-up come with R12. signoff/pending: powerup_wrong_side.
      - The review's scratch power-up decks (cell model 1, 10 us supply ramp, tt and ss, 400 us
        and 6 ms); not kept in the project; to be repeated by R12's power-up row
+   * - RV3
+     - (Review of logref and the readout.) The trim fitted c_s alone, so any error of dV_s (the
+       scale pair's offset, a slope of the copies against the element) entered the reading whole
+       at every temperature, 27 C too; the plan's budget counted it as offset x (1 - T27/T),
+       about eight times less. An exact law with a 0.8 mV pair offset read +4.24 % at 10 pA and
+       -4.07 % at 100 nA at 27 C; over 25 mismatch samples of the element and logref with an
+       ideal clamp, 7 of 50 polarities read over 4 % at 27 C, one -5.41 % at 0 C.
+     - high
+     - The trim fits the scale pair's offset d_s (volts) with c_s from its two points, and the
+       readout's scale is dV_s - d_s (gralp/fit.py, gralp/readout.py). In the review's scratch
+       runs the same samples then read at most 1.25 % at 27, 0 and 70 C.
+     - tests/test_references.py (the pair offset trimmed: exact at 27, 0 and 70 C; without d_s
+       ~4 % at 10 pA); the review's scratch decks (an ideal clamp on logel and logref, 25
+       samples at tt), not kept in the project
+   * - RV4
+     - (Review of logref and the readout.) The N scale pair's offset is over its 0.9 % of dV_n
+       under mismatch: -1.10 mV (-1.21 %) worst of 30 at tt, sigma 0.41 mV; P +0.97 %; the copies
+       0.30 mV sigma, the refn / refnk buffers 0.21 mV, the mirror's ratio 0.11 mV.
+     - med
+     - With d_s trimmed (RV3) the offset is trimmed out where it is constant in volts; what of it
+       moves with temperature is not measured. Larger N copies and buffers are not made
+       (signoff/pending, logref_in_macro; doc/notes/logref-scale-pair-offset.md).
+     - signoff sim signoff/gralp.toml logref --corner tt,ss,ff --samples 30
+   * - RV5
+     - (Review of logref and the readout.) The copies' current against ibias / 100 spreads
+       -2.1 .. +4.8 % under mismatch (sigma ~1.65 %, nominal +1.45 %), both polarities together,
+       so from the shared path (the bias block's 2u/4u diode, XNR, XPD): ln(1.048) (T27/T - 1) is
+       0.59 % of the reading at 70 C against the 0.3 % budgeted.
+     - med
+     - Not fixed: a larger ibias diode, or the term budgeted again (signoff/pending,
+       logref_in_macro).
+     - signoff sim signoff/gralp.toml logref --corner tt --samples 30 (ipa_err_pct, ina_err_pct)
+   * - RV6
+     - (Review of logref and the readout.) The referenced readout and the record took garbage: a
+       NaN reading, a clipped 3.3 V reading (4.3e12 A), references in mV, the two polarities'
+       references or record blocks swapped, K 1.0001, ln M +50, Iref 2 uA, c 7 V.
+     - low
+     - The record refuses designed numbers that are not the macro's and constants out of size;
+       the decode refuses a reading that is no number or decodes beyond 10 uA, and references
+       that are not the trim's over a die's 0-70 C or whose dV_n / dV_p moved by more than 2 %
+       (gralp/record.py, gralp/readout.py).
+     - tests/test_references.py (each case refused with its reason)
    * - R9, R9a-R9e
      - The reading is right only at the trim temperature (-39 to -61 % at 37 C, +41 to +90 % at
        20 C after a 27 C trim at tt); ratios trimmed as voltages return as ln M (T27/T - 1); one
        PMOS pair cannot scale the MN side; e_pip - dcm is outside the references; reference
        nodes of 26-39 MOhm; the budget did not close and the reading is one for one in ibias.
      - high
-     - First cut of logref (netlist/logref.sp): per polarity copies of the element's finger in
-       the one-offset wells at ibias / 100 and 30 ibias / 100 (K = 30, M_p = 1/2, M_n = 1/20),
-       buffered on die against their common node; its bench alone meets the plan's budget on the
-       nominal macro but the scale pair's offset is over 0.9 % under mismatch (0.97 % P, 1.21 %
-       N worst of 30) and the ratio residual reaches 5 % (doc/notes/logref-scale-pair-offset.md).
-       Not built yet: logref in the macro, the ratiometric readout and its trim record, the
-       reading_temp row, the mismatch and ibias runs (signoff/pending: reading_temp).
-     - benches/logref.sp (signoff sim signoff/gralp.toml logref --corner tt,ss,ff, and with
-       --samples 30; README, logref)
+     - logref (netlist/logref.sp) in the macro with its five buffered pins (netlist/gralp.sp;
+       the channel's own benches on gralp_channel, doc/notes/logref-in-the-macro.md); per
+       polarity copies of the element's finger at ibias / 100 and 30 ibias / 100, designed
+       ratios as numbers (gralp/references.py); the trim reads the references at its two fit
+       points and fits c_s and the scale pair's offset d_s (gralp/fit.py), the record is
+       gralp-trim-2 and refuses an older one (gralp/record.py), the readout decodes with the
+       references read with the reading (gralp/readout.py). Rows reading_temp and
+       reading_temp_tt_temps (signoff/gralp.toml). The first cut read 1.46 % at tt 27 C but 5.1 %
+       at 0 C and 5.9 % at 70 C: the output common-mode error dcm drifts ~1.4 mV over 27-70 C,
+       in the reading with one sign for both polarities (the review below, and the cmfb fix in
+       doc/notes/reading-over-temperature.md). The scale pair's offset under mismatch stays over
+       0.9 % (signoff/pending, logref_in_macro); the mismatch runs are not made
+       (reading_temp_mismatch).
+     - signoff run signoff/gralp.toml (reading_temp at tt, ss, ff; reading_temp_tt_temps at tt
+       0, 37, 70 C); tests/test_references.py (known answers: c_s and d_s, Is cancelled over
+       temperature, a ratio error's return ln(1 + delta) (T27/T - 1) at 70 C, each polarity its
+       own references in both orders, a wrong ln M seen as its ratio, refused records and
+       references); tests/test_ngspice.py (the references read at every point, the trim with
+       them on the stand-in)
    * - R10
      - The trimmed reading follows ibias: ibias 10 % off reads -10.5..-11.2 % (I > 0).
      - high
-     - Not built yet: the ibias bench with logref (signoff/pending: reading_ibias).
-     - (none yet)
+     - The pin tables give ibias's tolerance (0.3 % over 0-70 C, the same current at the
+       tester and in the system). The benches reading_ibias_hi and reading_ibias_lo read with
+       ibias 0.3 % above and below the trim's (make reading): at tt, schematic (7072b0f), every
+       reading's |I| moved by -0.27 .. -0.30 % (I > 0) and -0.30 .. -0.35 % (I < 0) for +0.3 %,
+       and the opposite for -0.3 %: one for one, as the plan says. Worst reading error 1.13 % and
+       1.80 % against 1.46 % at the trim's ibias.
+     - signoff sim signoff/gralp.toml reading_ibias_hi reading_ibias_lo --corner tt (make
+       reading runs them at tt, ss and ff)
    * - R11, R12, R14, R16, R18
      - The 70 C null rests on a junction of another kind; pip driven to 2.60 V at power-up; the
        stretch point at -1 pA prints 1000 %; the common-mode loop's noise is 0.97 of 1.07 pA;

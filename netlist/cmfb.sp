@@ -46,7 +46,8 @@ XMR vcmfb vcmd ct ct sg13_hv_pmos w=100u l=1u ng=10
 * vcmd-side load: the diode that the OTA's sinks mirror at 11.5x (2u/2u at 4 uA). When the
 * outputs rise, the sense side carries less, this side more, vcmfb rises and the sinks pull down.
 * L = 2u, not 4u, so that the sinks' gates load vcmfb four times less: its pole moves from
-* ~3.5 MHz to ~14 MHz, out of the common-mode loop's way.
+* ~3.5 MHz to ~14 MHz, out of the common-mode loop's way. One 2u finger: the sinks' fingers are
+* sized to it (netlist/ota.sp), as the ratio's drift over temperature is the output common mode's.
 XMD vcmfb vcmfb vss vss sg13_hv_nmos w=2u l=2u
 * sense-side load: the same diode, so that both halves of the pair see the same drain voltage
 XMDS ds ds vss vss sg13_hv_nmos w=2u l=2u

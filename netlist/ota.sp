@@ -14,8 +14,15 @@ Xpair fn fp inp inn tail ota_pair
 * DAC sinks from each folding node), gate from the CMFB diode (2u/2u at 4 uA), hence 11.5x:
 * 23u/2u. L = 2u keeps their gates' load on vcmfb small (the common-mode loop's second pole);
 * their current mismatch, ~0.5%, refers to ~0.3 mV at the input, inside the trim range.
-XMSP fp vcmfb vss vss sg13_hv_nmos w=23u l=2u ng=2
-XMSN fn vcmfb vss vss sg13_hv_nmos w=23u l=2u ng=2
+* 12 fingers of 1.92u, within 4 % of the CMFB diode's one 2u finger: a finger's Vt moves with its
+* width, and that shift with temperature, so only like fingers hold the ratio over 0-70 C. Two
+* 11.5u fingers: 11.37 / 11.49 / 11.64 x the diode at 0 / 27 / 70 C at equal Vds (11.04 / 11.18 /
+* 11.36 in the circuit), the outputs' common mode 3.1 / 2.3 / 0.8 mV above pip (tt, 10 nA) and,
+* after the 27 C trim, +-4.7 % of the referenced reading at 70 C. 12 fingers: 11.52 / 11.52 /
+* 11.51 at equal Vds, 2.0 mV at each temperature (doc/notes/reading-over-temperature.md).
+* Price: gds +19 %, Adm -0.4 dB.
+XMSP fp vcmfb vss vss sg13_hv_nmos w=23u l=2u ng=12
+XMSN fn vcmfb vss vss sg13_hv_nmos w=23u l=2u ng=12
 * NMOS cascodes: 8 uA, 10u/1u: Vgs ~ 0.73 V at tt, so vbnc ~ 1.2 V holds the folding nodes
 * near 0.45-0.5 V (room for the trim DAC's sinks below them, and for xn down to 0.65 V).
 XMCP xp vbnc fp vss sg13_hv_nmos w=10u l=1u ng=2

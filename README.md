@@ -217,17 +217,29 @@ were made on earlier circuits, as each item says:
   pin the clamp loop read -18 to -19 deg at ~11.9 MHz; between xp and logel's xp pin its first
   crossing read 93-96 deg near 5 MHz. The outp placement was not run again.
 
-## logref: references for the reading over temperature (first cut, block alone)
+## logref and the reading over temperature
 
 netlist/logref.sp is the plan's ratiometric log (architecture, "Reading over temperature"): per
 polarity, copies of the element's own finger in wells from logel's one offset, at Iref and
-K Iref from ibias, buffered on die and read against their common node refc. It is not yet in
-the macro (gralp.sp) and no row judges it. Designed numbers for the readout, ln(|I| / Iref_s) =
-ln K (|R| / 2 - V_s - c_s) / dV_s + ln M_s: K = 30; M_p = 1/2 (144 of MP's fingers), M_n = 1/20
-(20 MNs); Iref_p = Iref_n = ibias / 100; V_p = refp - refc, dV_p = refpk - refp, V_n = refc - refn,
-dV_n = refn - refnk. The P copies run at MP's density at 10 nA and 300 nA (by the kit's junction
-table their source junction would leak ~1 % at 1 nA at 70 C), the N copies at MN's at 1 nA and
-30 nA.
+K Iref from ibias, buffered on die and read against their common node refc. It sits in the macro
+beside the channel (netlist/gralp.sp) with its five pins; the benches of the channel's own
+figures run on gralp_channel, the channel without it, which is the same circuit at DC
+(doc/notes/logref-in-the-macro.md). Designed numbers (gralp/references.py): K = 30; M_p = 1/2
+(144 of MP's fingers), M_n = 1/20 (20 MNs); Iref_p = Iref_n = ibias / 100; V_p = refp - refc,
+dV_p = refpk - refp, V_n = refc - refn, dV_n = refn - refnk. The P copies run at MP's density at
+10 nA and 300 nA (by the kit's junction table their source junction would leak ~1 % at 1 nA at
+70 C), the N copies at MN's at 1 nA and 30 nA.
+
+The readout (gralp/readout.py) decodes a reading with the references read with it:
+ln(|I| / Iref_s) = ln K (|R| / 2 - V_s - c_s) / (dV_s - d_s) + ln M_s. The production trim at
+27 C and 3.3 V reads the references at its two fit points (100 pA and 10 nA of each sign) and fits
+c_s and the scale pair's offset d_s, which go into the trim record (format gralp-trim-2; an older
+record is refused). The rows reading_temp (every corner at its own conditions) and
+reading_temp_tt_temps (tt read at 0, 37 and 70 C) judge the reading after that one trim
+(gralp/reading_temp.py); their figures are in the results above. What it took is in
+doc/notes/reading-over-temperature.md: the first cut read 5.1-5.9 % at 0 and 70 C, from the
+output common mode's drift through the OTA's sinks against the CMFB's diode, now drawn in like
+fingers.
 
 Figures of benches/logref.sp, `signoff sim signoff/gralp.toml logref --corner tt,ss,ff -j 2
 --out build/sim/logref` (schematic, dfad96e); the mismatch lines from the same bench with
