@@ -324,9 +324,12 @@ of results and in doc/notes/.
        tests. Where the dead-zone reads' time goes was measured and six attempts recorded with
        their Newton iteration counts; kept: a dead-zone point with no state read at once, and
        sweeps from a solved state lead in by 2 steps, not 10 (doc/notes/ci-time-dead-zone.md).
-       make test prints each configuration's wall and CPU time, .ci/run the whole. Not met:
-       the clean-clone run of 0d8e479 took 50.2 min and 312 CPU-minutes; no run pinned to 2
-       cores was made (signoff/pending, ci_time).
+       make test prints each configuration's wall and CPU time, .ci/run the whole. Later: the
+       tester's current runs as one log sweep (the function bench 48-58 s, was 214 s), and the
+       channel's own benches on the channel alone, where logref's 170 devices change nothing.
+       Not met: the clean-clone run of 0d8e479 took 50.2 min and 312 CPU-minutes, that of
+       a17df4c (with logref and the reading rows) 45.1 min and 288; no run pinned to 2 cores was
+       made (signoff/pending, ci_time).
      - .ci/run on a clean clone (README, results); tests/test_ngspice.py (the count guard, the
        dead-zone read, the seeded lead-in)
    * - R15

@@ -81,65 +81,65 @@ ota_pair.toml).
 
 ## Results
 
-Run: `.ci/run` in a clean clone of commit 0d8e479 (2026-12-21, a mktemp folder beside a copy of
-the shared folder) with an empty HOME, 8 cores: exit 0 in 50.2 min, 18424 s user + 273 s sys
-(312 CPU-minutes; pytest 170 passed); `signoff run signoff/gralp.toml` took 2943 s wall and
-18240 s user (rows 2783 s, the offset bench's samples 92 / 94 / 215 s on average at tt / ss / ff,
-the longest 1705 s, ff sample 16; the two circuit faults 159 s) and reads SIGNOFF PASS;
-logel.toml 13 s, SIGNOFF OPEN (tool:, below); ota_pair.toml 22 s, SIGNOFF PASS. CI is over the
-specification's aim of 30 minutes and 150 CPU-minutes (signoff/pending, ci_time;
+Run: `.ci/run` in a clean clone of commit a17df4c (2026-12-21, a mktemp folder beside a copy of
+the shared folder) with an empty HOME, 8 cores: exit 0, `make test` 2703 s wall (45.1 min),
+17018 s user + 245 s sys (288 CPU-minutes; pytest 199 passed); `signoff run signoff/gralp.toml`
+took 2638 s wall and 16836 s user (rows 2577 s; the offset bench's samples 80 / 98 / 219 s on
+average at tt / ss / ff, the longest 686 s, ff sample 18, 11919 s in all; the two circuit faults
+60 s) and reads SIGNOFF PASS; logel.toml 19 s, SIGNOFF OPEN (tool:, below); ota_pair.toml 25 s,
+SIGNOFF PASS. For part of the run a second job of two simulations at a time shared the machine.
+CI is over the specification's aim of 30 minutes and 150 CPU-minutes (signoff/pending, ci_time;
 doc/notes/ci-time-dead-zone.md); no run pinned to 2 cores was made. After that run only the
-offset bench's time-out in signoff/gralp.toml (minutes = 60: its slowest sample took 28.4 of the
-sign-off's 30 minutes a run) and the documents changed. The clean-clone run of e5147db, before
-this step, failed (exit 2 after 54 min): one ff offset sample's dead-zone read passed the
-tester's hang guard of 1500 s of wall time while the machine was loaded; the guard is now a count
-of time points. Every figure of the
-macro is from the schematic with the input pair's extracted layout (ota_pair, drawn; its
-extraction is what every row simulates); logel is its schematic (signoff/pending, tool:); the
-other blocks are schematics with estimated wire loads (netlist/wires.sp). The model row compares
-the model (gralp/model.py, parameters from the bench's own runs at the corner) with that
-schematic. Offset over 30 fixed-seed mismatch samples a corner, all 90 measured.
+documents and signoff/pending changed. Every figure of the macro is from the schematic with the
+input pair's extracted layout (ota_pair, drawn; its extraction is what every row simulates);
+logel is its schematic (signoff/pending, tool:); the other blocks are schematics with estimated
+wire loads (netlist/wires.sp). The channel's own rows run on the channel alone (gralp_channel);
+supply and the reading over temperature on the whole macro with logref
+(doc/notes/logref-in-the-macro.md). The model row compares the model (gralp/model.py,
+parameters from the bench's own runs at the corner) with that schematic. Offset over 30
+fixed-seed mismatch samples a corner, all 90 measured.
 
 | row | limit | tt (3.3 V, 27 C) | ss (3.0 V, 0 C) | ff (3.6 V, 70 C) | status |
 |---|---|---|---|---|---|
-| conformity, % | <= 5 | 1.08 | 1.18 | 0.53 | met |
+| conformity, % | <= 5 | 1.10 | 1.18 | 0.54 | met |
 | conformity_1p (stretch), % | <= 10 | 1000 (failing figure) | - | - | missed, printed |
-| offset (trimmed, +-100 nA included), worst of 30, mV | <= 1.0 | 0.38 | 0.42 | 0.48 | met |
-| offset_untrimmed (printed), sigma, mV | - | 0.71 | 0.69 | 0.73 | printed |
-| noise, pA rms (1 Hz - 5 kHz) | <= 2 | 1.07 | 1.18 | 1.02 | met |
+| offset (trimmed, +-100 nA included), worst of 30, mV | <= 1.0 | 0.40 | 0.42 | 0.50 | met |
+| offset_untrimmed (printed), sigma, mV | - | 0.70 | 0.68 | 0.72 | printed |
+| noise, pA rms (1 Hz - 5 kHz) | <= 2 | 1.07 | 1.18 | 1.03 | met |
 | settle, us | <= 300 | 107 | 140 | 70 | met |
-| pm_10p, deg | >= 45 | 88.1 | 84.8 | 93.5 | met |
-| pm_100n, deg | >= 45 | 85.0 | 81.8 | 90.0 | met |
-| cmfb_pm, deg | >= 45 | 62.3 | 62.5 | 62.5 | met |
-| supply, uA | <= 150 | 114.0 | - | - | met |
-| function, % | <= 5 | 1.09 | - | - | met |
+| pm_10p, deg | >= 45 | 88.4 | 84.9 | 94.0 | met |
+| pm_100n, deg | >= 45 | 85.2 | 81.9 | 90.4 | met |
+| cmfb_pm, deg | >= 45 | 62.8 | 62.6 | 63.4 | met |
+| supply (whole macro), uA | <= 150 | 118.0 | - | - | met |
+| function, % | <= 5 | 1.10 | - | - | met |
 | protocol, % | <= 5 | 2.74 | 2.71 | 2.72 | met |
-| model (model against schematic), mV | <= 3 | 0.29 | 0.47 | 0.49 | met |
-| startup_settle (own), us | <= 100 | 59.0 | 57.4 | 49.6 | met |
-| startup_ring (own), mV | <= 0.5 | 8e-5 | 1e-4 | 5e-5 | met |
+| model (model against schematic), mV | <= 3 | 0.29 | 0.48 | 0.50 | met |
+| reading_temp (own; aim 2), % | <= 5 | 1.07 | 1.20 | 0.51 | met |
+| reading_temp_tt_temps (own; tt read at 0 / 37 / 70 C), % | <= 5 | 0.90 / 1.24 / 1.21 | - | - | met |
+| startup_settle (own), us | <= 100 | 59.1 | 57.4 | 49.8 | met |
+| startup_ring (own), mV | <= 0.5 | 1e-4 | 1.1e-4 | 6e-5 | met |
 | cm_overshoot (own), % | <= 150 | 106 | 101 | 110 | met |
 | cm_settle (own), us | <= 100 | 44 | 49 | 39 | met |
 
 That run's verdict on signoff/gralp.toml is SIGNOFF PASS: every row met at tt, ss and ff and
-both circuit faults caught. signoff noted that in the conformity, settle and loop benches an
-operating point converged only by ngspice's transient fallback (the loop bench checks each of its
-points and reads -180 deg for one that fails; the conformity bench's points are the sweep's after
-its first). Margins a designer would watch: the offset at ff uses 48 % of its limit; cmfb_pm is
-17 deg over its limit at every corner; the noise at ss uses 59 %, most of it the common-mode
-loop's noise on outn (the model's breakdown in doc/datasheet.md); the conformity residual is
-worst at -10 pA (leakage and the fit's extrapolation).
+both circuit faults caught. Margins a designer would watch: the offset at ff uses 50 % of its
+limit; cmfb_pm is 17 deg over its limit at every corner; the noise at ss uses 59 %, most of it
+the common-mode loop's noise on outn (the model's breakdown in doc/datasheet.md); the
+conformity residual is worst at -10 pA (leakage and the fit's extrapolation); the reading over
+temperature is worst at -10 pA too, 1.07 % of it there at 27 C already. The OTA's own budgets at
+ff are now just under the plan's (signoff/pending, ota_budgets_ff).
 
-What changed in this step, and why (each with its note in doc/notes/): the tester's hang guard
-is a count of time points (ngspice's `stop after`, 100000 a read), not 3600 s of wall time, so a
-verdict no longer hangs on the machine's load; a dead-zone point with no solved state is read at
-once, and a sweep from a solved state leads in by 2 steps, not 10. Where the dead-zone reads'
-time goes was measured (Newton failing at large steps once the null has settled, 100 iterations a
-failed try) and six attempts to cut it are recorded with their counts, two of them kept
-(doc/notes/ci-time-dead-zone.md); CI's time is not yet inside its aim. The rows' figures are
-those of the run before (51ad6f8) to the table's rounding (conformity at ss reads 1.185 %), but
-function, 1.09 % (was 1.07; its trim's sweeps now lead in by 2 steps): the circuit did not change. logref is built as a first cut on its own bench (below). The
-review of logel's one-offset wells found two faults (doc/design_review.rst, RV1 and RV2), both
-pending.
+What changed in this step, and why (each with its note in doc/notes/): logref is in the macro
+with its five pins, and the benches of the channel's own figures run on the channel alone
+(logref-in-the-macro.md); the tester reads the references, the trim fits c_s and the scale
+pair's offset d_s into the record gralp-trim-2, and the readout decodes with the references
+(reading-over-temperature.md, and the review of logref and the readout, doc/design_review.rst
+RV3-RV6); the OTA's sinks are drawn in the CMFB diode's own finger, which holds the output common
+mode over temperature (the first cut of the reading read 5.1-5.9 % at 0 and 70 C); current
+runs of the tester are one log sweep (ci-time-dead-zone.md). Against the run of 0d8e479 the rows
+moved within the table's rounding but for the loop margins (+0.1-0.9 deg), supply (+3.9 uA,
+logref's), conformity at tt (1.10 %, was 1.08), function (1.10 %, was 1.09), noise at ff (1.03,
+was 1.02) and the offset (0.40 / 0.42 / 0.50 mV, were 0.38 / 0.42 / 0.48).
 
 Drawn cells (signoff run of each configuration, same run; extracted):
 
@@ -173,15 +173,17 @@ signoff/ota_pair.toml` reports it caught).
 ## Design-review runs
 
 These runs are not rows; `make review`, `make transient-trim` and `make crossings` repeat them.
-Figures of ota_ac and logel from `signoff sim signoff/gralp.toml logel ota_ac --corner tt,ss,ff`
-on the circuit of 9cabc60 (schematic with the extracted input pair, 2026-12-21); the other runs
-were made on earlier circuits, as each item says:
+Figures of ota_ac from `signoff sim signoff/gralp.toml ota_ac --corner tt,ss,ff` on the circuit of
+a17df4c (the OTA's sinks in 1.92u fingers; a working copy with the same netlists, schematic with
+the extracted input pair, 2026-12-21), in brackets the circuit before (9cabc60); logel's from
+`signoff sim signoff/gralp.toml logel --corner tt,ss,ff` on the circuit of 9cabc60; the other
+runs were made on earlier circuits, as each item says:
 
 | run | figure | tt | ss | ff |
 |---|---|---|---|---|
-| benches/ota_ac.sp (DR1, DR8) | Adm with the cmfb load, dB | 75.5 | 76.4 | 74.3 |
-| | gain to xp, dB | 69.5 | 70.4 | 68.3 |
-| | Gcm per output, mS | 0.44 | 0.46 | 0.41 |
+| benches/ota_ac.sp (DR1, DR8) | Adm with the cmfb load, dB (plan >= 74) | 75.16 (75.5) | 75.98 (76.4) | 74.01 (74.3) |
+| | gain to xp, dB (plan >= 68) | 69.14 (69.5) | 69.96 (70.4) | 67.99 (68.3), under |
+| | Gcm per output, mS (plan >= 0.4) | 0.439 (0.44) | 0.464 (0.46) | 0.398 (0.41), under |
 | | supply current of the OTA, cmfb, bias and DAC, uA | 114.0 | 112.9 | 115.2 |
 | benches/logel.sp (DR2, DR10, R3, R3a) | IC at 100 nA, MN / MP | 0.77e-3 / 0.77e-3 | 0.88e-3 / 0.89e-3 | 0.67e-3 / 0.64e-3 |
 | | tracking d(bodyn - pip)/dpip, d(wellp - pip)/dpip, % | -0.12 / -0.06 | -0.14 / -0.07 | -0.11 / -0.06 |
@@ -277,10 +279,13 @@ sum of W L over the netlist) ~0.035 mm^2, half of it the mirrors' unit-count gro
 - layout/: ota_pair.py and logel.py, one klayout.db script a drawn cell (GDS into build/layout/,
   never committed; `--png` draws the pictures below).
 - benches/: plain ngspice decks, one a row or design-review run; fixture.inc is the part every
-  whole-macro bench shares (supply, bath, command, reference, trim pins, load, cell models).
-- gralp/: the trim procedure (trim, fit, record, readout, tester), the model (model) with its
-  records (temperature, records), and the benches' measurement steps (offset, function,
-  conformity, protocol, noise, modelbench, benchio).
+  whole-macro bench shares (supply, bath, command, reference, trim pins, load, cell models, the
+  references' load), on which each deck instantiates the whole macro (gralp) or the channel
+  alone (gralp_channel).
+- gralp/: the trim procedure (trim, fit, record, readout with the references, references: logref's
+  designed numbers, tester), the model (model) with its records (temperature, records), and the
+  benches' measurement steps (offset, function, reading_temp, conformity, protocol, noise,
+  modelbench, benchio).
 - signoff/: gralp.toml, ota_pair.toml, logel.toml (the configurations), gralp.limits.toml (the
   locked rows, copied unchanged), pending. review/crossings.toml: the crossings' corners;
   review/temperature.toml: the temperature record's corners.

@@ -9,7 +9,12 @@ pipette (one PMOS follower's Vsg, above for MP and below for MN), so the reading
 2 n VT ln(|I| / Is) per polarity with no gigaohm resistor. A 6-bit trim
 DAC in the amplifier's folding nodes nulls the pipette offset; a production trim procedure
 (gralp/trim.py) finds the code and fits n and Is per polarity, and a readout (gralp/readout.py)
-turns a reading back into a current. It has no logic.
+turns a reading back into a current. Beside the channel, logref holds copies of the element's
+finger per polarity at ibias / 100 and 30 ibias / 100 and brings their voltages out buffered
+(refp, refpk, refn, refnk against refc): the readout decodes each reading with the references
+read with it, ln(|I| / Iref_s) = ln K (|R| / 2 - V_s - c_s) / (dV_s - d_s) + ln M_s (K = 30,
+M_p = 1/2, M_n = 1/20), with c_s and d_s fitted at the one trim at 27 C, so the reading holds
+over 0-70 C. It has no logic.
 
 ## Pins
 | pin | direction | what |
@@ -29,30 +34,38 @@ Supply 3.0-3.6 V, 0-70 C; bath 1.5 V; Vclamp -100 .. +100 mV; cell current 10 pA
 sign; 5 pF at the pipette (10 pF for the stability rows); trim at 27 C and 3.3 V.
 
 ## Results
-Source: the clean-clone `.ci/run` of commit 0d8e479 (signoff run signoff/gralp.toml, SIGNOFF
+Source: the clean-clone `.ci/run` of commit a17df4c (signoff run signoff/gralp.toml, SIGNOFF
 PASS), schematic with the input pair's extracted layout; logel's schematic (its
 extraction overstates the replica's junctions, signoff/pending, tool:). The noise, settle and
-Bode plots and the model's noise figures below are from the earlier run of 51ad6f8, whose rows
-read the same (the circuit did not change). The model row compares
-the model (gralp/model.py) with that schematic. tt 3.3 V 27 C, ss 3.0 V 0 C, ff 3.6 V 70 C.
+Bode plots and the model's noise figures below are from the earlier run of 51ad6f8, on the
+circuit before logref and before the OTA's sinks went to the CMFB diode's finger (not
+regenerated: signoff/pending, doc_run_commits). The model row compares the model
+(gralp/model.py) with that schematic. tt 3.3 V 27 C, ss 3.0 V 0 C, ff 3.6 V 70 C.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| conformity 10 pA - 100 nA, % | <= 5 | 1.08 | 1.18 | 0.53 | schematic |
-| offset after the 27 C trim, worst of 30 samples, mV | <= 1.0 | 0.38 | 0.42 | 0.48 | schematic, mismatch |
-| untrimmed offset sigma, mV | printed | 0.71 | 0.69 | 0.73 | schematic, mismatch |
-| input noise 1 Hz - 5 kHz at 100 pA, 5 pF, pA rms | <= 2 | 1.07 | 1.18 | 1.02 | schematic (.noise) |
-| the same from the model | - | 1.13 | 1.26 | 1.04 | model (its bench, same run) |
+| conformity 10 pA - 100 nA, % | <= 5 | 1.10 | 1.18 | 0.54 | schematic |
+| offset after the 27 C trim, worst of 30 samples, mV | <= 1.0 | 0.40 | 0.42 | 0.50 | schematic, mismatch |
+| untrimmed offset sigma, mV | printed | 0.70 | 0.68 | 0.72 | schematic, mismatch |
+| input noise 1 Hz - 5 kHz at 100 pA, 5 pF, pA rms | <= 2 | 1.07 | 1.18 | 1.03 | schematic (.noise) |
+| the same from the model (run of 51ad6f8) | - | 1.13 | 1.26 | 1.04 | model (its bench) |
 | settling after +10 nA -> -10 nA, us | <= 300 | 107 | 140 | 70 | schematic |
-| clamp-loop margin at 10 pA, deg | >= 45 | 88.1 | 84.8 | 93.5 | schematic |
-| clamp-loop margin at 100 nA, deg | >= 45 | 85.0 | 81.8 | 90.0 | schematic |
-| common-mode loop margin, deg | >= 45 | 62.3 | 62.5 | 62.5 | schematic |
-| supply current, uA | <= 150 | 114.0 | - | - | schematic |
-| trimmed reading against the true current, % | <= 5 | 1.09 | - | - | schematic |
+| clamp-loop margin at 10 pA, deg | >= 45 | 88.4 | 84.9 | 94.0 | schematic |
+| clamp-loop margin at 100 nA, deg | >= 45 | 85.2 | 81.9 | 90.4 | schematic |
+| common-mode loop margin, deg | >= 45 | 62.8 | 62.6 | 63.4 | schematic |
+| supply current with logref, uA | <= 150 | 118.0 | - | - | schematic |
+| trimmed reading against the true current, % | <= 5 | 1.10 | - | - | schematic |
 | protocol on cell model 2, % | <= 5 | 2.74 | 2.71 | 2.72 | schematic |
-| model's outp against the transistors, mV | <= 3 | 0.29 | 0.47 | 0.49 | model vs schematic |
-| start-up settling (own row), us | <= 100 | 59.0 | 57.4 | 49.6 | schematic |
+| model's outp against the transistors, mV | <= 3 | 0.29 | 0.48 | 0.50 | model vs schematic |
+| reading over temperature after the one 27 C trim, decoded with the references (own row, aim 2 %), % | <= 5 | 1.07 | 1.20 | 0.51 | schematic |
+| the same at tt read at 0 / 37 / 70 C, % | <= 5 | 0.90 / 1.24 / 1.21 | - | - | schematic |
+| start-up settling (own row), us | <= 100 | 59.1 | 57.4 | 49.8 | schematic |
 | common-mode step overshoot (own row), % | <= 150 | 106 | 101 | 110 | schematic |
+
+With ibias 0.3 % above or below the trim's (its tolerance), every reading's magnitude moves by
+0.27-0.35 % the other way, one for one (benches reading_ibias_hi and reading_ibias_lo at tt,
+signoff sim, schematic, the circuit of 7072b0f before the sinks' change). Not run: the reading
+over temperature under mismatch (signoff/pending, reading_temp_mismatch).
 
 The stretch row at 1 pA prints 1000 % (the conformity sweep lands on a false state there; the
 state itself is reached from power-up, benches/powerup_state.sp). The crossings (ss 70 C, ff 0 C
@@ -61,11 +74,16 @@ and 70 C at 3.0 V, passives opposite) are in doc/crossings.md.
 ## Trim procedure
 `make trim` runs it against the simulated macro at tt: a binary search of the code on the sign of
 m = (e(+100 mV) + e(-100 mV)) / 2 on cell model 1, the best of the bracket and its neighbours, then
-a two-point fit per polarity at 100 pA and 10 nA at Vclamp 0. It writes the trim record
-(trim.json: code, m, n, n VT and Is per polarity, the conditions and every searched code). The
-record of the function bench at tt in the run above: code 32, m -0.081 mV; n 0.997 and Is
-8.16e-16 A for I > 0, n 1.032 and Is 1.35e-15 A for I < 0. The readout then decodes a reading R as
-|I| = Is exp(|R| / (2 n VT)) of the polarity of R.
+a two-point fit per polarity at 100 pA and 10 nA at Vclamp 0, with logref's references read at
+those two points. It writes the trim record (trim.json, format gralp-trim-2: code, m, n, n VT and
+Is per polarity, and per polarity the referenced law: the designed K, ln M_s and Iref_s, the
+fitted c_s and d_s, and V_s and dV_s as read at the fit points; the conditions and every searched
+code); a record of an older format is refused. The record of reading_temp at tt in the run
+above: code 32; c_p -2.70 mV, c_n +1.13 mV, d_p +0.13 mV, d_n +0.07 mV. At the trim's temperature a reading R decodes as
+|I| = Is exp(|R| / (2 n VT)) of the polarity of R; at any temperature, with the references read
+with it, as |I| = Iref_s exp(ln K (|R| / 2 - V_s - c_s) / (dV_s - d_s) + ln M_s). The readout
+refuses a reading or references it cannot trust (not numbers, beyond the law's range, or not the
+trim's references over a die's 0-70 C).
 
 ## Model
 gralp/model.py holds the clamp's equations with physical parameters: the element's law
