@@ -287,8 +287,11 @@ of results and in doc/notes/.
        reading_temp_tt_temps (signoff/gralp.toml). The first cut read 1.46 % at tt 27 C but 5.1 %
        at 0 C and 5.9 % at 70 C: the output common-mode error dcm drifts ~1.4 mV over 27-70 C,
        in the reading with one sign for both polarities (the review below, and the cmfb fix in
-       doc/notes/reading-over-temperature.md). The scale pair's offset under mismatch stays over
-       0.9 % (signoff/pending, logref_in_macro); the mismatch runs are not made
+       doc/notes/reading-over-temperature.md); with the OTA's sinks in the CMFB diode's finger
+       the rows read 0.5-1.2 % at tt, ss, ff and 0.9-1.2 % at tt 0, 37, 70 C (the clean-clone
+       run of a17df4c), and 10 mismatch samples at ss and ff at most 1.19 % and 2.12 % (make
+       reading, doc/reading.md). The scale pair's offset under mismatch stays over 0.9 %
+       (signoff/pending, logref_in_macro); the model's referenced reading is not built
        (reading_temp_mismatch).
      - signoff run signoff/gralp.toml (reading_temp at tt, ss, ff; reading_temp_tt_temps at tt
        0, 37, 70 C); tests/test_references.py (known answers: c_s and d_s, Is cancelled over
@@ -304,7 +307,8 @@ of results and in doc/notes/.
        ibias 0.3 % above and below the trim's (make reading): at tt, schematic (7072b0f), every
        reading's |I| moved by -0.27 .. -0.30 % (I > 0) and -0.30 .. -0.35 % (I < 0) for +0.3 %,
        and the opposite for -0.3 %: one for one, as the plan says. Worst reading error 1.13 % and
-       1.80 % against 1.46 % at the trim's ibias.
+       1.80 % against 1.46 % at the trim's ibias. Again on the circuit of e7e2d8d at tt, ss and ff
+       (make reading, doc/reading.md): abs(I) moved 0.24-0.39 % against ibias's 0.3 %.
      - signoff sim signoff/gralp.toml reading_ibias_hi reading_ibias_lo --corner tt (make
        reading runs them at tt, ss and ff)
    * - R11, R12, R14, R16, R18
