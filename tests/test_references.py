@@ -176,8 +176,17 @@ def test_trim_without_references_writes_none(tmp_path):
     (lambda d: d["reference"]["pos"].update(dv_v="x"), "malformed"),
     (lambda d: d["reference"]["pos"].update(dv_v=-0.1), "reference pos"),
     (lambda d: d.pop("reference"), "malformed"),
+    (lambda d: d["reference"].update(pos=d["reference"]["neg"], neg=d["reference"]["pos"]),
+     "ln M"),                                        # the two polarities' blocks swapped
+    (lambda d: d["reference"]["pos"].update(k=1.0001), "K 1.0001"),
+    (lambda d: d["reference"]["neg"].update(ln_m=50.0), "ln M"),
+    (lambda d: d["reference"]["pos"].update(iref_a=2e-6), "Iref"),
+    (lambda d: d["reference"]["pos"].update(c_v=7.0), "out of size"),
+    (lambda d: d["reference"]["neg"].update(d_v=0.02), "out of size"),
 ])
 def test_garbled_reference_field_is_refused(tmp_path, change, fault):
+    """A garbled field, designed numbers that are not the macro's, or constants out of size:
+    refused with the reason."""
     record = trim(ModelTester(refs=True), 27.0, 3.3)
     path = write_record(record, tmp_path / "trim.json")
     data = json.loads(path.read_text())
@@ -225,22 +234,3 @@ def test_decode_refuses_garbage(reading_v, refs_scale, fault):
     refs = References(*(x * refs_scale for x in (refs.v_p, refs.dv_p, refs.v_n, refs.dv_n)))
     with pytest.raises(ReadoutError, match=fault):
         current_referenced(r, refs, Record(ref))
-
-
-@pytest.mark.parametrize("change, fault", [
-    (lambda d: d["reference"].update(pos=d["reference"]["neg"], neg=d["reference"]["pos"]),
-     "ln M"),                                        # the two polarities' blocks swapped
-    (lambda d: d["reference"]["pos"].update(k=1.0001), "K 1.0001"),
-    (lambda d: d["reference"]["neg"].update(ln_m=50.0), "ln M"),
-    (lambda d: d["reference"]["pos"].update(iref_a=2e-6), "Iref"),
-    (lambda d: d["reference"]["pos"].update(c_v=7.0), "out of size"),
-    (lambda d: d["reference"]["neg"].update(d_v=0.02), "out of size"),
-])
-def test_record_with_wrong_designed_numbers_is_refused(tmp_path, change, fault):
-    record = trim(ModelTester(refs=True), 27.0, 3.3)
-    path = write_record(record, tmp_path / "trim.json")
-    data = json.loads(path.read_text())
-    change(data)
-    path.write_text(json.dumps(data))
-    with pytest.raises(RecordError, match=fault):
-        load_record(path)
