@@ -305,7 +305,7 @@ of results and in doc/notes/.
      - The pin tables give ibias's tolerance (0.3 % over 0-70 C, the same current at the
        tester and in the system). The benches reading_ibias_hi and reading_ibias_lo read with
        ibias 0.3 % above and below the trim's (make reading): at tt, schematic (7072b0f), every
-       reading's |I| moved by -0.27 .. -0.30 % (I > 0) and -0.30 .. -0.35 % (I < 0) for +0.3 %,
+       reading's abs(I) moved by -0.27 .. -0.30 % (I > 0) and -0.30 .. -0.35 % (I < 0) for +0.3 %,
        and the opposite for -0.3 %: one for one, as the plan says. Worst reading error 1.13 % and
        1.80 % against 1.46 % at the trim's ibias. Again on the circuit of e7e2d8d at tt, ss and ff
        (make reading, doc/reading.md): abs(I) moved 0.24-0.39 % against ibias's 0.3 %.
