@@ -78,10 +78,7 @@ def bench_arguments(module: str, doc: str, argv=None,
     add_tester_arguments(ap)
     if extra is not None:
         extra(ap)
-    args = ap.parse_args(argv)
-    if getattr(args, "ibias_scale", 1.0) <= 0:
-        ap.error("--ibias-scale is a ratio above 0")
-    return args
+    return ap.parse_args(argv)
 
 
 def corner_conditions() -> tuple[float, float]:

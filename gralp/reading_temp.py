@@ -17,6 +17,8 @@ tolerance, 0.3 %, is X = 1.003 or 0.997): the reading scales with ibias one for 
 """
 from __future__ import annotations
 
+import argparse
+import math
 import sys
 
 import numpy as np
@@ -42,8 +44,15 @@ def errors(record, results) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
             (i_law - i_true) / np.abs(i_true) * 100)
 
 
+def _ratio(text: str) -> float:
+    x = float(text)
+    if not (math.isfinite(x) and x > 0):
+        raise argparse.ArgumentTypeError(f"a ratio above 0, not {text!r}")
+    return x
+
+
 def _ibias_argument(ap) -> None:
-    ap.add_argument("--ibias-scale", type=float, default=1.0,
+    ap.add_argument("--ibias-scale", type=_ratio, default=1.0,
                     help="ibias at the readings over ibias at the trim (default 1)")
 
 

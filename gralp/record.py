@@ -15,6 +15,8 @@ import tempfile
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from . import references
+
 RECORD_NAME = "trim.json"
 FORMAT = "gralp-trim-2"
 OLDER_FORMATS = ("gralp-trim-1",)
@@ -65,7 +67,6 @@ D_MAX_OF_DV = 0.05
 def check_reference(name: str, r: Reference, source="trim record") -> None:
     """A record's reference must carry the macro's designed numbers (gralp.references) for its
     polarity and fitted constants of a sensible size; else RecordError."""
-    from . import references
     bad = [k for k, x in asdict(r).items() if not math.isfinite(x)]
     if bad:
         raise RecordError(source, f"reference {name}: {', '.join(bad)} not a finite number")

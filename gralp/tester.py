@@ -590,7 +590,7 @@ class NgspiceTester(Tester):
                 lines += ["let ev = v(pip)-v(vcmd)",
                           "let rv = v(outp)-v(outn)",
                           "let iv = i(vipip)",
-                          "let vv = v(vdd)",
+                          "let vv = v(vdd)"] + self._ref_vectors() + [
                           "let nl = length(ev) - 1",
                           f"meas tran eh_{k} find ev at={wait / 2!r}",
                           f"meas tran ih_{k} find iv at={wait / 2!r}",
@@ -649,7 +649,7 @@ class NgspiceTester(Tester):
                       "let ev = v(pip)-v(vcmd)",
                       "let rv = v(outp)-v(outn)",
                       "let iv = i(vipip)",
-                      "let vv = v(vdd)"]
+                      "let vv = v(vdd)"] + self._ref_vectors()
             for j, q in enumerate(group):
                 k = first + j
                 at = f"[{index[j]}]"
@@ -669,15 +669,18 @@ class NgspiceTester(Tester):
             lines[at:at] = params
         return "\n".join(lines)
 
+    def _ref_vectors(self) -> list[str]:
+        """The control lines that make the references' vectors of an analysis, once a group;
+        none where this tester does not read them."""
+        return [f"let {name}w = {expr}" for name, expr in _REF_LETS] if self.refs else []
+
     def _ref_lines(self, k: int, at: str) -> list[str]:
-        """The control lines that print the references of point k (index `at` of the analysis's
-        vectors); none where this tester does not read them."""
+        """The control lines that print the references of point k (index `at` of the vectors
+        of _ref_vectors); none where this tester does not read them."""
         if not self.refs:
             return []
-        lines = []
-        for name, expr in _REF_LETS:
-            lines += [f"let {name}w = {expr}", f"let {name}_{k} = {name}w{at}"]
-        return lines + ["print " + " ".join(f"{name}_{k}" for name, _ in _REF_LETS)]
+        return ([f"let {name}_{k} = {name}w{at}" for name, _ in _REF_LETS]
+                + ["print " + " ".join(f"{name}_{k}" for name, _ in _REF_LETS)])
 
     def measure(self, points: Sequence[Point]) -> list[Result]:
         points = list(points)

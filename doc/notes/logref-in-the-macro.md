@@ -37,3 +37,9 @@ Fix (as kept):
   gate capacitance to the bias lines (~0.3 pF, against their ~20 fF of wire and the bias block's
   own gates), which matters only when the bias lines move, at power-up.
 - Not run: settle, cmstep and protocol on the whole macro (their bias lines do not move).
+- The supply bench's waveform on the whole macro (tt, I = 0, the bench's deck with the
+  references, reading, pip and i(vdd) written out; scratch run of a17df4c's circuit, plotted):
+  i(vdd) is flat from ~30 us (0.04 uA peak to peak over 300-500 us, so the row's mean over
+  400-500 us is a settled figure); pip's power-up excursion to 2.5 V is R12's (pending,
+  powerup_wrong_side); the references settle last: V_n slews on the N copies' capacitance at
+  Iref and reaches its final value at ~280 us, then moves by less than 20 uV; no ring on any.
