@@ -96,7 +96,8 @@ Tried and not kept (iterations summed over one sample's decks, unless said):
 ## Later attempts (after the clean-clone run of 0d8e479)
 
 Where the rest of a sample's time goes (scratch profiler: each deck's Newton iterations from
-ngspice's rusage, and its CPU time; the offset bench alone on one sample): tt sample 1, 32 DC
+ngspice's rusage, and its CPU time; the offset bench alone on one sample, on the headers and
+cells of the clean-clone run of 0d8e479, schematic): tt sample 1, 32 DC
 decks, 3867 iterations, 46 CPU-s; ff sample 1, 34 decks, 19986 iterations, 95 CPU-s, of which
 two sweeps into the dead zone that failed (8792 and 7139 iterations) and three dead-zone reads
 (9301). A deck of the search costs ~1.3-1.6 s for 34-60 iterations: loading the deck is 0.9 s
@@ -107,7 +108,8 @@ only a deck's .nodeset carries a state; alter without reset kept ~50 iterations 
 from the deck's seed.
 
 6. The dead-zone read's largest step capped (tran's tmax), on the slowest read seen (ff sample
-   16, code 32, cell model 1, Vclamp 0), each the same deck run alone: as built (tmax 30 ms)
+   16, code 32, cell model 1, Vclamp 0; its deck from the clean-clone run of 0d8e479), each the
+   same deck run alone: as built (tmax 30 ms)
    1502 s, 16760 time points, 4180 rejected, 479912 iterations, e 0.768280 mV; tmax 3 ms 736 s;
    tmax 1 ms 347 s, 6003 points, 892 rejected, 120050 iterations, e 0.768258 mV; tmax 0.3 ms
    954 s (17998 points, 2492 rejected: Newton fails at small steps too); gear of order 1

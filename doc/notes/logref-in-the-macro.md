@@ -1,19 +1,19 @@
 # logref in the macro: its cost to every bench, and the channel alone where it changes nothing
 
 Seen when logref went into gralp (netlist/gralp.sp): one operating point of the whole macro from
-rest (tt sample 1, ngspice's rusage) took 2885 circuit equations in place of 1615, 3.5 ms of
+rest (tt sample 1 of the clean-clone run of 0d8e479, schematic, ngspice's rusage) took 2885 circuit equations in place of 1615, 3.5 ms of
 matrix load an iteration in place of 2.2 ms, and 1.22 s of subcircuit and parameter expansion in
 place of 0.89 s. logref is ~170 device instances (the copies in common-centroid segments, the
-mirrors' stacks of 10u devices, the buffers and their sources), more than the channel's 220 PSP
-instances by three quarters. Every bench on the whole macro costs ~1.5 to 1.75 times as much; CI
+mirrors' stacks of 10u devices, the buffers and their sources), three quarters as many as the
+channel's 220 PSP instances. Every bench on the whole macro costs ~1.5 to 1.75 times as much; CI
 was already over its aim (signoff/pending, ci_time).
 
 Cause of the choice below: logref touches the channel only by gates, on ibias (XNR's stack), vbp
 (XMW, XMCS) and vbnc (XNC). The models carry no gate current, so the channel's DC state is the
 same with and without it, and at DC it loads nothing.
 
-Run (scratch, outside CI): the offset bench's procedure (trim at 27 C and 3.3 V, then its 15
-check points) on the nominal tt models (no mismatch, so that the added devices do not move the
+Run (scratch, outside CI, schematic, the circuit of 7072b0f): the offset bench's procedure
+(trim at 27 C and 3.3 V, then its 15 check points) on the nominal tt models (no mismatch, so that the added devices do not move the
 channel's mismatch draws), once on gralp_channel and once on gralp with its references loaded:
 - every figure of the bench the same to 0.1 nV: code 32, trimmed 0.3714784 mV, cells 0.2008207
   mV, untrimmed -80.697 uV, e100n 0.3714784 mV; e at every point off the dead zone within 0.1 nV;
