@@ -89,6 +89,9 @@ took 2638 s wall and 16836 s user (rows 2577 s; the offset bench's samples 80 / 
 average at tt / ss / ff, the longest 686 s, ff sample 18, 11919 s in all; the two circuit faults
 60 s) and reads SIGNOFF PASS; logel.toml 19 s, SIGNOFF OPEN (tool:, below); ota_pair.toml 25 s,
 SIGNOFF PASS. For part of the run a second job of two simulations at a time shared the machine.
+The clean-clone run of d939094 (the same circuit and benches; only the tester's reference lines
+and documents changed), alone on the machine: exit 0 in 42.4 min, 261 min user + 3.8 min sys
+(265 CPU-minutes), SIGNOFF PASS with every row's figure the same as below.
 CI is over the specification's aim of 30 minutes and 150 CPU-minutes (signoff/pending, ci_time;
 doc/notes/ci-time-dead-zone.md); no run pinned to 2 cores was made. After that run only the
 documents and signoff/pending changed. Every figure of the macro is from the schematic with the
