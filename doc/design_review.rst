@@ -4,7 +4,7 @@ Gralp design review
 This table was first written on 2026-12-20 (commit 65cc9b0), after the first cut of the
 circuit (d5cdd86), not before design work. Its rows are the cases of the project's design
 review ("Gralp design review": DR1-DR10 on the plan, R1-R2 on a second reading of the plan and
-the specification, R3-R8 on the first landing, R9-R18 on the corners and the drawn core), and
+the specification, R3-R8 on the first landing, R9-R19 on the corners and the drawn core), and
 RV1-RV2 from one review of logel's one-offset wells (R3a's change) made on 2026-12-21 from the
 specification, the plan's sections on the element and the block as built, without the change's
 notes, and RV3-RV6 from one review of logref and the referenced readout made the same way on
@@ -356,6 +356,12 @@ of results and in doc/notes/.
        datasheet gives the noise figures. Not done in this step: temperature.md and the PNGs
        regenerated with their commit (make temperature and make plots were not run).
      - Read at the next review
+   * - R19
+     - README and datasheet gave the macro's figures from logel's schematic without saying the
+       drawn logel leaks several times more.
+     - med
+     - Both now say so, once (logel_drawn_leak).
+     - README and datasheet, Results
 
 R3a's fix changed logel's topology (FN and bodyn's sink gave way to the diodes DA, DB and the
 copy MQ, MS). The specification asks the same review of later work that changes the

@@ -96,8 +96,12 @@ CI is over the specification's aim of 30 minutes and 150 CPU-minutes (signoff/pe
 doc/notes/ci-time-dead-zone.md); no run pinned to 2 cores was made. After that run only the
 documents and signoff/pending changed. Every figure of the macro is from the schematic with the
 input pair's extracted layout (ota_pair, drawn; its extraction is what every row simulates);
-logel is its schematic (signoff/pending, tool:); the other blocks are schematics with estimated
-wire loads (netlist/wires.sp). The channel's own rows run on the channel alone (gralp_channel);
+logel is its schematic (signoff/pending, tool:). The drawn logel, with the replica's drawn
+junctions given back to its extraction, still leaks several times what its schematic does
+(signoff/pending, logel_drawn_leak; figures under the drawn cells' table), so the conformity,
+reading, reading-over-temperature and protocol figures are the schematic's and were not measured
+on the drawn cell. The other blocks are schematics with estimated wire loads (netlist/wires.sp).
+The channel's own rows run on the channel alone (gralp_channel);
 supply and the reading over temperature on the whole macro with logref
 (doc/notes/logref-in-the-macro.md). The model row compares the model (gralp/model.py,
 parameters from the bench's own runs at the corner) with that schematic. Offset over 30
@@ -159,8 +163,10 @@ The extracted logel reads far over its limit. The tool's part: the extraction gi
 replica's 30 fingers as = ps = 0, and the kit's sg13_hv_pmos wrapper then replaces their as, ad,
 ps and pd by its default geometry (2.7 times the replica's drawn area, 3.0 times its perimeter;
 signoff/pending, tool:). The design's own part is a row of its own, not met (signoff/pending,
-logel_drawn_leak; doc/notes/logel-extraction-junction-areas.md). The macro's rows use logel's
-schematic.
+logel_drawn_leak; doc/notes/logel-extraction-junction-areas.md): with the replica's drawn
+junctions given back, the extracted cell read -373 / -110 / -429 fA at tt / ss / ff (design review
+R15, the ss point from a transient-fallback operating point), which the macro's rows do not carry
+(the statement before the rows' table).
 
 ![ota_pair](doc/ota_pair.png)
 ![logel](doc/logel.png)
