@@ -1,16 +1,17 @@
 Gralp design review
 ===================
 
-This table was first written on 2026-12-20 (commit 65cc9b0), after the first cut of the
-circuit (d5cdd86), not before design work. Its rows are the cases of the project's design
-review ("Gralp design review": DR1-DR10 on the plan, R1-R2 on a second reading of the plan and
-the specification, R3-R8 on the first landing, R9-R19 on the corners and the drawn core), and
-RV1-RV2 from one review of logel's one-offset wells (R3a's change) made on 2026-12-21 from the
-specification, the plan's sections on the element and the block as built, without the change's
-notes, and RV3-RV6 from one review of logref and the referenced readout made the same way on
-2026-12-21 from the specification and the plan's section "Reading over temperature". Each row is a failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. "Covers" names the file or run; what each run gave is in the README's table
-of results and in doc/notes/.
+This table was first written on 2026-12-20 (commit 65cc9b0), after the first cut of the circuit
+(d5cdd86), not before design work. Its rows are the cases of the project's design review ("Gralp
+design review": DR1-DR10 on the plan, R1-R2 on a second reading of the plan and the
+specification, R3-R8 on the first landing, R9-R18 on the corners and the drawn core, R19 on the
+results' stated source), and RV1-RV2 from one review of logel's one-offset wells (R3a's change)
+made on 2026-12-21 from the specification, the plan's sections on the element and the block as
+built, without the change's notes, and RV3-RV6 from one review of logref and the referenced
+readout made the same way on 2026-12-21 from the specification and the plan's section "Reading
+over temperature". Each row is a failing case, its severity, the fix or the reason for none, and
+the test or run that covers it. "Covers" names the file or run; what each run gave is in the
+README's table of results and in doc/notes/.
 
 .. list-table::
    :header-rows: 1

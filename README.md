@@ -91,21 +91,24 @@ average at tt / ss / ff, the longest 686 s, ff sample 18, 11919 s in all; the tw
 SIGNOFF PASS. For part of the run a second job of two simulations at a time shared the machine.
 The clean-clone run of d939094 (the same circuit and benches; only the tester's reference lines
 and documents changed), alone on the machine: exit 0 in 42.4 min, 261 min user + 3.8 min sys
-(265 CPU-minutes), SIGNOFF PASS with every row's figure the same as below.
-CI is over the specification's aim of 30 minutes and 150 CPU-minutes (signoff/pending, ci_time;
-doc/notes/ci-time-dead-zone.md); no run pinned to 2 cores was made. After that run only the
-documents and signoff/pending changed. Every figure of the macro is from the schematic with the
-input pair's extracted layout (ota_pair, drawn; its extraction is what every row simulates);
+(265 CPU-minutes), SIGNOFF PASS with every row's figure the same as below. That of 0f0e4a7
+(documents changed only; beside the shared folder, empty HOME, 8 cores) took 21.1 min and 134
+CPU-minutes (7912 s user + 151 s sys), SIGNOFF PASS with the same figures: within the
+specification's aim of 30 minutes and 150 CPU-minutes, but on a machine that ran ngspice about
+twice as fast a thread (the function bench at tt, signoff sim, 24 s that day against 48-58 s
+before), not on lighter benches; at the earlier runs' speed the aim is missed (signoff/pending,
+ci_time; doc/notes/ci-time-dead-zone.md). No run pinned to 2 cores was made. After that run only
+the documents and signoff/pending changed. Every figure of the macro is from the schematic with
+the input pair's extracted layout (ota_pair, drawn; its extraction is what every row simulates);
 logel is its schematic (signoff/pending, tool:). The drawn logel, with the replica's drawn
 junctions given back to its extraction, still leaks several times what its schematic does
 (signoff/pending, logel_drawn_leak; figures under the drawn cells' table), so the conformity,
 reading, reading-over-temperature and protocol figures are the schematic's and were not measured
 on the drawn cell. The other blocks are schematics with estimated wire loads (netlist/wires.sp).
-The channel's own rows run on the channel alone (gralp_channel);
-supply and the reading over temperature on the whole macro with logref
-(doc/notes/logref-in-the-macro.md). The model row compares the model (gralp/model.py,
-parameters from the bench's own runs at the corner) with that schematic. Offset over 30
-fixed-seed mismatch samples a corner, all 90 measured.
+The channel's own rows run on the channel alone (gralp_channel); supply and the reading over
+temperature on the whole macro with logref (doc/notes/logref-in-the-macro.md). The model row
+compares the model (gralp/model.py, parameters from the bench's own runs at the corner) with
+that schematic. Offset over 30 fixed-seed mismatch samples a corner, all 90 measured.
 
 | row | limit | tt (3.3 V, 27 C) | ss (3.0 V, 0 C) | ff (3.6 V, 70 C) | status |
 |---|---|---|---|---|---|
@@ -157,7 +160,7 @@ Drawn cells (signoff run of each configuration, same run; extracted):
 | | | | offset sigma, 30 samples, mV (<= 0.7) | 0.37 | - | - | |
 | | | | offset with no mismatch, mV (+-0.5) | 0 | 0 | 0 | |
 | logel (113.8 x 67.6 um) | 0 | match | net leakage into pip at I = 0, fA (+-200) | -418 | -707 | -1831 | SIGNOFF OPEN (tool:) |
-| | | | the same on the schematic (signoff sim --schematic) | -50.3 | -33.8 | -47.5 | |
+| | | | the same on the schematic (signoff sim --schematic at 0f0e4a7) | -50.3 | -33.8 | -47.5 | |
 
 The extracted logel reads far over its limit. The tool's part: the extraction gives 29 of the
 replica's 30 fingers as = ps = 0, and the kit's sg13_hv_pmos wrapper then replaces their as, ad,

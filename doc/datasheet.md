@@ -35,18 +35,18 @@ sign; 5 pF at the pipette (10 pF for the stability rows); trim at 27 C and 3.3 V
 
 ## Results
 Source: the clean-clone `.ci/run` of commit a17df4c (signoff run signoff/gralp.toml, SIGNOFF
-PASS), schematic with the input pair's extracted layout; logel's schematic (its
-extraction overstates the replica's junctions, signoff/pending, tool:). The drawn logel, with the
-replica's drawn junctions given back to its extraction, still leaks several times what its
-schematic does: -373 / -110 / -429 fA into pip at I = 0 at tt / ss / ff against -50.3 / -33.8 /
--47.5 fA and a limit of +-200 fA (extracted, design review R15, the ss point from a
-transient-fallback operating point; schematic, signoff sim --schematic; signoff/pending,
-logel_drawn_leak). So the conformity, reading, reading-over-temperature and protocol figures
-below are the schematic's and were not measured on the drawn cell. The noise, settle and
-Bode plots and the model's noise figures below are from the earlier run of 51ad6f8, on the
-circuit before logref and before the OTA's sinks went to the CMFB diode's finger (not
-regenerated: signoff/pending, doc_run_commits). The model row compares the model
-(gralp/model.py) with that schematic. tt 3.3 V 27 C, ss 3.0 V 0 C, ff 3.6 V 70 C.
+PASS), schematic with the input pair's extracted layout; logel's schematic. logel's extraction
+overstates the replica's junctions (signoff/pending, tool:), and with them put right the drawn
+cell still leaks several times what its schematic does into pip at I = 0: -373 / -110 / -429 fA
+at tt / ss / ff (extracted, the design review's run for R15, its ss point from a
+transient-fallback operating point; signoff/pending, logel_drawn_leak) against -50.3 / -33.8 /
+-47.5 fA (schematic, signoff sim of logel_leak at 0f0e4a7), limit +-200 fA. So the conformity,
+reading, reading-over-temperature and protocol figures below are the schematic's and were not
+measured on the drawn cell. The noise, settle and Bode plots and the model's noise figures below
+are from the earlier run of 51ad6f8, on the circuit before logref and before the OTA's sinks
+went to the CMFB diode's finger (not regenerated: signoff/pending, doc_run_commits). The model
+row compares the model (gralp/model.py) with that schematic. tt 3.3 V 27 C, ss 3.0 V 0 C, ff
+3.6 V 70 C.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
